@@ -1,0 +1,45 @@
+# Flam: build, test and sign-off entry points. Run from the repository root.
+SHELL := bash
+CONFIG := signoff/flam.toml
+PYTHON ?= python3
+YOSYS ?= yosys
+export TMPDIR ?= /tmp
+
+RTL := rtl/flam_mash.sv
+
+.PHONY: all build rtl unit signoff test lock plots table clean
+
+all: build
+
+build: rtl
+
+# synthesis of every module catches what Icarus lets through
+rtl: build/rtl/flam_mash.json
+
+build/rtl/flam_mash.json: $(RTL)
+	mkdir -p build/rtl
+	$(YOSYS) -q -l build/rtl/synth.log -p "read_slang $(RTL); synth -top flam_mash; check -assert; write_json $@"
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: build unit signoff
+
+# typical-corner closed loop on transistors, and its lock-transient plot
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) scripts/plot_lock.py build/signoff/flam.sim.loop/spec/loop/tt doc/plots/lock_typical.png
+
+plots: lock
+	signoff sim $(CONFIG) vco --corner tt
+	$(PYTHON) scripts/plot_tuning.py build/signoff/flam.sim.vco/spec/vco/tt doc/plots/tuning_typical.png
+
+# README results table from the last whole sign-off run
+table:
+	$(PYTHON) scripts/results_table.py build/signoff/flam README.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,583 @@
+#!/usr/bin/env python3
+"""Flam's model and loop benches: measure this corner's blocks, preset the loop, run it."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+import flam_bench as fb
+import loop_measure as lm
+import vco
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDINS = ROOT / "benches" / "standin"
+LOGIC = [ROOT / "benches" / "cosim" / "flam_loop_logic.sv", ROOT / "rtl" / "flam_mash.sv"]
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+SETTLE_CHANNEL = (20, 1, 3)
+COUNT_CHANNELS = ((20, 1, 3), (16, 1, 3))
+# 6.0 GHz in integer mode: the divider at 24
+POWER_CHANNEL = (24, 0, 2)
+POWER_CYCLES = 8
+BLOCKS = ("flam_bias", "flam_pfd", "flam_cp", "flam_lf", "flam_vco", "flam_buf", "flam_div")
+
+# loop design point: the filter in flam_lf is sized for this Icp Kvco / N
+ICP_DESIGN = 48e-6
+KVCO_DESIGN = 2.0e9
+N_DESIGN = 20 + Fraction(1, 3)
+LOOP_GAIN_DESIGN = ICP_DESIGN * KVCO_DESIGN / float(N_DESIGN)
+IU_NOMINAL = 4e-6
+
+STEPS_PER_CYCLE = 50
+SETTLE_NS = 1600
+COUNT_CYCLES = 10
+REF_EDGE_PS = 20
+REF_SOURCE_OHM = 200
+SUPPLY_RAMP_PS = 500
+
+# the pump is released this long after power-up, once bias, ring and buffers have settled
+RELEASE_AFTER = 60e-9
+D_DELAY_PS = 500
+
+# the figures' window: whole repetitions of the ratio sequence, about this long, at the run's end
+WINDOW_CYCLES = 90
+LONGEST_REPEAT = 60
+FREQ_LIMIT_PPM = 10
+HOLD_LIMIT_PS = 2.0
+
+
+# ---------------------------------------------------------------- netlists
+
+def subckt_blocks(text):
+    """Top-level subcircuits of a netlist: name -> text, from .subckt to .ends."""
+    blocks = {}
+    current = None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            lines = [line]
+        elif current is not None:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                blocks[current] = "\n".join(lines) + "\n"
+                current = None
+    return blocks
+
+
+def compose_cells(netlist_text, standins, required=BLOCKS, ring_curve=None):
+    """The corner's transistor cells with some blocks replaced by their bench stand-ins."""
+    blocks = subckt_blocks(netlist_text)
+    missing = [name for name in required if name not in blocks and name not in standins]
+    if missing:
+        raise fb.BenchError(f"the netlist lacks {', '.join(missing)}")
+    kept = [text for name, text in blocks.items() if name not in standins]
+    for name in standins:
+        if name == "flam_vco" and "flam_div" not in standins:
+            kept.append(vco_standin(ring_curve))
+        # with the divider's stand-in, the behavioural ring and divider live in the deck itself
+        elif name not in ("flam_vco", "flam_div"):
+            kept.append((STANDINS / f"{name}.sp").read_text())
+    return "\n".join(kept)
+
+
+def element_values(subckt_text, prefix, scale):
+    """Values of the R or C elements of a subcircuit, {value*scale} evaluated, by name."""
+    values = {}
+    for line in subckt_text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith(prefix) or words[0].lower().startswith("cw_"):
+            continue
+        match = re.fullmatch(r"\{([0-9.eE+-]+)([fpnumk]?)\*(rscale|cscale)\}", words[3])
+        if not match:
+            raise fb.BenchError(f"can't read the value of {words[0]}: {words[3]}")
+        unit = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+        values[words[0]] = (words[1], words[2], float(match.group(1)) * unit[match.group(2)] * scale)
+    return values
+
+
+# ---------------------------------------------------------------- block measurements
+
+def choose_band(folder, header, cells_file, vdd, target):
+    """Binary search of the bands at mid vtune, as the sequencer does, then the closer band."""
+    low, high = 0, 31
+    start = 2e-9
+    measured = {}
+    while low < high:
+        band = (low + high + 1) // 2
+        measured[band], _ = vco.measure(folder, header, cells_file, vdd, band, 0.35, target, start)
+        if measured[band] > target:
+            high = band - 1
+        else:
+            low = band
+    candidates = [band for band in (low, low + 1) if band <= 31]
+    for band in candidates:
+        if band not in measured:
+            measured[band], _ = vco.measure(folder, header, cells_file, vdd, band, 0.35, target, start)
+    return min(candidates, key=lambda band: abs(measured[band] - target))
+
+
+def tuning_curve(folder, header, cells_file, vdd, band, target, points=(0.25, 0.3, 0.35, 0.4, 0.45)):
+    curve = []
+    for vtune_value in points:
+        frequency, _ = vco.measure(folder, header, cells_file, vdd, band, vtune_value, target, 2e-9)
+        curve.append((vtune_value, frequency))
+    return curve
+
+
+def preset_vtune(curve, target):
+    """vtune for the target frequency, and the gain there, from a quadratic through the curve."""
+    volts = np.array([point[0] for point in curve])
+    hertz = np.array([point[1] for point in curve])
+    if np.any(np.diff(hertz) <= 0):
+        raise fb.BenchError("the ring's frequency does not rise with vtune in the chosen band")
+    if not hertz[0] <= target <= hertz[-1]:
+        raise fb.BenchError(f"{target / 1e9:.4f} GHz lies outside the band's measured span "
+                            f"{hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz")
+    fit = np.polyfit(volts, hertz, 2)
+    roots = np.roots(fit - np.array([0, 0, target]))
+    roots = [root.real for root in roots if abs(root.imag) < 1e-12 and volts[0] <= root.real <= volts[-1]]
+    if len(roots) != 1:
+        raise fb.BenchError("no single vtune gives the target frequency")
+    vtune_value = roots[0]
+    return vtune_value, float(np.polyval(np.polyder(fit), vtune_value))
+
+
+def choose_trim(unit_current, kvco, ratio):
+    """Trim t whose Icp = Iu (8 + t) brings Icp Kvco / N nearest the filter's design value."""
+    gains = [unit_current * (8 + trim) * kvco / ratio for trim in range(8)]
+    return int(np.argmin([abs(gain / LOOP_GAIN_DESIGN - 1) for gain in gains]))
+
+
+# ---------------------------------------------------------------- loop decks
+
+def code_sources(vdd, band, trim, release):
+    lines = ["Ven en 0 {vdd}",
+             f"Ven_pfd en_pfd 0 PWL(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})"]
+    for bit in range(3):
+        lines.append(f"Vt{bit} t{bit} 0 {'{vdd}' if (trim >> bit) & 1 else '0'}")
+    for bit in range(5):
+        lines.append(f"Vb{bit} b{bit} 0 {'{vdd}' if (band >> bit) & 1 else '0'}")
+    lines += ["Vcal_lo cal_lo 0 0", "Vcal_mid cal_mid 0 0", "Vcal_hi cal_hi 0 0"]
+    return "\n".join(lines)
+
+
+def logic_bridges(divider_model):
+    """The modulator (and in the behavioural loop the divider) through ngspice's Icarus bridge.
+
+    The bridge lists a vector's bits most significant first."""
+    vco_in = "vco_d" if divider_model else "vco_none"
+    lines = [
+        ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20e-12 t_fall=20e-12)",
+        '.model logic_model d_cosim simulation="ivlng" sim_args=["logic.vvp"]',
+        f"alogic [{vco_in} fb_d] [fbm_d d4_d d3_d d2_d d1_d d0_d] logic_model",
+        "ad [d4_d d3_d d2_d d1_d d0_d] [dl4 dl3 dl2 dl1 dl0] to_analog",
+    ]
+    if not divider_model:
+        lines += [".model tie_low d_pulldown(load=1e-15)", "atie vco_none tie_low",
+                  "afb [clkdiv] [fb_d] to_logic"]
+    # the logic's output flops drive the divider's pins through two kit inverters
+    for bit in range(5):
+        lines += [
+            f"Nd{bit}_p1 db{bit} dl{bit} vdd_logic vdd_logic pmos_rvt nfin=2",
+            f"Nd{bit}_n1 db{bit} dl{bit} 0 0 nmos_rvt nfin=2",
+            f"Nd{bit}_p2 d{bit} db{bit} vdd_logic vdd_logic pmos_rvt nfin=2",
+            f"Nd{bit}_n2 d{bit} db{bit} 0 0 nmos_rvt nfin=2",
+            f"Cw_db{bit} db{bit} 0 {{cwire}}",
+            f"Cw_d{bit} d{bit} 0 {{cwire}}",
+        ]
+    return "\n".join(lines)
+
+
+def compile_logic(folder, channel, divider_model):
+    n, k, m = channel
+    fractional = int(k != 0)
+    command = ["iverilog", "-g2012", "-o", str(folder / "logic.vvp"),
+               f"-Pflam_loop_logic.N={n}", f"-Pflam_loop_logic.K={k}", f"-Pflam_loop_logic.M={m}",
+               f"-Pflam_loop_logic.FRAC={fractional}", f"-Pflam_loop_logic.DIVIDER_MODEL={int(divider_model)}",
+               f"-Pflam_loop_logic.D_DELAY_PS={D_DELAY_PS}", "-s", "flam_loop_logic"]
+    result = subprocess.run(command + [str(path) for path in LOGIC], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise fb.BenchError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def vco_model(curve):
+    """The ring's stand-in for the behavioural loop: an XSPICE oscillator on the fitted curve,
+    carried on straight beyond the measured points."""
+    volts = [point[0] for point in curve]
+    hertz = [point[1] for point in curve]
+    slope_low = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    slope_high = (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    volts = [0.0] + volts + [1.0]
+    hertz = [hertz[0] - slope_low * curve[0][0]] + hertz + [hertz[-1] + slope_high * (1.0 - curve[-1][0])]
+    control = " ".join(f"{value:.5g}" for value in volts)
+    frequency = " ".join(f"{value:.6e}" for value in hertz)
+    return (f".model vco_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 "
+            "init_phase=0 rise_delay=1e-12 fall_delay=1e-12)")
+
+
+def vco_standin(curve):
+    """flam_vco's stand-in for a loop with the transistor divider: the fitted oscillator driving
+    the three ring nodes through 500 Ohm, and a diode input like the ring's for the bias."""
+    return f"""* Flam ring stand-in, fitted to this corner's ring bench
+.subckt flam_vco vdd vss en vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3
+Nin_top in_mid iu_ring vdd vdd pmos_slvt nfin=8
+Nin_bot iu_ring iu_ring in_mid vdd pmos_slvt nfin=8
+aosc vtune osc vco_model
+aout [osc osc osc] [q1 q2 q3] vco_node
+R1 q1 p1 500
+R2 q2 p2 500
+R3 q3 p3 500
+{vco_model(curve)}
+.model vco_node dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=25e-12 t_fall=25e-12)
+.ends flam_vco
+"""
+
+
+def loop_deck(setup, channel, ref_delay, release, stop, raw, divider_model, curve=None):
+    """A closed-loop deck at this corner: transistor top, or behavioural ring and divider."""
+    band, trim, vtune_value = setup["band"], setup["trim"], setup["vtune"]
+    step = 1 / (STEPS_PER_CYCLE * float(channel_frequency(channel)))
+    if divider_model:
+        core = f"""* bias, PFD, pump and filter as in flam_pll; behavioural ring and divider
+Xbias vdd 0 en iu_cp iu_ring vlo vmid vhi vwl vwh flam_bias
+Xpfd vdd 0 en_pfd ref clkdiv up upb dn dnb flam_pfd
+Xcp vdd 0 en up upb dn dnb iu_cp t0 t1 t2 vctrl flam_cp
+Xlf vdd 0 vctrl vtune cal_lo cal_mid cal_hi vlo vmid vhi flam_lf
+Nring_top ring_mid iu_ring vdd vdd pmos_slvt nfin=8
+Nring_bot iu_ring iu_ring ring_mid vdd pmos_slvt nfin=8
+aosc vtune vco_d vco_model
+{vco_model(curve)}
+afbm [fbm_d vco_d] [fbm clkout] to_analog
+Nfb_p1 fbb fbm vdd vdd pmos_rvt nfin=2
+Nfb_n1 fbb fbm 0 0 nmos_rvt nfin=2
+Nfb_p2 clkdiv fbb vdd vdd pmos_rvt nfin=6
+Nfb_n2 clkdiv fbb 0 0 nmos_rvt nfin=6
+"""
+        wires = ["iu_cp", "iu_ring", "ring_mid", "vlo", "vmid", "vhi", "vwl", "vwh", "up", "upb",
+                 "dn", "dnb", "vctrl", "vtune", "fbb", "clkdiv"]
+        core += "\n".join(f"Cw_{net} {net} 0 {{cwire}}" for net in wires) + "\n"
+        prefix = ""
+        saves = "v(ref) v(clkdiv) v(clkout) v(vtune) v(vctrl) v(xlf.c1_top) v(d0) v(d1) v(d2) v(d3) v(d4)"
+    else:
+        core = f""".include {ROOT / 'blocks' / 'flam_pll.sp'}
+Xpll vdd 0 en en_pfd ref t0 t1 t2 b0 b1 b2 b3 b4 cal_lo cal_mid cal_hi d0 d1 d2 d3 d4 clkout clkdiv vtune flam_pll
+Cclkout clkout 0 {{10f*cscale}}
+Cw_clkout clkout 0 {{cwire}}
+Cw_clkdiv clkdiv 0 {{cwire}}
+Cw_vtune vtune 0 {{cwire}}
+"""
+        prefix = "xpll."
+        saves = ("v(ref) v(clkdiv) v(clkout) v(xpll.div_clk) v(vtune) v(xpll.vctrl) v(xpll.xlf.c1_top) "
+                 "v(d0) v(d1) v(d2) v(d3) v(d4) i(vdd)")
+    return f"""Flam loop, N + K/M = {channel[0]} + {channel[1]}/{channel[2]}, band {band}, trim {trim}
+.include {setup['header']}
+.include {setup['cells']}
+{setup['params']}
+
+* supply ramped from zero: the divider's latches have no operating point of their own
+Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})
+Vdd_logic vdd_logic 0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})
+{code_sources(setup['vdd'], band, trim, release)}
+
+* reference from a pad buffer: real edges through a source resistance
+Vref ref_source 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE_PS}p {REF_EDGE_PS}p {T_REF / 2 - REF_EDGE_PS * 1e-12:.6e} {T_REF:.6e})
+Rref ref_source ref {REF_SOURCE_OHM}
+Cw_ref ref 0 {{cwire}}
+
+{core}
+{logic_bridges(divider_model)}
+
+* filter preset at the calibrated vtune
+.ic v({prefix}vctrl)={vtune_value:.5f} v({prefix}xlf.c1_top)={vtune_value:.5f} v(vtune)={vtune_value:.5f}
+
+* The step limit of 50 points a cycle, not the charge tolerance, sets the accuracy here: a
+* charge tolerance below the nodes' charges slows the run five times.
+.options method=trap
+.save {saves}
+.control
+set filetype=binary
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+write {raw} {saves}
+rusage totcputime
+echo {fb.DONE_MARK}
+.endc
+.end
+"""
+
+
+def channel_frequency(channel):
+    n, k, m = channel
+    return (Fraction(n) + Fraction(k, m)) * int(F_REF)
+
+
+# ---------------------------------------------------------------- runs
+
+def run_loop(folder, name, setup, channel, ref_delay, release, stop, divider_model, curve=None):
+    compile_logic(folder, channel, divider_model)
+    raw = f"{name}.raw"
+    deck = loop_deck(setup, channel, ref_delay, release, stop, raw, divider_model, curve)
+    log = fb.run_deck(folder, name, deck)
+    vectors = fb.read_raw(folder / raw)
+    return vectors, log
+
+
+def release_edge(folder, setup, channel, divider_model, curve):
+    """The first divided edge after power-up has settled, from a run with the pump held off.
+
+    The reference is placed against this edge and the pump released half a period before it.
+    The run also checks that the preset ring runs near the channel's frequency."""
+    stop = RELEASE_AFTER + 1.5 * T_REF
+    vectors, _ = run_loop(folder, "prerun", setup, channel, 1.0, stop, stop, divider_model, curve)
+    edges = fb.crossings(vectors["time"], vectors["v(clkdiv)"], setup["vdd"] / 2, "rise")
+    late = edges[edges > RELEASE_AFTER]
+    settled = edges[edges > RELEASE_AFTER - 6 * T_REF]
+    if len(late) < 1 or len(settled) < 6:
+        raise fb.BenchError("too few divided edges after power-up: the ring or divider did not start")
+    period = (settled[-1] - settled[0]) / (len(settled) - 1)
+    print(f"preset check: mean divided period {period * 1e9:.4f} ns after power-up", flush=True)
+    # single cycles differ by the modulator's step, so the mean of several is judged
+    if abs(period / T_REF - 1) > 0.05:
+        raise fb.BenchError(f"the preset ring divides to a {period * 1e9:.3f} ns period, not 4 ns")
+    return float(late[0])
+
+
+def ratios_at_edges(vectors, fb_edges, vdd):
+    """Ratio present at each divided edge: the code on the pins just before it."""
+    bits = [vectors[f"v(d{bit})"] for bit in range(5)]
+    return lm.sample_code(vectors["time"], bits, np.asarray(fb_edges) - 0.2e-9, vdd)
+
+
+def local_repeat(ratios, longest=LONGEST_REPEAT):
+    """Shortest p with ratios[i] == ratios[i + p] over the whole list, or None."""
+    ratios = np.asarray(ratios)
+    for period in range(1, min(longest, len(ratios) // 2) + 1):
+        if np.array_equal(ratios[period:], ratios[:-period]):
+            return period
+    return None
+
+
+def settle_figures(vectors, channel, vdd):
+    """Frequency error and hold over the last window of whole repetitions of the ratio sequence."""
+    time = vectors["time"]
+    ref_edges = fb.crossings(time, vectors["v(ref)"], vdd / 2, "rise")
+    fb_edges = fb.crossings(time, vectors["v(clkdiv)"], vdd / 2, "rise")
+    out_edges = fb.crossings(time, vectors["v(clkout)"], vdd / 2, "rise")
+    ref_times, error = lm.pair_edges(ref_edges, fb_edges, T_REF)
+    if len(ref_times) < WINDOW_CYCLES + 10:
+        raise fb.BenchError("too few paired reference and divided edges")
+    paired_fb = ref_times + error
+    ratios = ratios_at_edges(vectors, paired_fb, vdd)
+
+    # the ratio sequence of the run's tail, and its shortest exact repetition
+    tail = len(ratios) - 1
+    period = local_repeat(ratios[tail - WINDOW_CYCLES:tail])
+    if not period:
+        raise fb.BenchError(f"the ratio sequence does not repeat within the last {WINDOW_CYCLES} cycles")
+    whole = (WINDOW_CYCLES // period) * period
+    first, last = tail - whole, tail
+    cycles = int(np.sum(ratios[first:last]))
+    target = Fraction(channel[0]) + Fraction(channel[1], channel[2])
+    if cycles != target * whole:
+        raise fb.BenchError(f"the window's ratios sum to {cycles}, not {target * whole}")
+    error_ppm = lm.frequency_error_ppm(out_edges, ref_times[first], ref_times[last],
+                                       float(channel_frequency(channel)))
+    window_error = error[first:last + 1]
+    drift = np.max(np.abs(window_error[period:] - window_error[:-period]))
+    return {
+        "freq_err_ppm": abs(error_ppm),
+        "hold_ps": drift * 1e12,
+        "window_cycles": whole,
+        "repeat_cycles": period,
+        "phase_error_ps": error * 1e12,
+        "window_start_ns": ref_times[first] * 1e9,
+    }
+
+
+def count_figures(vectors, vdd, setup, start):
+    """Ten reference cycles from lock: the divider's counts and the sign of each correction.
+    start is the first divided edge after the pump's release."""
+    time = vectors["time"]
+    clock_edges = fb.crossings(time, vectors["v(xpll.div_clk)"], vdd / 2, "rise")
+    fb_edges = fb.crossings(time, vectors["v(clkdiv)"], vdd / 2, "rise")
+    ref_edges = fb.crossings(time, vectors["v(ref)"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > start - T_REF / 4]
+    ref_edges = ref_edges[ref_edges > start - T_REF / 4]
+    counts, inside = lm.cycle_counts(clock_edges, fb_edges)
+    ratios = ratios_at_edges(vectors, inside[:-1], vdd)
+    if len(counts) < COUNT_CYCLES:
+        raise fb.BenchError(f"only {len(counts)} divided cycles in the count run")
+    counts, ratios = counts[:COUNT_CYCLES], ratios[:COUNT_CYCLES]
+    count_ok = bool(np.all(counts == ratios))
+
+    # pump charge of each cycle from the filter's stored charge, sampled between comparisons
+    charge = sum(value * vectors[f"v({node})".lower()] for node, value in setup["filter_caps"])
+    ref_times, error = lm.pair_edges(ref_edges, fb_edges, T_REF)
+    ref_times, error = ref_times[:COUNT_CYCLES], error[:COUNT_CYCLES]
+    samples = np.append(ref_times - T_REF / 2, ref_times[-1] + T_REF / 2)
+    charges = lm.net_charges(time, charge, samples)
+    resolution = 2e-12
+    decisive, right = lm.sign_check(error, charges, resolution)
+    return {
+        "count_ok": count_ok,
+        "counts": counts,
+        "ratios": ratios,
+        "decisive": decisive,
+        "sign_ok": decisive >= COUNT_CYCLES // 2 and right == decisive,
+        "errors_ps": error * 1e12,
+        "charges_fc": charges * 1e15,
+    }
+
+
+def power_run(folder, header, netlist_text, params, preset):
+    """Supply power of the whole core, in lock at 6.0 GHz with the divider at 24, over whole
+    reference cycles after the pump's release."""
+    setup = dict(corner_setup(folder, header, netlist_text, params, []), **preset)
+    first = release_edge(folder, setup, POWER_CHANNEL, False, None)
+    ref_delay = first - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
+    stop = first + (POWER_CYCLES + 2) * T_REF
+    vectors, _ = run_loop(folder, "power", setup, POWER_CHANNEL, ref_delay, first - T_REF / 2, stop, False)
+    time = vectors["time"]
+    window = (time >= stop - POWER_CYCLES * T_REF)
+    if time[-1] < stop * (1 - 1e-9) or np.count_nonzero(window) < 100:
+        raise fb.BenchError("the power run ended early")
+    energy = np.trapezoid(-vectors["i(vdd)"][window] * params["vdd"], time[window])
+    out_edges = fb.crossings(time, vectors["v(clkout)"], params["vdd"] / 2, "rise")
+    frequency = lm.output_frequency(out_edges, stop - POWER_CYCLES * T_REF, stop - T_REF / 2)
+    print(f"power run: clkout at {frequency / 1e9:.4f} GHz over the measured cycles", flush=True)
+    if abs(frequency / 6e9 - 1) > 0.01:
+        raise fb.BenchError("the power run is not at 6.0 GHz")
+    return energy / (time[window][-1] - time[window][0]) * 1e3
+
+
+# ---------------------------------------------------------------- main
+
+def corner_setup(folder, header, netlist_text, params, standins, ring_curve=None):
+    cells = folder / "cells.spice"
+    cells.write_text(compose_cells(netlist_text, standins, ring_curve=ring_curve))
+    blocks = subckt_blocks(netlist_text)
+    caps = element_values(blocks["flam_lf"], "C", params["cscale"])
+    resistors = element_values(blocks["flam_lf"], "R", params["rscale"])
+    # the filter's capacitors to ground, named as the transistor top sees them
+    top_nets = {"vctrl": "xpll.vctrl", "vtune": "vtune"}
+    filter_caps = []
+    for name in ("C1", "C2", "C3"):
+        node, ground, value = caps[name]
+        if ground != "vss":
+            raise fb.BenchError(f"flam_lf's {name} does not return to vss")
+        filter_caps.append((top_nets.get(node, f"xpll.xlf.{node}"), value))
+    stand_in_params = (f".param cp_unit_up={IU_NOMINAL} cp_unit_dn={IU_NOMINAL}\n"
+                       f".param lf_r1={resistors['R1'][2] / params['rscale']:.6g} "
+                       f"lf_c1={caps['C1'][2] / params['cscale']:.6g} "
+                       f"lf_c2={caps['C2'][2] / params['cscale']:.6g} "
+                       f"lf_r3={resistors['R3'][2] / params['rscale']:.6g} "
+                       f"lf_c3={caps['C3'][2] / params['cscale']:.6g}")
+    return {"header": header, "cells": cells, "params": stand_in_params, "vdd": params["vdd"],
+            "filter_caps": filter_caps}
+
+
+def main(mode):
+    header, netlist = fb.corner_files()
+    params = fb.corner_params(header.read_text())
+    vdd = params["vdd"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    netlist_text = netlist.read_text()
+    folder = fb.work_folder(mode)
+    standins = [name for name in os.environ.get("FLAM_STANDINS", "").split(",") if name]
+    if "flam_div" in standins and "flam_vco" not in standins:
+        raise fb.BenchError("the divider's stand-in needs the ring's stand-in too")
+
+    # ring: band and vtune for each channel, from this corner's blocks
+    ring_cells = folder / "ring_cells.spice"
+    ring_cells.write_text(compose_cells(netlist_text, [], ("flam_bias", "flam_vco", "flam_buf")))
+    presets = {}
+    channels = {"model": [SETTLE_CHANNEL], "loop": [SETTLE_CHANNEL, *COUNT_CHANNELS],
+                "power": [POWER_CHANNEL]}[mode]
+    for channel in dict.fromkeys(channels):
+        target = float(channel_frequency(channel))
+        band = choose_band(folder, header, ring_cells, vdd, target)
+        curve = tuning_curve(folder, header, ring_cells, vdd, band, target)
+        vtune_value, kvco = preset_vtune(curve, target)
+        trim = choose_trim(IU_NOMINAL, kvco, float(Fraction(channel[0]) + Fraction(channel[1], channel[2])))
+        presets[channel] = dict(band=band, vtune=vtune_value, kvco=kvco, trim=trim, curve=curve)
+        print(f"channel {channel[0]} {channel[1]}/{channel[2]}: band {band}, vtune {vtune_value:.4f} V, "
+              f"Kvco {kvco / 1e9:.3f} GHz per V, trim {trim}", flush=True)
+
+    if mode == "power":
+        fb.figure("total_mw", power_run(folder, header, netlist_text, params, presets[POWER_CHANNEL]))
+        return
+
+    settle = presets[SETTLE_CHANNEL]
+    fb.figure("kvco_ghz_per_v", settle["kvco"] / 1e9)
+    fb.figure("preset_vtune_v", settle["vtune"])
+    fb.figure("preset_band", settle["band"])
+    fb.figure("preset_trim", settle["trim"])
+    if mode == "model":
+        return
+
+    # settling run: reference a quarter period late against the first divided edge
+    setup = corner_setup(folder, header, netlist_text, params, standins, settle["curve"])
+    run_setup = dict(setup, **settle)
+    divider_model = "flam_div" in standins
+    curve = settle["curve"]
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    first = release_edge(folder, run_setup, SETTLE_CHANNEL, divider_model, curve)
+    ref_delay = first + T_REF / 4 - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
+    vectors, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL, ref_delay, first - T_REF / 2,
+                          first + SETTLE_NS * 1e-9, divider_model, curve)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu
+    figures = settle_figures(vectors, SETTLE_CHANNEL, vdd)
+    settled = figures["freq_err_ppm"] <= FREQ_LIMIT_PPM and figures["hold_ps"] <= HOLD_LIMIT_PS
+    all_transistors = not standins
+    composition = "transistors throughout" if all_transistors else "stand-ins for " + " ".join(standins)
+    print(f"settling run at {corner}: {composition}; {SETTLE_NS} ns, reference a quarter period late; "
+          f"window of {figures['window_cycles']} reference cycles from {figures['window_start_ns']:.1f} ns, "
+          f"whole repetitions of the {figures['repeat_cycles']}-cycle ratio sequence; "
+          f"CPU {cpu:.0f} s", flush=True)
+    print("phase error every 10th cycle, ps: " + " ".join(f"{value:.1f}" for value in figures["phase_error_ps"][::10]))
+    fb.figure("freq_err_ppm", figures["freq_err_ppm"])
+    fb.figure("hold_ps", figures["hold_ps"])
+    fb.figure("settled", int(settled))
+    fb.figure("transistor_settled", int(settled and all_transistors))
+    fb.figure("settle_cpu_s", cpu)
+
+    # ten cycles from lock on transistors alone, at both count channels
+    count_ok = sign_ok = True
+    setup = corner_setup(folder, header, netlist_text, params, [])
+    for channel in COUNT_CHANNELS:
+        preset = presets[channel]
+        run_setup = dict(setup, **preset)
+        name = f"count_{channel[0]}"
+        transistor_setup = run_setup
+        first = release_edge(folder, transistor_setup, channel, False, None)
+        ref_delay = first - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
+        vectors, _ = run_loop(folder, name, transistor_setup, channel, ref_delay, first - T_REF / 2,
+                              first + (COUNT_CYCLES + 1.5) * T_REF, False)
+        figures = count_figures(vectors, vdd, transistor_setup, first)
+        print(f"count run N = {channel[0]}: counts {' '.join(map(str, figures['counts']))}; "
+              f"ratios {' '.join(map(str, figures['ratios']))}", flush=True)
+        print(f"count run N = {channel[0]}: phase error ps {' '.join(f'{v:.1f}' for v in figures['errors_ps'])}; "
+              f"net charge fC {' '.join(f'{v:.2f}' for v in figures['charges_fc'])}", flush=True)
+        count_ok &= figures["count_ok"]
+        sign_ok &= figures["sign_ok"]
+    fb.figure("count_ok", int(count_ok))
+    fb.figure("sign_ok", int(sign_ok))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "power"):
+        sys.exit("usage: loop.py model|loop|power")
+    try:
+        main(sys.argv[1])
+    except fb.BenchError as error:
+        print(f"{sys.argv[1]} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

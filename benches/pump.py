@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+"""PFD least pulse, pump currents, up/dn mismatch and leakage; `mismatch` runs fixed seeds."""
+
+import re
+import sys
+from functools import partial
+
+import numpy as np
+
+import flam_bench as fb
+
+SEEDS = range(1, 21)
+SIGMA_V = 0.015
+MISMATCH_TRIMS = (0, 4, 7)
+NOMINAL_TRIMS = range(8)
+MID_TRIM = 4
+
+# vctrl is ramped 0.4 V in 1 us: the output's few fF then carry under 10 pA
+RAMP_START_S = 0.2e-6
+RAMP_STOP_S = 1.2e-6
+RAMP_LOW_V = 0.15
+RAMP_HIGH_V = 0.55
+GRID_V = np.round(np.arange(0.2, 0.5001, 0.025), 3)
+MATCH_LOW_V = 0.2
+MATCH_HIGH_V = 0.45
+EDGE_V = 0.5
+ICP_AT_V = 0.35
+
+LEAK_HOLD_S = 0.2e-6
+LEAK_LEVELS_V = (0.2, 0.35, 0.5)
+
+PERIOD_S = 4e-9
+REF_EDGE_S = 20e-12
+REF_SOURCE_OHM = 200
+FIRST_EDGE_S = 2e-9
+CYCLES = 10
+SETTLE_CYCLES = 4
+
+# The OSDI devices stall the step at some switch edges on one step sequence and not on a
+# neighbouring one. At the cold corners the idle switches' source nodes sit between two
+# devices that are off, and the operating point then needs a shunt on every node: 10 pS,
+# else 100 pS. Each node tied to vctrl then draws about vctrl times that conductance, which
+# a leakage reading includes; the log names the shunt wherever one was used. The rungs
+# are tried in turn, every step without a shunt first.
+DC_STEPS = ("200p", "100p", "50p")
+LEAK_STEPS = ("200p", "100p", "50p", "20p", "10p")
+PULSE_STEPS = ("1p", "0.8p", "1.5p", "0.6p")
+OP_OPTIONS = ("", "rshunt=1e11", "rshunt=1e10")
+OP_LABELS = ("", " and a 10 pS node shunt", " and a 100 pS node shunt")
+STEP_TROUBLE = ("timestep too small", "operating point could not", "transient op failed")
+
+DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+NEEDED = ("flam_pfd", "flam_cp")
+
+
+def cells_in(netlist):
+    """Lower-case names of the subcircuits a netlist defines."""
+    return {m.group(1).lower() for m in map(SUBCKT.match, netlist.splitlines()) if m}
+
+
+def with_offsets(netlist, draw):
+    """The netlist with delvtrand from draw() on every device statement, and the offsets."""
+    lines = netlist.splitlines()
+    out = []
+    offsets = []
+    pending = None
+    for line in lines + [""]:
+        if line.lstrip().startswith("+") and pending is not None:
+            pending.append(line)
+            continue
+        if pending is not None:
+            if "delvtrand" in " ".join(pending).lower():
+                raise fb.BenchError(f"device already carries an offset: {pending[0].strip()}")
+            offsets.append(draw())
+            pending[-1] = f"{pending[-1].rstrip()} delvtrand={offsets[-1]:.6g}"
+            out += pending
+            pending = None
+        if DEVICE.match(line):
+            pending = [line]
+        else:
+            out.append(line)
+    if not offsets:
+        raise fb.BenchError("the netlist has no device lines")
+    return "\n".join(out[:-1]) + "\n", offsets
+
+
+def ramp_currents(time, vctrl, current, sign=1.0):
+    """Current on GRID_V from a vctrl ramp, taken from the ramp's start onward."""
+    time = np.asarray(time, dtype=float)
+    keep = time >= RAMP_START_S
+    level = np.asarray(vctrl, dtype=float)[keep]
+    value = sign * np.asarray(current, dtype=float)[keep]
+    if len(level) < 2 or np.any(np.diff(level) < 0):
+        raise fb.BenchError("vctrl does not ramp upward over the run")
+    if level[0] > GRID_V[0] or level[-1] < GRID_V[-1]:
+        raise fb.BenchError(f"the ramp spans {level[0]:.3f} to {level[-1]:.3f} V only")
+    return np.interp(GRID_V, level, value)
+
+
+def mismatch_pct(up, dn):
+    """(up - dn) over their mean, in percent, point by point."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise fb.BenchError("a pump current is zero or of the wrong sign")
+    return 200 * (up - dn) / (up + dn)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise fb.BenchError("no finite values to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def at_level(level):
+    index = np.nonzero(np.isclose(GRID_V, level))[0]
+    if len(index) != 1:
+        raise fb.BenchError(f"{level} V is not a grid point")
+    return int(index[0])
+
+
+def in_band(low=MATCH_LOW_V, high=MATCH_HIGH_V):
+    return (GRID_V >= low - 1e-9) & (GRID_V <= high + 1e-9)
+
+
+def pulse_widths(time, wave, level, start):
+    """Widths of the high pulses that rise after `start`."""
+    rises = fb.crossings(time, wave, level, "rise")
+    falls = fb.crossings(time, wave, level, "fall")
+    widths = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if not widths:
+        raise fb.BenchError("no complete pulse after the settling time")
+    return np.array(widths)
+
+
+def cycle_charges(time, current, first, period, count):
+    """Charge of each window [first + k period, first + (k + 1) period)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if first < time[0] or first + count * period > time[-1]:
+        raise fb.BenchError("the run does not cover the charge windows")
+    charges = []
+    for k in range(count):
+        start = first + k * period
+        grid = np.union1d(time[(time > start) & (time < start + period)], [start, start + period])
+        charges.append(np.trapezoid(np.interp(grid, time, current), grid))
+    return np.array(charges)
+
+
+def values_at(time, signal, moments):
+    time = np.asarray(time, dtype=float)
+    if min(moments) < time[0] or max(moments) > time[-1]:
+        raise fb.BenchError("a sampling time lies outside the run")
+    return np.interp(moments, time, signal)
+
+
+def trim_sources(trim):
+    bits = "".join(f"Vt{k} t{k} 0 {{vdd}}\n" if (trim >> k) & 1 else f"Vt{k} t{k} 0 0\n"
+                   for k in range(3))
+    return bits
+
+
+def bias_lines(cells):
+    """The real bias where the netlist has it, with the ring's input as its second load."""
+    if "flam_bias" in cells:
+        return ("Xbias vdd 0 en_bias iu iu_ring vlo vmid vhi vwl vwh flam_bias\n"
+                "Nring_top ring_mid iu_ring vdd vdd pmos_slvt nfin=8\n"
+                "Nring_bot iu_ring iu_ring ring_mid vdd pmos_slvt nfin=8\n"
+                "Cw_iu_ring iu_ring 0 {cwire}\nCw_ring_mid ring_mid 0 {cwire}\n")
+    return "Riu iu 0 {82.5k*rscale}\n"
+
+
+def dc_deck(header, netlist, cells, trim, vdd, step, options):
+    """Up then dn held on, vctrl ramped by a source, each run from its own operating point."""
+    ramp = (f"PWL(0 {RAMP_LOW_V} {RAMP_START_S:.4e} {RAMP_LOW_V} "
+            f"{RAMP_STOP_S:.4e} {RAMP_HIGH_V})")
+    return f"""* pump currents against vctrl, trim {trim}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 {{vdd}}
+Ven en 0 {{vdd}}
+{bias_lines(cells)}{trim_sources(trim)}Vup up 0 {{vdd}}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Vhold vctrl 0 {ramp}
+Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Cw_iu iu 0 {{cwire}}
+.options method=trap {options}
+.control
+tran 5n {RAMP_STOP_S:.4e} 0 {step}
+wrdata pump_up.txt v(vctrl) i(vhold)
+alter Vup dc=0
+alter Vupb dc={vdd}
+alter Vdn dc={vdd}
+alter Vdnb dc=0
+tran 5n {RAMP_STOP_S:.4e} 0 {step}
+wrdata pump_dn.txt v(vctrl) i(vhold)
+echo {fb.DONE_MARK}
+.endc
+.end
+"""
+
+
+def leak_deck(header, netlist, cells, step, options):
+    """Both inputs idle: vctrl held at each level, then again with en low."""
+    points = []
+    moment = 0.0
+    for level in LEAK_LEVELS_V + LEAK_LEVELS_V[::-1]:
+        points += [(moment, level), (moment + LEAK_HOLD_S - 20e-9, level)]
+        moment += LEAK_HOLD_S
+    points.append((moment, LEAK_LEVELS_V[0]))
+    vctrl = "PWL(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
+    off = len(LEAK_LEVELS_V) * LEAK_HOLD_S
+    return f"""* pump leakage, idle and disabled
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 {{vdd}}
+Ven en 0 PWL(0 {{vdd}} {off - 15e-9:.5e} {{vdd}} {off - 10e-9:.5e} 0)
+{bias_lines(cells)}{trim_sources(7)}Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Vhold vctrl 0 {vctrl}
+Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Cw_iu iu 0 {{cwire}}
+.options method=trap {options}
+.control
+tran 5n {moment:.5e} 0 {step}
+wrdata pump_leak.txt i(vhold)
+echo {fb.DONE_MARK}
+.endc
+.end
+"""
+
+
+def pulse_deck(header, netlist, cells, vdd, step, options):
+    """Reference and feedback edges together, each through the pad's source resistance; the
+    pump at mid trim loads the PFD, and vctrl is held."""
+    stop = FIRST_EDGE_S + CYCLES * PERIOD_S
+    high = PERIOD_S / 2 - REF_EDGE_S
+    clock = f"PULSE(0 {{vdd}} {FIRST_EDGE_S:.4e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} {high:.4e} {PERIOD_S:.4e})"
+    return f"""* least PFD pulse and the pump's net charge in lock
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 {{vdd}}
+Ven en 0 {{vdd}}
+{bias_lines(cells)}{trim_sources(MID_TRIM)}Vref ref_source 0 {clock}
+Vfb fb_source 0 {clock}
+Rref ref_source ref {REF_SOURCE_OHM}
+Rfb fb_source fb {REF_SOURCE_OHM}
+Xpfd vdd 0 en ref fb up upb dn dnb flam_pfd
+Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vhold vctrl 0 {ICP_AT_V}
+Cw_iu iu 0 {{cwire}}
+Cw_ref ref 0 {{cwire}}
+Cw_fb fb 0 {{cwire}}
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+* the cells start idle: with both clocks low their outputs hold either state
+.ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.arm_ref)={vdd} v(xpfd.arm_fb)={vdd}
+.options method=trap {options}
+.control
+tran 1p {stop:.4e} 0 {step}
+wrdata pump_pulse.txt v(up) v(dn) i(vhold)
+echo {fb.DONE_MARK}
+.endc
+.end
+"""
+
+
+def run_steps(folder, name, deck, steps, outputs):
+    """Run deck(step, options) on each rung until one gives a clean log."""
+    failure = None
+    rungs = [(step, options, label) for options, label in zip(OP_OPTIONS, OP_LABELS)
+             for step in steps]
+    for attempt, (step, options, label) in enumerate(rungs):
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        try:
+            fb.run_deck(folder, name, deck(step, options))
+            if attempt:
+                print(f"note: {name} ran at a {step} step limit{label} after {attempt}"
+                      " stalled runs")
+            return
+        except fb.BenchError as error:
+            if not any(word in str(error).lower() for word in STEP_TROUBLE):
+                raise
+            failure = error
+    raise failure
+
+
+def dc_currents(folder, header, netlist, cells, trim, vdd, name):
+    deck = partial(dc_deck, header, netlist, cells, trim, vdd)
+    run_steps(folder, name, deck, DC_STEPS, ("pump_up.txt", "pump_dn.txt"))
+    time, (vctrl, current) = fb.read_wrdata(folder / "pump_up.txt", 2)
+    up = ramp_currents(time, vctrl, current, 1.0)
+    time, (vctrl, current) = fb.read_wrdata(folder / "pump_dn.txt", 2)
+    dn = ramp_currents(time, vctrl, current, -1.0)
+    return up, dn
+
+
+def leakage(folder, header, netlist, cells):
+    deck = partial(leak_deck, header, netlist, cells)
+    run_steps(folder, "pump_leak", deck, LEAK_STEPS, ("pump_leak.txt",))
+    time, (current,) = fb.read_wrdata(folder / "pump_leak.txt", 1)
+    ends = [(k + 1) * LEAK_HOLD_S - 21e-9 for k in range(2 * len(LEAK_LEVELS_V))]
+    return values_at(time, current, ends)
+
+
+def pulses(folder, header, netlist, cells, vdd):
+    deck = partial(pulse_deck, header, netlist, cells, vdd)
+    run_steps(folder, "pump_pulse", deck, PULSE_STEPS, ("pump_pulse.txt",))
+    time, (up, dn, current) = fb.read_wrdata(folder / "pump_pulse.txt", 3)
+    start = FIRST_EDGE_S + SETTLE_CYCLES * PERIOD_S - PERIOD_S / 4
+    up_widths = pulse_widths(time, up, vdd / 2, start)
+    dn_widths = pulse_widths(time, dn, vdd / 2, start)
+    count = CYCLES - SETTLE_CYCLES - 1
+    charges = cycle_charges(time, current, start, PERIOD_S, count)
+    return up_widths, dn_widths, charges
+
+
+def nominal(folder, header, netlist, cells, vdd):
+    up_widths, dn_widths, charges = pulses(folder, header, netlist, cells, vdd)
+    fb.figure("pfd_min_pulse_ps", 1e12 * min(up_widths.min(), dn_widths.min()))
+    fb.figure("pfd_up_pulse_ps", 1e12 * up_widths.mean())
+    fb.figure("pfd_dn_pulse_ps", 1e12 * dn_widths.mean())
+    fb.figure("lock_charge_fc", 1e15 * charges.mean())
+
+    band = in_band()
+    mid = at_level(ICP_AT_V)
+    edge = at_level(EDGE_V)
+    worst_band = []
+    worst_edge = []
+    for trim in NOMINAL_TRIMS:
+        up, dn = dc_currents(folder, header, netlist, cells, trim, vdd, f"pump_dc_t{trim}")
+        split = mismatch_pct(up, dn)
+        worst_band.append(worst(split[band]))
+        worst_edge.append(split[edge])
+        mean = (up[mid] + dn[mid]) / 2
+        if trim == MID_TRIM:
+            fb.figure("icp_up_ua", 1e6 * up[mid])
+            fb.figure("icp_dn_ua", 1e6 * dn[mid])
+            flat = (up + dn)[in_band(0.25, 0.45)] / (2 * mean) - 1
+            fb.figure("icp_flatness_pct", 100 * worst(flat))
+        if trim == min(NOMINAL_TRIMS):
+            fb.figure("icp_min_ua", 1e6 * mean)
+        if trim == max(NOMINAL_TRIMS):
+            fb.figure("icp_max_ua", 1e6 * mean)
+    fb.figure("mismatch_max_pct", abs(worst(worst_band)))
+    fb.figure("mismatch_0v5_pct", abs(worst(worst_edge)))
+
+    leaks = leakage(folder, header, netlist, cells)
+    half = len(LEAK_LEVELS_V)
+    fb.figure("leak_idle_na", 1e9 * abs(worst(leaks[:half])))
+    fb.figure("leak_off_na", 1e9 * abs(worst(leaks[half:])))
+    fb.figure("leak_na", 1e9 * abs(worst(leaks)))
+
+
+def mismatch(folder, header, netlist_text, cells, vdd):
+    """Worst up/dn mismatch of each seed over the band and the trims, and the mid-trim current
+    against the run without offsets."""
+    band = in_band()
+    mid = at_level(ICP_AT_V)
+    clean = folder / "pump_cells.sp"
+    clean.write_text(netlist_text)
+    up, dn = dc_currents(folder, header, clean, cells, MID_TRIM, vdd, "pump_dc_clean")
+    reference = (up[mid] + dn[mid]) / 2
+    drawn = []
+    worst_split = []
+    current_error = []
+    for seed in SEEDS:
+        generator = np.random.default_rng(seed)
+        text, offsets = with_offsets(netlist_text, lambda: float(generator.normal(0.0, SIGMA_V)))
+        drawn += offsets
+        sample = folder / f"pump_cells_{seed}.sp"
+        sample.write_text(text)
+        splits = []
+        for trim in MISMATCH_TRIMS:
+            up, dn = dc_currents(folder, header, sample, cells, trim, vdd,
+                                  f"pump_dc_s{seed}_t{trim}")
+            splits.append(worst(mismatch_pct(up, dn)[band]))
+            if trim == MID_TRIM:
+                current_error.append((up[mid] + dn[mid]) / (2 * reference) - 1)
+        worst_split.append(worst(splits))
+    fb.figure("mismatch_worst_pct", abs(worst(worst_split)))
+    fb.figure("mismatch_rms_pct", float(np.sqrt(np.mean(np.square(worst_split)))))
+    fb.figure("icp_spread_pct", 100 * abs(worst(current_error)))
+    fb.figure("mismatch_samples", len(worst_split))
+    fb.figure("vt_sigma_mv", 1e3 * float(np.std(drawn)))
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else "nominal"
+    if mode not in ("nominal", "mismatch"):
+        raise fb.BenchError(f"unknown mode {mode}: nominal or mismatch")
+    header, netlist = fb.corner_files()
+    vdd = fb.corner_params(header.read_text())["vdd"]
+    netlist_text = netlist.read_text()
+    cells = cells_in(netlist_text)
+    for needed in NEEDED:
+        if needed not in cells:
+            raise fb.BenchError(f"the netlist has no subcircuit {needed}")
+    if "flam_bias" not in cells:
+        print("note: iu comes from a resistor stand-in, since the netlist has no flam_bias")
+    folder = fb.work_folder("pump").resolve()
+    if mode == "nominal":
+        nominal(folder, header.resolve(), netlist.resolve(), cells, vdd)
+    else:
+        mismatch(folder, header.resolve(), netlist_text, cells, vdd)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except fb.BenchError as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,107 @@
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+from flam_bench import BenchError  # noqa: E402
+
+NETLIST = """* cells
+.subckt flam_lf vdd vss vctrl vtune cal_lo cal_mid cal_hi vlo vmid vhi
+R1 vctrl c1_top {5.5k*rscale}
+C1 c1_top vss {44p*cscale}
+C2 vctrl vss {1.25p*cscale}
+Cw_c1_top c1_top vss {cwire}
+.ends flam_lf
+.subckt flam_div vdd vss clk d0 d1 d2 d3 d4 out
+Xinner vdd vss clk out flam_div_inner
+.ends flam_div
+"""
+
+
+def test_subckt_blocks_and_values():
+    blocks = loop.subckt_blocks(NETLIST)
+    assert set(blocks) == {"flam_lf", "flam_div"}
+    caps = loop.element_values(blocks["flam_lf"], "C", 1.15)
+    assert set(caps) == {"C1", "C2"}
+    assert caps["C1"] == ("c1_top", "vss", pytest.approx(44e-12 * 1.15))
+    assert loop.element_values(blocks["flam_lf"], "R", 0.85)["R1"][2] == pytest.approx(5.5e3 * 0.85)
+    with pytest.raises(BenchError):
+        loop.element_values("C9 a b 44p\n", "C", 1.0)
+
+
+def test_compose_cells_needs_every_block():
+    with pytest.raises(BenchError):
+        loop.compose_cells(NETLIST, [])
+    text = loop.compose_cells(NETLIST, [], required=("flam_lf",))
+    assert ".subckt flam_div" in text
+
+
+def test_preset_vtune_known_line():
+    curve = [(0.25, 4.9e9), (0.3, 5.0e9), (0.35, 5.1e9), (0.4, 5.2e9), (0.45, 5.3e9)]
+    vtune, kvco = loop.preset_vtune(curve, 5.0833e9)
+    assert vtune == pytest.approx(0.3 + 0.0833 / 2, abs=1e-4)
+    assert kvco == pytest.approx(2e9, rel=1e-6)
+    with pytest.raises(BenchError):
+        loop.preset_vtune(curve, 5.5e9)
+    with pytest.raises(BenchError):
+        loop.preset_vtune(list(reversed(curve)), 5.0833e9)
+
+
+def test_choose_trim_brackets_the_design_gain():
+    ratio = float(loop.N_DESIGN)
+    # at the design gain the 12-unit trim (t = 4) is exact; twice the gain asks the least current
+    assert loop.choose_trim(4e-6, loop.KVCO_DESIGN, ratio) == 4
+    assert loop.choose_trim(4e-6, 2 * loop.KVCO_DESIGN, ratio) == 0
+    assert loop.choose_trim(4e-6, 0.5 * loop.KVCO_DESIGN, ratio) == 7
+
+
+def test_local_repeat():
+    assert loop.local_repeat([20, 21, 20] * 10) == 3
+    assert loop.local_repeat([20, 21, 20, 20, 21, 20, 21, 19, 21] * 6) == 9
+    assert loop.local_repeat(list(range(40))) is None
+
+
+def synthetic_lock(error_ppm, slip_ps=0.0, cycles=200):
+    """Reference, divided and output edges of a locked loop at N + 1/3 with a given output
+    frequency error, and ratio bits that follow the repeating sequence."""
+    pattern = [20, 21, 20]
+    ratios = (pattern * (cycles // 3 + 2))[:cycles + 1]
+    f_out = float(loop.channel_frequency((20, 1, 3))) * (1 + error_ppm * 1e-6)
+    period = 1 / f_out
+    count = np.concatenate([[0], np.cumsum(ratios)])
+    fb_edges = count * period + 1e-9
+    ref_edges = np.arange(cycles + 1) * loop.T_REF + 1e-9
+    fb_edges[-20:] += slip_ps * 1e-12
+    out_edges = np.arange(int(count[-1]) + 1) * period + 1e-9
+    time = np.linspace(0, ref_edges[-1] + 2e-9, 400001)
+
+    def square(edges, high):
+        wave = np.zeros_like(time)
+        for edge in edges:
+            wave[(time >= edge) & (time < edge + high)] = 0.7
+        return wave
+
+    vectors = {"time": time, "v(ref)": square(ref_edges, 2e-9), "v(clkdiv)": square(fb_edges, 1e-9)}
+    phase = (time - 1e-9) / period
+    vectors["v(clkout)"] = 0.35 - 0.35 * np.sin(2 * np.pi * phase - np.pi)
+    index = np.clip(np.searchsorted(fb_edges, time, side="right") - 1, 0, len(ratios) - 1)
+    for bit in range(5):
+        vectors[f"v(d{bit})"] = ((np.array(ratios)[index] >> bit) & 1) * 0.7
+    return vectors
+
+
+@pytest.mark.parametrize("error_ppm", [0.0, 5.0, -8.0])
+def test_settle_figures_known_error(error_ppm):
+    figures = loop.settle_figures(synthetic_lock(error_ppm), (20, 1, 3), 0.7)
+    assert figures["repeat_cycles"] == 3
+    assert figures["window_cycles"] == 90
+    assert figures["freq_err_ppm"] == pytest.approx(abs(error_ppm), abs=0.2)
+
+
+def test_settle_figures_catch_a_phase_jump():
+    figures = loop.settle_figures(synthetic_lock(0.0, slip_ps=30.0), (20, 1, 3), 0.7)
+    assert figures["hold_ps"] == pytest.approx(30, abs=1)
