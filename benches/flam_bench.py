@@ -74,14 +74,22 @@ def run_deck(folder, name, text):
     log = Path(folder, f"{name}.log")
     deck.write_text(text)
     with open(log, "w") as out:
-        result = subprocess.run(
+        process = subprocess.Popen(
             ["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT
         )
+        # wait4 gives this run's own CPU time, also while other runs go on in other threads
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[str(deck)] = usage.ru_utime + usage.ru_stime
     log_text = log.read_text(errors="replace")
     check_log(log_text, f"{folder}/{name}.log")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode} on {deck}")
     return log_text
+
+
+# CPU seconds of each deck that run_deck ran, by the deck's path
+CPU_SECONDS = {}
 
 
 FATAL = (

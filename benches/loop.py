@@ -3,9 +3,9 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from fractions import Fraction
 from pathlib import Path
 
@@ -13,6 +13,7 @@ import numpy as np
 
 import flam_bench as fb
 import loop_measure as lm
+import pump
 import vco
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,14 +37,23 @@ LOOP_GAIN_DESIGN = ICP_DESIGN * KVCO_DESIGN / float(N_DESIGN)
 IU_NOMINAL = 4e-6
 
 STEPS_PER_CYCLE = 50
+# The kit's devices stall the step at some switching instants on one step sequence and not on a
+# neighbouring one ("timestep too small"). A stalled run is repeated at a finer step limit.
+STEP_LADDER = (STEPS_PER_CYCLE, 56, 64)
 SETTLE_NS = 1600
 COUNT_CYCLES = 10
 REF_EDGE_PS = 20
 REF_SOURCE_OHM = 200
 SUPPLY_RAMP_PS = 500
 
-# the pump is released this long after power-up, once bias, ring and buffers have settled
+# The phase detector is released this long after power-up (from zero, uic). The settling run
+# starts from a phase error and has 1.6 us to settle, so 60 ns of power-up serve it, and the
+# power run too. The
+# ten-cycle count runs start in lock and need the bias, the pump's replica loop and the filter's
+# vtune node settled: at 60 ns three of the first five cycles at ss_cold still carried up to
+# +4 fC of settling charge, so they release after 120 ns.
 RELEASE_AFTER = 60e-9
+COUNT_RELEASE_AFTER = 120e-9
 D_DELAY_PS = 500
 
 # the figures' window: whole repetitions of the ratio sequence, about this long, at the run's end
@@ -151,9 +161,28 @@ def preset_vtune(curve, target):
     return vtune_value, float(np.polyval(np.polyder(fit), vtune_value))
 
 
-def choose_trim(unit_current, kvco, ratio):
-    """Trim t whose Icp = Iu (8 + t) brings Icp Kvco / N nearest the filter's design value."""
-    gains = [unit_current * (8 + trim) * kvco / ratio for trim in range(8)]
+def pump_curves(folder, header, cells_file, vdd):
+    """Mean of the pump's up and down currents on pump.GRID_V, for each trim, from this
+    corner's pump; one DC run a trim serves every channel."""
+    cells = pump.cells_in(Path(cells_file).read_text())
+    curves = []
+    for trim in range(8):
+        up, dn = pump.dc_currents(folder, header, cells_file, cells, trim, vdd, f"pump_t{trim}")
+        curves.append((up + dn) / 2)
+    return curves
+
+
+def pump_currents(curves, vtune_value):
+    """Each trim's pump current at vtune, rising with the trim."""
+    currents = [float(np.interp(vtune_value, pump.GRID_V, curve)) for curve in curves]
+    if np.any(np.diff(currents) <= 0):
+        raise fb.BenchError("the pump's current does not rise with its trim")
+    return currents
+
+
+def choose_trim(currents, kvco, ratio):
+    """Trim whose Icp brings Icp Kvco / N nearest the filter's design value."""
+    gains = [current * kvco / ratio for current in currents]
     return int(np.argmin([abs(gain / LOOP_GAIN_DESIGN - 1) for gain in gains]))
 
 
@@ -243,10 +272,11 @@ R3 q3 p3 500
 """
 
 
-def loop_deck(setup, channel, ref_delay, release, stop, raw, divider_model, curve=None):
+def loop_deck(setup, channel, ref_delay, release, stop, raw, divider_model, curve=None,
+              steps=STEPS_PER_CYCLE):
     """A closed-loop deck at this corner: transistor top, or behavioural ring and divider."""
     band, trim, vtune_value = setup["band"], setup["trim"], setup["vtune"]
-    step = 1 / (STEPS_PER_CYCLE * float(channel_frequency(channel)))
+    step = 1 / (steps * float(channel_frequency(channel)))
     if divider_model:
         core = f"""* bias, PFD, pump and filter as in flam_pll; behavioural ring and divider
 Xbias vdd 0 en iu_cp iu_ring vlo vmid vhi vwl vwh flam_bias
@@ -297,8 +327,10 @@ Cw_ref ref 0 {{cwire}}
 {core}
 {logic_bridges(divider_model)}
 
-* filter preset at the calibrated vtune
-.ic v({prefix}vctrl)={vtune_value:.5f} v({prefix}xlf.c1_top)={vtune_value:.5f} v(vtune)={vtune_value:.5f}
+* filter preset at the calibrated vtune; every other node starts at zero with the supply (uic).
+* An operating point at zero supply fails at the cold corners, and the transient op that ngspice
+* then falls back on drops these initial values.
+.ic v({prefix}vctrl)={vtune_value:.5f} v({prefix}xlf.c1_top)={vtune_value:.5f} v({prefix}xlf.r3_end)={vtune_value:.5f} v(vtune)={vtune_value:.5f}
 
 * The step limit of 50 points a cycle, not the charge tolerance, sets the accuracy here: a
 * charge tolerance below the nodes' charges slows the run five times.
@@ -306,7 +338,7 @@ Cw_ref ref 0 {{cwire}}
 .save {saves}
 .control
 set filetype=binary
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
+tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
 write {raw} {saves}
 rusage totcputime
 echo {fb.DONE_MARK}
@@ -325,22 +357,41 @@ def channel_frequency(channel):
 def run_loop(folder, name, setup, channel, ref_delay, release, stop, divider_model, curve=None):
     compile_logic(folder, channel, divider_model)
     raw = f"{name}.raw"
-    deck = loop_deck(setup, channel, ref_delay, release, stop, raw, divider_model, curve)
-    log = fb.run_deck(folder, name, deck)
+    for attempt, steps in enumerate(STEP_LADDER):
+        deck = loop_deck(setup, channel, ref_delay, release, stop, raw, divider_model, curve, steps)
+        try:
+            log = fb.run_deck(folder, name, deck)
+            break
+        except fb.BenchError as error:
+            if "timestep too small" not in str(error).lower() or steps == STEP_LADDER[-1]:
+                raise
+            print(f"note: run {name} stalled at {steps} steps a ring cycle ({error}); "
+                  "repeated at a finer step", flush=True)
+    if attempt:
+        print(f"note: run {name} ran at {steps} steps a ring cycle", flush=True)
     vectors = fb.read_raw(folder / raw)
+    check_preset(vectors, setup["vtune"], name)
     return vectors, log
 
 
-def release_edge(folder, setup, channel, divider_model, curve):
-    """The first divided edge after power-up has settled, from a run with the pump held off.
+def check_preset(vectors, vtune_value, name, tolerance=0.005):
+    """The run must start from the filter's preset: a dropped initial condition fails it."""
+    start = float(vectors["v(vtune)"][0])
+    if abs(start - vtune_value) > tolerance:
+        raise fb.BenchError(f"run {name} started with vtune at {start:.4f} V, not the preset "
+                            f"{vtune_value:.4f} V")
+
+
+def release_edge(folder, setup, channel, divider_model, curve, after):
+    """The first divided edge `after` seconds from power-up, from a run with the pump held off.
 
     The reference is placed against this edge and the pump released half a period before it.
     The run also checks that the preset ring runs near the channel's frequency."""
-    stop = RELEASE_AFTER + 1.5 * T_REF
+    stop = after + 1.5 * T_REF
     vectors, _ = run_loop(folder, "prerun", setup, channel, 1.0, stop, stop, divider_model, curve)
     edges = fb.crossings(vectors["time"], vectors["v(clkdiv)"], setup["vdd"] / 2, "rise")
-    late = edges[edges > RELEASE_AFTER]
-    settled = edges[edges > RELEASE_AFTER - 6 * T_REF]
+    late = edges[edges > after]
+    settled = edges[edges > after - 6 * T_REF]
     if len(late) < 1 or len(settled) < 6:
         raise fb.BenchError("too few divided edges after power-up: the ring or divider did not start")
     period = (settled[-1] - settled[0]) / (len(settled) - 1)
@@ -442,9 +493,10 @@ def power_run(folder, header, netlist_text, params, preset):
     """Supply power of the whole core, in lock at 6.0 GHz with the divider at 24, over whole
     reference cycles after the pump's release."""
     setup = dict(corner_setup(folder, header, netlist_text, params, []), **preset)
-    first = release_edge(folder, setup, POWER_CHANNEL, False, None)
+    first = release_edge(folder, setup, POWER_CHANNEL, False, None, RELEASE_AFTER)
     ref_delay = first - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
-    stop = first + (POWER_CYCLES + 2) * T_REF
+    # the stop time as the deck writes it (seven digits), so the end check compares like with like
+    stop = float(f"{first + (POWER_CYCLES + 2) * T_REF:.6e}")
     vectors, _ = run_loop(folder, "power", setup, POWER_CHANNEL, ref_delay, first - T_REF / 2, stop, False)
     time = vectors["time"]
     window = (time >= stop - POWER_CYCLES * T_REF)
@@ -461,7 +513,7 @@ def power_run(folder, header, netlist_text, params, preset):
 
 # ---------------------------------------------------------------- main
 
-def corner_setup(folder, header, netlist_text, params, standins, ring_curve=None):
+def corner_setup(folder, header, netlist_text, params, standins, ring_curve=None, pump_unit=IU_NOMINAL):
     cells = folder / "cells.spice"
     cells.write_text(compose_cells(netlist_text, standins, ring_curve=ring_curve))
     blocks = subckt_blocks(netlist_text)
@@ -475,7 +527,7 @@ def corner_setup(folder, header, netlist_text, params, standins, ring_curve=None
         if ground != "vss":
             raise fb.BenchError(f"flam_lf's {name} does not return to vss")
         filter_caps.append((top_nets.get(node, f"xpll.xlf.{node}"), value))
-    stand_in_params = (f".param cp_unit_up={IU_NOMINAL} cp_unit_dn={IU_NOMINAL}\n"
+    stand_in_params = (f".param cp_unit_up={pump_unit:.5g} cp_unit_dn={pump_unit:.5g}\n"
                        f".param lf_r1={resistors['R1'][2] / params['rscale']:.6g} "
                        f"lf_c1={caps['C1'][2] / params['cscale']:.6g} "
                        f"lf_c2={caps['C2'][2] / params['cscale']:.6g} "
@@ -492,25 +544,33 @@ def main(mode):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     netlist_text = netlist.read_text()
     folder = fb.work_folder(mode)
-    standins = [name for name in os.environ.get("FLAM_STANDINS", "").split(",") if name]
+    # The settling run is whole transistors at tt (lock_typical). At the other corners it runs
+    # with the ring and divider as behavioural stand-ins fitted to this corner's ring: five whole
+    # runs of about 15 CPU minutes each do not fit CI's time, and lock_corners allows the fit
+    # where the whole run exceeds 30 minutes. The count runs are transistors at every corner.
+    default = "" if corner == "tt" else "flam_vco,flam_div"
+    standins = [name for name in os.environ.get("FLAM_STANDINS", default).split(",") if name]
     if "flam_div" in standins and "flam_vco" not in standins:
         raise fb.BenchError("the divider's stand-in needs the ring's stand-in too")
 
     # ring: band and vtune for each channel, from this corner's blocks
     ring_cells = folder / "ring_cells.spice"
-    ring_cells.write_text(compose_cells(netlist_text, [], ("flam_bias", "flam_vco", "flam_buf")))
+    ring_cells.write_text(compose_cells(netlist_text, [], ("flam_bias", "flam_vco", "flam_buf", "flam_cp")))
     presets = {}
     channels = {"model": [SETTLE_CHANNEL], "loop": [SETTLE_CHANNEL, *COUNT_CHANNELS],
                 "power": [POWER_CHANNEL]}[mode]
+    curves = pump_curves(folder, header, ring_cells, vdd)
     for channel in dict.fromkeys(channels):
         target = float(channel_frequency(channel))
         band = choose_band(folder, header, ring_cells, vdd, target)
         curve = tuning_curve(folder, header, ring_cells, vdd, band, target)
         vtune_value, kvco = preset_vtune(curve, target)
-        trim = choose_trim(IU_NOMINAL, kvco, float(Fraction(channel[0]) + Fraction(channel[1], channel[2])))
-        presets[channel] = dict(band=band, vtune=vtune_value, kvco=kvco, trim=trim, curve=curve)
+        currents = pump_currents(curves, vtune_value)
+        trim = choose_trim(currents, kvco, float(Fraction(channel[0]) + Fraction(channel[1], channel[2])))
+        presets[channel] = dict(band=band, vtune=vtune_value, kvco=kvco, trim=trim, curve=curve,
+                                icp=currents[trim])
         print(f"channel {channel[0]} {channel[1]}/{channel[2]}: band {band}, vtune {vtune_value:.4f} V, "
-              f"Kvco {kvco / 1e9:.3f} GHz per V, trim {trim}", flush=True)
+              f"Kvco {kvco / 1e9:.3f} GHz per V, trim {trim}, Icp {currents[trim] * 1e6:.2f} uA", flush=True)
 
     if mode == "power":
         fb.figure("total_mw", power_run(folder, header, netlist_text, params, presets[POWER_CHANNEL]))
@@ -521,56 +581,74 @@ def main(mode):
     fb.figure("preset_vtune_v", settle["vtune"])
     fb.figure("preset_band", settle["band"])
     fb.figure("preset_trim", settle["trim"])
+    fb.figure("preset_icp_ua", settle["icp"] * 1e6)
     if mode == "model":
         return
 
-    # settling run: reference a quarter period late against the first divided edge
-    setup = corner_setup(folder, header, netlist_text, params, standins, settle["curve"])
-    run_setup = dict(setup, **settle)
-    divider_model = "flam_div" in standins
-    curve = settle["curve"]
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    first = release_edge(folder, run_setup, SETTLE_CHANNEL, divider_model, curve)
-    ref_delay = first + T_REF / 4 - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
-    vectors, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL, ref_delay, first - T_REF / 2,
-                          first + SETTLE_NS * 1e-9, divider_model, curve)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu
-    figures = settle_figures(vectors, SETTLE_CHANNEL, vdd)
+    # The settling run and the ten-cycle count runs go on side by side, each in its own folder;
+    # the count runs need only the presets.
+    count_folder = folder / "count"
+    count_folder.mkdir(exist_ok=True)
+    fb.write_spiceinit(count_folder)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        counting = pool.submit(count_runs, count_folder, header, netlist_text, params, presets)
+        settle_figures_, cpu = settling_run(folder, header, netlist_text, params, settle, standins)
+        count_ok, sign_ok = counting.result()
+
+    figures = settle_figures_
     settled = figures["freq_err_ppm"] <= FREQ_LIMIT_PPM and figures["hold_ps"] <= HOLD_LIMIT_PS
     all_transistors = not standins
     composition = "transistors throughout" if all_transistors else "stand-ins for " + " ".join(standins)
     print(f"settling run at {corner}: {composition}; {SETTLE_NS} ns, reference a quarter period late; "
           f"window of {figures['window_cycles']} reference cycles from {figures['window_start_ns']:.1f} ns, "
           f"whole repetitions of the {figures['repeat_cycles']}-cycle ratio sequence; "
-          f"CPU {cpu:.0f} s", flush=True)
+          f"CPU of its prerun and run {cpu:.0f} s", flush=True)
     print("phase error every 10th cycle, ps: " + " ".join(f"{value:.1f}" for value in figures["phase_error_ps"][::10]))
     fb.figure("freq_err_ppm", figures["freq_err_ppm"])
     fb.figure("hold_ps", figures["hold_ps"])
     fb.figure("settled", int(settled))
     fb.figure("transistor_settled", int(settled and all_transistors))
     fb.figure("settle_cpu_s", cpu)
+    fb.figure("count_ok", int(count_ok))
+    fb.figure("sign_ok", int(sign_ok))
 
-    # ten cycles from lock on transistors alone, at both count channels
+
+def settling_run(folder, header, netlist_text, params, settle, standins):
+    """The settling run from the presets, the reference a quarter period late against the first
+    divided edge. Returns its figures and the CPU seconds of its prerun and run."""
+    setup = corner_setup(folder, header, netlist_text, params, standins, settle["curve"],
+                         settle["icp"] / (8 + settle["trim"]))
+    run_setup = dict(setup, **settle)
+    divider_model = "flam_div" in standins
+    curve = settle["curve"]
+    first = release_edge(folder, run_setup, SETTLE_CHANNEL, divider_model, curve, RELEASE_AFTER)
+    ref_delay = first + T_REF / 4 - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
+    vectors, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL, ref_delay, first - T_REF / 2,
+                          first + SETTLE_NS * 1e-9, divider_model, curve)
+    cpu = sum(fb.CPU_SECONDS[str(folder / f"{name}.sp")] for name in ("prerun", "settle"))
+    return settle_figures(vectors, SETTLE_CHANNEL, params["vdd"]), cpu
+
+
+def count_runs(folder, header, netlist_text, params, presets):
+    """Ten cycles from lock on transistors alone at each count channel."""
+    vdd = params["vdd"]
     count_ok = sign_ok = True
     setup = corner_setup(folder, header, netlist_text, params, [])
     for channel in COUNT_CHANNELS:
-        preset = presets[channel]
-        run_setup = dict(setup, **preset)
+        run_setup = dict(setup, **presets[channel])
         name = f"count_{channel[0]}"
-        transistor_setup = run_setup
-        first = release_edge(folder, transistor_setup, channel, False, None)
+        first = release_edge(folder, run_setup, channel, False, None, COUNT_RELEASE_AFTER)
         ref_delay = first - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
-        vectors, _ = run_loop(folder, name, transistor_setup, channel, ref_delay, first - T_REF / 2,
+        vectors, _ = run_loop(folder, name, run_setup, channel, ref_delay, first - T_REF / 2,
                               first + (COUNT_CYCLES + 1.5) * T_REF, False)
-        figures = count_figures(vectors, vdd, transistor_setup, first)
+        figures = count_figures(vectors, vdd, run_setup, first)
         print(f"count run N = {channel[0]}: counts {' '.join(map(str, figures['counts']))}; "
-              f"ratios {' '.join(map(str, figures['ratios']))}", flush=True)
-        print(f"count run N = {channel[0]}: phase error ps {' '.join(f'{v:.1f}' for v in figures['errors_ps'])}; "
+              f"ratios {' '.join(map(str, figures['ratios']))}; "
+              f"phase error ps {' '.join(f'{v:.1f}' for v in figures['errors_ps'])}; "
               f"net charge fC {' '.join(f'{v:.2f}' for v in figures['charges_fc'])}", flush=True)
         count_ok &= figures["count_ok"]
         sign_ok &= figures["sign_ok"]
-    fb.figure("count_ok", int(count_ok))
-    fb.figure("sign_ok", int(sign_ok))
+    return count_ok, sign_ok
 
 
 if __name__ == "__main__":

@@ -26,7 +26,10 @@ MATCH_HIGH_V = 0.45
 EDGE_V = 0.5
 ICP_AT_V = 0.35
 
-LEAK_HOLD_S = 0.2e-6
+# The pump is disabled 5 ns into a leakage run and the current read at its end: the
+# floating source nodes settle to within 0.5 nA in 300 ns at ff_hot.
+LEAK_OFF_S = 5e-9
+LEAK_STOP_S = 400e-9
 LEAK_LEVELS_V = (0.2, 0.35, 0.5)
 
 PERIOD_S = 4e-9
@@ -43,7 +46,7 @@ SETTLE_CYCLES = 4
 # a leakage reading includes; the log names the shunt wherever one was used. The rungs
 # are tried in turn, every step without a shunt first.
 DC_STEPS = ("200p", "100p", "50p")
-LEAK_STEPS = ("200p", "100p", "50p", "20p", "10p")
+LEAK_STEPS = ("200p", "100p", "50p", "20p")
 PULSE_STEPS = ("1p", "0.8p", "1.5p", "0.6p")
 OP_OPTIONS = ("", "rshunt=1e11", "rshunt=1e10")
 OP_LABELS = ("", " and a 10 pS node shunt", " and a 100 pS node shunt")
@@ -210,32 +213,26 @@ echo {fb.DONE_MARK}
 """
 
 
-def leak_deck(header, netlist, cells, step, options):
-    """Both inputs idle: vctrl held at each level, then again with en low."""
-    points = []
-    moment = 0.0
-    for level in LEAK_LEVELS_V + LEAK_LEVELS_V[::-1]:
-        points += [(moment, level), (moment + LEAK_HOLD_S - 20e-9, level)]
-        moment += LEAK_HOLD_S
-    points.append((moment, LEAK_LEVELS_V[0]))
-    vctrl = "PWL(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
-    off = len(LEAK_LEVELS_V) * LEAK_HOLD_S
-    return f"""* pump leakage, idle and disabled
+def leak_deck(header, netlist, cells, level, disabled, step, options):
+    """Both inputs idle and vctrl held at `level`; en falls early in the run when `disabled`."""
+    enable = (f"PWL(0 {{vdd}} {LEAK_OFF_S:.4e} {{vdd}} {LEAK_OFF_S + 5e-9:.4e} 0)"
+              if disabled else "{vdd}")
+    return f"""* pump leakage at {level} V, {'disabled' if disabled else 'idle'}
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
 Ven_bias en_bias 0 {{vdd}}
-Ven en 0 PWL(0 {{vdd}} {off - 15e-9:.5e} {{vdd}} {off - 10e-9:.5e} 0)
+Ven en 0 {enable}
 {bias_lines(cells)}{trim_sources(7)}Vup up 0 0
 Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
-Vhold vctrl 0 {vctrl}
+Vhold vctrl 0 {level}
 Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
 .options method=trap {options}
 .control
-tran 5n {moment:.5e} 0 {step}
+tran 1n {LEAK_STOP_S:.4e} 0 {step}
 wrdata pump_leak.txt i(vhold)
 echo {fb.DONE_MARK}
 .endc
@@ -313,11 +310,16 @@ def dc_currents(folder, header, netlist, cells, trim, vdd, name):
 
 
 def leakage(folder, header, netlist, cells):
-    deck = partial(leak_deck, header, netlist, cells)
-    run_steps(folder, "pump_leak", deck, LEAK_STEPS, ("pump_leak.txt",))
-    time, (current,) = fb.read_wrdata(folder / "pump_leak.txt", 1)
-    ends = [(k + 1) * LEAK_HOLD_S - 21e-9 for k in range(2 * len(LEAK_LEVELS_V))]
-    return values_at(time, current, ends)
+    """Current into vctrl at each level, idle and then disabled."""
+    readings = []
+    for disabled in (False, True):
+        for level in LEAK_LEVELS_V:
+            deck = partial(leak_deck, header, netlist, cells, level, disabled)
+            name = f"pump_leak_{'off' if disabled else 'idle'}_{level}"
+            run_steps(folder, name, deck, LEAK_STEPS, ("pump_leak.txt",))
+            time, (current,) = fb.read_wrdata(folder / "pump_leak.txt", 1)
+            readings.append(float(values_at(time, current, [LEAK_STOP_S - 1e-9])[0]))
+    return np.array(readings)
 
 
 def pulses(folder, header, netlist, cells, vdd):

@@ -64,10 +64,16 @@ Nrep_dn3_d vrep vbn rep_dn3_b vss nmos_slvt nfin=1
 * diode, and the common-source device runs at the first stage's load density, so the
 * systematic offset stays below 1 mV over that range.
 Namp_tail amp_tail iu vdd vdd pmos_rvt nfin=1
+* four input devices a side: the offset is the mismatch's largest part at 0.2 and 0.45 V,
+* where the stacks' output conductance turns it into current
 Namp_in_n0 amp_ref vctrl amp_tail vdd pmos_slvt nfin=1
 Namp_in_n1 amp_ref vctrl amp_tail vdd pmos_slvt nfin=1
+Namp_in_n2 amp_ref vctrl amp_tail vdd pmos_slvt nfin=1
+Namp_in_n3 amp_ref vctrl amp_tail vdd pmos_slvt nfin=1
 Namp_in_p0 amp_out vrep amp_tail vdd pmos_slvt nfin=1
 Namp_in_p1 amp_out vrep amp_tail vdd pmos_slvt nfin=1
+Namp_in_p2 amp_out vrep amp_tail vdd pmos_slvt nfin=1
+Namp_in_p3 amp_out vrep amp_tail vdd pmos_slvt nfin=1
 Namp_ld_d0 amp_ref amp_ref vss vss nmos_slvt nfin=1
 Namp_ld_d1 amp_ref amp_ref vss vss nmos_slvt nfin=1
 Namp_ld_m0 amp_out amp_ref vss vss nmos_slvt nfin=1
@@ -80,11 +86,14 @@ Namp_cs_ld vbp iu vdd vdd pmos_rvt nfin=2
 Rzero amp_out amp_zero {40k*rscale}
 Ccomp amp_zero vbp {1p*cscale}
 Cvbp vbp vdd {100f*cscale}
+* 50 fF on vrep: through the zero resistor the loop otherwise oscillates near 5 GHz in some
+* offset samples at ff_cold
+Cvrep vrep vss {50f*cscale}
 Cvbn vbn vss {500f*cscale}
 
 * fixed group: eight units
-* sram up switch: 3 fins a unit give 0.3 nA a fin at ff_hot, and its idle leakage nearly
-* cancels the rvt dn switches' (2 fins a unit)
+* sram up switch: 0.3 to 0.4 nA a fin at the hot corners, and its idle leakage nearly
+* cancels the rvt dn switches' (2 fins a unit); 3 fins a unit also let it turn on as fast
 Nup_sw up_src upb vdd vdd pmos_sram nfin=24
 Ndn_sw dn_src dn vss vss nmos_rvt nfin=16
 * half-size dummies on the complements balance the PFD's loads and the switch charge

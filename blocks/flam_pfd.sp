@@ -31,7 +31,7 @@ Nboth_n1 both_n up_first both_mid vss nmos_rvt nfin=2
 Nboth_n2 both_mid dn_first vss vss nmos_rvt nfin=2
 Nboth_keep both_mid up_first vdd vdd pmos_rvt nfin=1
 
-* The resistor into the next gate sets about 15 ps of the 57 ps least pulse. It spreads only
+* The resistor into the next gate sets about 15 ps of the 55 ps least pulse. It spreads only
 * with the resistor, while the gates' part spreads 2:1 from ff_cold to ss_hot.
 Rdelay both_n delayed {30k*rscale}
 * 4 fins: drives the four clear and precharge gates of both cells
@@ -46,23 +46,21 @@ Nen_n en_n en vss vss nmos_rvt nfin=1
 * upb takes two inverters and up a pass gate and one inverter, so both leave up_n together
 Nup_first_p up_first up_n vdd vdd pmos_rvt nfin=4
 Nup_first_n up_first up_n vss vss nmos_rvt nfin=4
-* 4 fins: 24 fins of up switch and the trim gates' pass devices
+* 4 fins: up to 45 fins of up switch, through the trim pass gates
 Nupb_p upb up_first vdd vdd pmos_rvt nfin=4
 Nupb_n upb up_first vss vss nmos_rvt nfin=4
 Nup_pass_n up_pass vdd up_n vss nmos_rvt nfin=4
 Nup_pass_p up_pass vss up_n vdd pmos_rvt nfin=4
 Nup_p up up_pass vdd vdd pmos_rvt nfin=4
 Nup_n up up_pass vss vss nmos_rvt nfin=4
-* cross-coupled pair: up and upb cross within 1 ps of mid-supply
+* cross-coupled pair: up and upb cross mid-supply within 1.2 ps of each other
 Nup_tie_p1 up upb vdd vdd pmos_rvt nfin=2
 Nup_tie_n1 up upb vss vss nmos_rvt nfin=2
 Nup_tie_p2 upb up vdd vdd pmos_rvt nfin=2
 Nup_tie_n2 upb up vss vss nmos_rvt nfin=2
-* keeper: up_n floats while ref is low; the always-on halves keep the stacks' mid nodes tied
-Nup_keep_p1 up_keep_p vss vdd vdd pmos_rvt nfin=1
-Nup_keep_p2 up_n up_first up_keep_p vdd pmos_rvt nfin=1
-Nup_keep_n1 up_keep_n vdd vss vss nmos_rvt nfin=1
-Nup_keep_n2 up_n up_first up_keep_n vss nmos_rvt nfin=1
+* keeper: up_n floats while ref is low
+Nup_keep_p up_n up_first keep_p vdd pmos_rvt nfin=1
+Nup_keep_n up_n up_first keep_n vss nmos_rvt nfin=1
 
 * dn outputs
 Ndn_first_p dn_first dn_n vdd vdd pmos_rvt nfin=4
@@ -71,17 +69,19 @@ Ndnb_p dnb dn_first vdd vdd pmos_rvt nfin=4
 Ndnb_n dnb dn_first vss vss nmos_rvt nfin=4
 Ndn_pass_n dn_pass vdd dn_n vss nmos_rvt nfin=4
 Ndn_pass_p dn_pass vss dn_n vdd pmos_rvt nfin=4
-* 4 fins: 16 fins of dn switch and the trim gates' pass devices
+* 4 fins: up to 30 fins of dn switch, through the trim pass gates
 Ndn_p dn dn_pass vdd vdd pmos_rvt nfin=4
 Ndn_n dn dn_pass vss vss nmos_rvt nfin=4
 Ndn_tie_p1 dn dnb vdd vdd pmos_rvt nfin=2
 Ndn_tie_n1 dn dnb vss vss nmos_rvt nfin=2
 Ndn_tie_p2 dnb dn vdd vdd pmos_rvt nfin=2
 Ndn_tie_n2 dnb dn vss vss nmos_rvt nfin=2
-Ndn_keep_p1 dn_keep_p vss vdd vdd pmos_rvt nfin=1
-Ndn_keep_p2 dn_n dn_first dn_keep_p vdd pmos_rvt nfin=1
-Ndn_keep_n1 dn_keep_n vdd vss vss nmos_rvt nfin=1
-Ndn_keep_n2 dn_n dn_first dn_keep_n vss nmos_rvt nfin=1
+Ndn_keep_p dn_n dn_first keep_p vdd pmos_rvt nfin=1
+Ndn_keep_n dn_n dn_first keep_n vss nmos_rvt nfin=1
+
+* keepers' weak halves, always on, shared: they also keep the keepers' mid nodes tied
+Nkeep_p keep_p vss vdd vdd pmos_rvt nfin=1
+Nkeep_n keep_n vdd vss vss nmos_rvt nfin=1
 
 * wire
 Cw_en_ref en_ref vss {cwire}
@@ -101,10 +101,8 @@ Cw_reset reset vss {cwire}
 Cw_en_n en_n vss {cwire}
 Cw_up_first up_first vss {cwire}
 Cw_up_pass up_pass vss {cwire}
-Cw_up_keep_p up_keep_p vss {cwire}
-Cw_up_keep_n up_keep_n vss {cwire}
 Cw_dn_first dn_first vss {cwire}
 Cw_dn_pass dn_pass vss {cwire}
-Cw_dn_keep_p dn_keep_p vss {cwire}
-Cw_dn_keep_n dn_keep_n vss {cwire}
+Cw_keep_p keep_p vss {cwire}
+Cw_keep_n keep_n vss {cwire}
 .ends flam_pfd

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the
-plan, and again later by reading the plan and specification alone. Each finding below is a
-failing case worked through the plan, with the fix that went into the design or the reason there
-is none yet, and the test or run that covers it. A finding whose cover is not built yet names
-its row in ``signoff/pending``.
+The findings below come from the plan's design review (DR-1 to DR-12) and from a second review
+of the plan and the specification, made by reading them without simulation (R2-1, R2-2). Each
+is a failing case worked through the plan, with the fix that went into the design or the reason
+there is none yet, and the test or run that covers it. A finding whose cover is not built yet
+names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +104,9 @@ its row in ``signoff/pending``.
      - The pump is built of parallel unit devices sized for mismatch, and its fixed-seed mismatch
        run (15 mV on every device of the pump and the bias mirrors) gives the figure that the
        model's spur and bandwidth rows must take.
-     - ``benches/pump.py mismatch``; the model rows are not built yet
-       (``flam:spec:spurs``, ``flam:spec:bandwidth_*``).
+     - Row ``pump_mismatch_sampled`` (``benches/pump.py mismatch``, 20 seeds at tt): 26.3 %
+       worst, still open and listed (``flam:spec:pump_mismatch_sampled``); the model rows that must
+       take it are not built yet (``flam:spec:spurs``, ``flam:spec:bandwidth_*``).
    * - R2-2
      - At ss with a 0.19 V window, drift that steps the band lands vtune 10 mV inside the other
        window edge; the loop's 10 % overshoot and 21 mV comparator offsets step it back, and

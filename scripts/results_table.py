@@ -37,7 +37,9 @@ def worst(row, values):
 def table(run_folder):
     run_folder = Path(run_folder)
     report = json.loads((run_folder / "report.json").read_text())
-    limits = tomllib.loads(Path("signoff/flam.limits.toml").read_text())
+    # the specification's locked rows, then the project's own rows of signoff/flam.toml
+    rows = tomllib.loads(Path("signoff/flam.limits.toml").read_text())["spec"]
+    rows += tomllib.loads(Path("signoff/flam.toml").read_text()).get("spec", [])
     values = {}
     with open(run_folder / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
@@ -56,7 +58,7 @@ def table(run_folder):
         "| row | figure | limit | worst | at | status |",
         "|---|---|---|---|---|---|",
     ]
-    for row in limits["spec"]:
+    for row in rows:
         name = row["name"]
         corner, value = worst(row, values.get(name, []))
         shown = "" if value is None else f"{value:.4g} {row.get('unit', '')}".strip()

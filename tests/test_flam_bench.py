@@ -113,6 +113,8 @@ def test_read_raw_of_ngspice(tmp_path):
                     f"echo {fb.DONE_MARK}\n.endc\n.end\n")
     log = fb.run_deck(tmp_path, "rc", deck.read_text())
     assert fb.DONE_MARK in log
+    # the run's own CPU time is recorded under its deck, and a tiny deck takes little
+    assert 0 < fb.CPU_SECONDS[str(deck)] < 30
     vectors = fb.read_raw(tmp_path / "rc.raw")
     time, charged = vectors["time"], vectors["v(b)"]
     # one time constant after the edge the capacitor holds 1 - 1/e of the step

@@ -1,3 +1,4 @@
+import re
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -53,10 +54,12 @@ def test_preset_vtune_known_line():
 
 def test_choose_trim_brackets_the_design_gain():
     ratio = float(loop.N_DESIGN)
+    currents = [4e-6 * (8 + trim) for trim in range(8)]
     # at the design gain the 12-unit trim (t = 4) is exact; twice the gain asks the least current
-    assert loop.choose_trim(4e-6, loop.KVCO_DESIGN, ratio) == 4
-    assert loop.choose_trim(4e-6, 2 * loop.KVCO_DESIGN, ratio) == 0
-    assert loop.choose_trim(4e-6, 0.5 * loop.KVCO_DESIGN, ratio) == 7
+    assert loop.choose_trim(currents, loop.KVCO_DESIGN, ratio) == 4
+    assert loop.choose_trim(currents, 2 * loop.KVCO_DESIGN, ratio) == 0
+    assert loop.choose_trim(currents, 0.5 * loop.KVCO_DESIGN, ratio) == 7
+    assert loop.choose_trim(currents[::-1], loop.KVCO_DESIGN, ratio) == 3
 
 
 def test_local_repeat():
@@ -105,3 +108,64 @@ def test_settle_figures_known_error(error_ppm):
 def test_settle_figures_catch_a_phase_jump():
     figures = loop.settle_figures(synthetic_lock(0.0, slip_ps=30.0), (20, 1, 3), 0.7)
     assert figures["hold_ps"] == pytest.approx(30, abs=1)
+
+
+def test_pump_currents_read_each_trim_at_vtune():
+    grid = loop.pump.GRID_V
+    # currents falling with vctrl, 4 uA a unit at 0.35 V
+    curves = [4e-6 * (8 + trim) * (1 - (grid - 0.35)) for trim in range(8)]
+    currents = loop.pump_currents(curves, 0.35)
+    assert currents == pytest.approx([4e-6 * (8 + trim) for trim in range(8)], rel=1e-9)
+    assert loop.pump_currents(curves, 0.45)[0] == pytest.approx(32e-6 * 0.9, rel=1e-9)
+    with pytest.raises(BenchError):
+        loop.pump_currents(curves[::-1], 0.35)
+
+
+def test_check_preset_catches_a_dropped_initial_condition():
+    vectors = {"v(vtune)": np.array([0.3071, 0.3, 0.31])}
+    loop.check_preset(vectors, 0.307, "settle")
+    with pytest.raises(BenchError):
+        loop.check_preset({"v(vtune)": np.array([0.0005, 0.2])}, 0.307, "settle")
+    with pytest.raises(BenchError):
+        loop.check_preset({"v(vtune)": np.array([0.32])}, 0.307, "settle")
+
+
+def stalling_runs(monkeypatch, stalls, message="doAnalyses: TRAN:  Timestep too small; time = 1.3e-07"):
+    """run_deck that fails the first `stalls` runs with `message`; returns the step of each run."""
+    steps = []
+
+    def run_deck(folder, name, text):
+        steps.append(float(re.search(r"^tran (\S+)", text, re.MULTILINE).group(1)))
+        if len(steps) <= stalls:
+            raise BenchError(f"{folder}/{name}.log: {message}")
+        return "done"
+
+    monkeypatch.setattr(loop, "compile_logic", lambda *args: None)
+    monkeypatch.setattr(loop.fb, "run_deck", run_deck)
+    monkeypatch.setattr(loop.fb, "read_raw", lambda path: {"v(vtune)": np.array([0.3])})
+    return steps
+
+
+SETUP = {"header": "h.spice", "cells": "c.spice", "params": "", "vdd": 0.7, "band": 22, "trim": 2,
+         "vtune": 0.3}
+
+
+def test_run_loop_repeats_a_stalled_run_at_a_finer_step(monkeypatch, tmp_path):
+    steps = stalling_runs(monkeypatch, 1)
+    loop.run_loop(tmp_path, "count_16", SETUP, (16, 1, 3), 1e-9, 1e-7, 2e-7, False)
+    period = 1 / float(loop.channel_frequency((16, 1, 3)))
+    assert steps == pytest.approx([period / 50, period / 56], rel=1e-3)
+
+
+def test_run_loop_gives_up_after_the_finest_step(monkeypatch, tmp_path):
+    steps = stalling_runs(monkeypatch, 3)
+    with pytest.raises(BenchError, match="Timestep too small"):
+        loop.run_loop(tmp_path, "settle", SETUP, (20, 1, 3), 1e-9, 1e-7, 2e-7, False)
+    assert len(steps) == 3
+
+
+def test_run_loop_repeats_no_other_failure(monkeypatch, tmp_path):
+    steps = stalling_runs(monkeypatch, 1, message="Error: unknown subckt flam_cp")
+    with pytest.raises(BenchError, match="unknown subckt"):
+        loop.run_loop(tmp_path, "settle", SETUP, (20, 1, 3), 1e-9, 1e-7, 2e-7, False)
+    assert len(steps) == 1

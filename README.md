@@ -37,6 +37,10 @@ make lock    # closed loop on transistors at the typical corner, and its lock-tr
 make test    # what CI runs: RTL synthesis, the unit tests, and a whole `signoff run`
 ```
 
+`make lock` takes about an hour of CPU: the settling run is 1.66 us of the whole transistor loop
+at 50 steps a ring cycle. `make plots` also redraws the ring's tuning curves. A whole
+`signoff run` on eight cores takes a little over an hour, set by that same run.
+
 `.ci/run` installs the packages, runs `make test` and prints `signoff/pending`.
 
 ## Layout of the repository

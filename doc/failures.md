@@ -22,6 +22,23 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   can't reach 6 GHz, and one at ss_cold and ff_cold never settles, so the duty-cycle bench counts
   16 to 19 samples (row duty_samples, listed in signoff/pending).
 
+## Phase detector and pump (flam_pfd, flam_cp)
+
+- **No operating point at the cold corners with a trim group off.** Stacks turned off by their
+  gates left their middle nodes with no DC path. A group that is off now keeps its stacks biased
+  and holds its switch open, so those nodes stay tied to vctrl.
+- **The replica amplifier rang at about 20 MHz** with a Miller capacitor alone. A 40 kOhm
+  resistor in series moves the zero into the left half plane.
+- **Through that resistor the replica loop oscillated near 5 GHz** in some offset samples at
+  ff_cold. 50 fF on vrep stops it.
+- **Stalled steps in the pump's DC runs.** The kit's devices stall the step at some switch edges,
+  and at the cold corners the idle switches' sources sit between two devices that are off. The
+  pump bench tries a ladder of step limits, then a 10 pS and a 100 pS node shunt, and its log
+  names every run that needed one (the shunt's current is part of that run's leakage reading).
+- **Open: up/dn mismatch under the specification's 15 mV device offsets** is far above the plan's
+  3 % budget. See the pump_mismatch_sampled row, listed in signoff/pending with the run's figure;
+  the unit arrays average the offsets but not enough yet.
+
 ## Loop filter (flam_lf)
 
 - **Two bias resistors fed from cal lines** let the idle line take most of the current. One resistor
@@ -96,3 +113,34 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   behavioural loop.** The modulator's output at N = 20, K/M = 1/3 repeats every 9 cycles for long
   stretches, and the ring follows that pattern by about 5 ps. The figure is now taken over whole
   repetitions of the ratio sequence that the run itself records (see the loop bench).
+- **At the cold corners the loop decks lost their preset.** An operating point at zero supply
+  fails there, and the transient operating point that ngspice then falls back on drops the
+  filter's initial values: the ring started at vtune = 0 and divided to 4.98 ns instead of 4 ns
+  at ss_cold. The loop decks now start every node from zero with the supply (uic) and preset
+  only the filter's nodes, and each run checks that vtune starts at its preset.
+- **Three of the first five cycles of the ten-cycle count at ss_cold had the wrong charge
+  sign**: +0.3 to +1.5 fC against 44 to 115 ps early feedback, an offset of up to +4 fC a cycle. Released 60 ns after power-up, the pump's replica loop and
+  the filter's vtune node were still settling. The phase detector is now released after 120 ns.
+- **The power run ended "early" at a stop time it had reached.** The deck writes the stop time
+  to seven digits, and the check compared the run's last point with the unrounded value. The
+  bench now rounds the stop time as the deck writes it.
+- **The whole-transistor loop at tt did not finish in 40 minutes in CI.** Its settling run is
+  1.66 us at 2.2 to 2.8 CPU seconds a nanosecond (514 devices at 50 steps a ring cycle; 77 CPU
+  minutes with seven other runs on the machine). The loop bench now measures the pump once for all
+  channels, runs the count runs beside the settling run in a folder of their own, and has 110
+  minutes; the other corners use the fitted ring and divider for the settling run.
+- **Some loop runs stop with "timestep too small"** at a step of about 1e-24 s, at a switching
+  instant that moves with the step limit: the ten-cycle count at N = 16 at tt at 133.6 ns. A
+  stalled run is repeated at 56, then 64 steps a ring cycle, and the log says so.
+- **Open: at ff_cold every loop run stalls** within 50 to 200 ns at all three step limits, in
+  the phase detector's and pump's switching after a divided edge and twice at the bench's own
+  driver nodes. The linear solver, gmin, a 10 or 100 pS node shunt, reltol, itl4, xmu, gear and
+  minbreak left it in place; 1 fF on the bench's driver nodes moved it to later instants. The
+  nodes that switch in well under a picosecond for want of junction capacitance are the likely
+  cause (the kit's cards leave the areas at zero). lock_corners, loop_freq, loop_count and
+  loop_sign have no value there; listed in signoff/pending.
+- **Open: at ss_hot and ff_hot the pump delivers +0.3 to +0.8 fC a cycle with no phase error**,
+  about four times the plan's static budget (3 % of an 80 ps pulse and 10 nA of leakage). The
+  loop holds a static phase offset of about 15 ps, and ten-cycle runs show cycles of a few
+  picoseconds of early feedback with positive charge (row loop_sign, listed). The turn-on charge
+  of the source-switched unit arrays is the first suspect.
