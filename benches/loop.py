@@ -365,7 +365,9 @@ def run_loop(folder, name, setup, channel, ref_delay, release, stop, divider_mod
         except fb.BenchError as error:
             if "timestep too small" not in str(error).lower() or steps == STEP_LADDER[-1]:
                 raise
-            print(f"note: run {name} stalled at {steps} steps a ring cycle ({error}); "
+            # the log's own line stays in the run's log: signoff reads ngspice's words in a
+            # command's output as a failed run
+            print(f"note: run {name} stalled at {steps} steps a ring cycle (see {name}.log); "
                   "repeated at a finer step", flush=True)
     if attempt:
         print(f"note: run {name} ran at {steps} steps a ring cycle", flush=True)

@@ -31,8 +31,8 @@ names its row in ``signoff/pending``.
      - high
      - ``flam_bias`` takes every level from one resistor string across the supply and forces
        vmid/R into both sinks, so the trim cancels supply and resistor spread.
-     - ``bias`` bench at every corner (level and current errors printed beside ``startup_ns``);
-       bandwidth rows not yet (``flam:spec:bandwidth_*``).
+     - ``bias`` bench at every corner, rows bias_levels and bias_currents; bandwidth rows not
+       yet (``flam:spec:bandwidth_*``).
    * - DR-3
      - With a fixed beta-multiplier starve current the ring runs 2.1 times faster at ff_hot than
        at ss_cold, and the top band pair shares only 15 % of a band.
@@ -89,21 +89,23 @@ names its row in ``signoff/pending``.
      - medium
      - A divider run over every ratio 13 to 28 at each corner, and the loop's ten-cycle count
        check also at N = 16, K/M = 1/3.
-     - ``benches/div.py`` (every ratio, in a sequence with jumps); ``loop`` bench, row
-       loop_count, at N = 20 and N = 16.
+     - ``div`` bench at every corner, row div_ratios (every ratio, in a sequence with jumps);
+       ``loop`` bench, row loop_count, at N = 20 and N = 16 (no value at ff_cold, where the runs
+       stall: ``flam:spec:loop_count``).
    * - DR-12
      - At 0.665 V and 125 C the up source loses 3.5 to 7.3 % of its current at vctrl 0.55 V.
      - medium
      - Lock lands within 0.25 to 0.45 V; pump mismatch budget of 3 % there and 10 % at 0.5 V.
-     - ``benches/pump.py`` at every corner; spurs row not yet (``flam:spec:spurs``).
+     - ``pump`` bench at every corner, rows pump_mismatch and pump_mismatch_edge; spurs row not
+       yet (``flam:spec:spurs``).
    * - R2-1
      - The spur row used a 3 % pump mismatch from nominal runs, but with 15 mV offsets on every
        device and gm/I of 10 /V one device a side gives about 21 % at one sigma, so the spur
        rises to about -33 dBc.
      - high
-     - The pump is built of parallel unit devices sized for mismatch, and its fixed-seed mismatch
-       run (15 mV on every device of the pump and the bias mirrors) gives the figure that the
-       model's spur and bandwidth rows must take.
+     - The pump is built of parallel unit devices so that offsets average, and its fixed-seed
+       mismatch run (15 mV on every device of the pump and the bias mirrors) gives the figure
+       that the model's spur and bandwidth rows must take. The arrays are not yet large enough.
      - Row ``pump_mismatch_sampled`` (``benches/pump.py mismatch``, 20 seeds at tt): 26.3 %
        worst, still open and listed (``flam:spec:pump_mismatch_sampled``); the model rows that must
        take it are not built yet (``flam:spec:spurs``, ``flam:spec:bandwidth_*``).
@@ -115,5 +117,6 @@ names its row in ``signoff/pending``.
      - The window levels are 3/10 and 7/10 of VDD (0.21 and 0.49 V at 0.7 V, 0.20 and 0.47 V at
        0.665 V). The monitor must be ignored until the loop has resettled after a step, and a
        slow-corner 6 GHz drift case with comparator offsets must pass.
-     - Window levels: ``bias`` bench (vwl, vwh errors). The monitor, the sequencer's rule and the
-       drift case are not built yet (``flam_vmon``, ``flam:spec:logic_*``).
+     - Window levels: ``bias`` bench, row bias_levels (vwl and vwh among the levels). The
+       monitor, the sequencer's rule and the drift case are not built yet (``flam_vmon``,
+       ``flam_seq``, ``flam:spec:logic_*``).

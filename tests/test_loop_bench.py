@@ -150,11 +150,15 @@ SETUP = {"header": "h.spice", "cells": "c.spice", "params": "", "vdd": 0.7, "ban
          "vtune": 0.3}
 
 
-def test_run_loop_repeats_a_stalled_run_at_a_finer_step(monkeypatch, tmp_path):
+def test_run_loop_repeats_a_stalled_run_at_a_finer_step(monkeypatch, tmp_path, capsys):
     steps = stalling_runs(monkeypatch, 1)
     loop.run_loop(tmp_path, "count_16", SETUP, (16, 1, 3), 1e-9, 1e-7, 2e-7, False)
     period = 1 / float(loop.channel_frequency((16, 1, 3)))
     assert steps == pytest.approx([period / 50, period / 56], rel=1e-3)
+    # the note names the run and its log, and repeats none of the simulator's own words
+    printed = capsys.readouterr().out
+    assert "count_16 stalled at 50 steps" in printed and "count_16.log" in printed
+    assert "timestep" not in printed.lower() and "doanalyses" not in printed.lower()
 
 
 def test_run_loop_gives_up_after_the_finest_step(monkeypatch, tmp_path):

@@ -49,6 +49,13 @@ in Icarus through ngspice's d_cosim bridge. At tt every block is transistors; at
 corners the ring and divider are behavioural stand-ins fitted to that corner's ring. Each run's
 log names its composition and its CPU time.
 
+In the last whole sign-off run (fresh clone, 2026-12-22, commit 09e4d69) the settling run at tt,
+whole transistors, ended 1.01 ppm from the channel's frequency over 90 reference cycles, with
+0.08 ps of hold, after 5123 CPU seconds for its prerun and run. With the fitted ring and divider
+ss_cold, ss_hot and ff_hot reached 4.29, 3.85 and 0.29 ppm; ff_cold did not finish (see
+`signoff/pending`). The ten-cycle counts on transistors at N = 20 and N = 16 matched their ratios
+at tt, ss_cold, ss_hot and ff_hot.
+
 ![lock transient at tt](plots/lock_typical.png)
 
 ![ring tuning curves at tt](plots/tuning_typical.png)

@@ -132,9 +132,9 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
 - **Some loop runs stop with "timestep too small"** at a step of about 1e-24 s, at a switching
   instant that moves with the step limit: the ten-cycle count at N = 16 at tt at 133.6 ns. A
   stalled run is repeated at 56, then 64 steps a ring cycle, and the log says so.
-- **Open: at ff_cold every loop run stalls** within 50 to 200 ns at all three step limits, in
-  the phase detector's and pump's switching after a divided edge and twice at the bench's own
-  driver nodes. The linear solver, gmin, a 10 or 100 pS node shunt, reltol, itl4, xmu, gear and
+- **Open: at ff_cold most loop runs stall**, within 3 to 200 ns and at all three step limits,
+  and the settling run has not once finished: in the phase detector's and pump's switching after
+  a divided edge, during power-up, and twice at the bench's own driver nodes. The linear solver, gmin, a 10 or 100 pS node shunt, reltol, itl4, xmu, gear and
   minbreak left it in place; 1 fF on the bench's driver nodes moved it to later instants. The
   nodes that switch in well under a picosecond for want of junction capacitance are the likely
   cause (the kit's cards leave the areas at zero). lock_corners, loop_freq, loop_count and
@@ -144,3 +144,16 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   loop holds a static phase offset of about 15 ps, and ten-cycle runs show cycles of a few
   picoseconds of early feedback with positive charge (row loop_sign, listed). The turn-on charge
   of the source-switched unit arrays is the first suspect.
+
+## Sign-off runs
+
+- **The whole run on a fresh clone voided the whole-transistor settling run at tt**, which had met
+  its figures (1.01 ppm, 0.08 ps hold): the loop bench had printed a note that quoted ngspice's
+  own step-size message from a count run it had repeated at a finer step, and signoff reads such
+  words in a command's output as a failed run. The note now names the run's log instead.
+- **The power row failed at 0.84 mW** against 60 mW: signoff took so small a figure for one printed
+  without its unit's prefix. The figure is in mW; the power bench lists it as printed.
+- **The whole run took 113 minutes on eight cores**, against the plan's aim of 60. The
+  whole-transistor settling run at tt took 85 CPU minutes beside the rest of the run (61 alone),
+  and its bench 105 minutes with presets and count runs. The loop bench now has 130 minutes; the
+  run's length is open until the loop's device count or the settling time comes down.
