@@ -92,6 +92,23 @@ def run_deck(folder, name, text):
 CPU_SECONDS = {}
 
 
+def run_rungs(folder, name, rungs, trouble, stalled=None):
+    """Run the decks that `rungs` yields, in turn, until one gives a clean log.
+
+    A run that fails with one of the `trouble` words (a stalled step) moves on to the next
+    rung, after calling stalled(index, error) where given; any other failure, or a stall on the
+    last rung, is raised. Returns the log and the index of the rung that ran."""
+    rungs = list(rungs)
+    for index, deck in enumerate(rungs):
+        try:
+            return run_deck(folder, name, deck()), index
+        except BenchError as error:
+            if not any(word in str(error).lower() for word in trouble) or index == len(rungs) - 1:
+                raise
+            if stalled:
+                stalled(index, error)
+
+
 FATAL = (
     "timestep too small",
     "simulation(s) aborted",

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from fractions import Fraction
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -48,10 +49,9 @@ SUPPLY_RAMP_PS = 500
 
 # The phase detector is released this long after power-up (from zero, uic). The settling run
 # starts from a phase error and has 1.6 us to settle, so 60 ns of power-up serve it, and the
-# power run too. The
-# ten-cycle count runs start in lock and need the bias, the pump's replica loop and the filter's
-# vtune node settled: at 60 ns three of the first five cycles at ss_cold still carried up to
-# +4 fC of settling charge, so they release after 120 ns.
+# power run too. The ten-cycle count runs start in lock and need the bias, the pump's replica
+# loop and the filter's vtune node settled: at 60 ns three of the first five cycles at ss_cold
+# still carried up to +4 fC of settling charge, so they release after 120 ns.
 RELEASE_AFTER = 60e-9
 COUNT_RELEASE_AFTER = 120e-9
 D_DELAY_PS = 500
@@ -357,20 +357,17 @@ def channel_frequency(channel):
 def run_loop(folder, name, setup, channel, ref_delay, release, stop, divider_model, curve=None):
     compile_logic(folder, channel, divider_model)
     raw = f"{name}.raw"
-    for attempt, steps in enumerate(STEP_LADDER):
-        deck = loop_deck(setup, channel, ref_delay, release, stop, raw, divider_model, curve, steps)
-        try:
-            log = fb.run_deck(folder, name, deck)
-            break
-        except fb.BenchError as error:
-            if "timestep too small" not in str(error).lower() or steps == STEP_LADDER[-1]:
-                raise
-            # the log's own line stays in the run's log: signoff reads ngspice's words in a
-            # command's output as a failed run
-            print(f"note: run {name} stalled at {steps} steps a ring cycle (see {name}.log); "
-                  "repeated at a finer step", flush=True)
+    def stalled(index, error):
+        # the log's own line stays in the run's log: signoff reads ngspice's words in a
+        # command's output as a failed run
+        print(f"note: run {name} stalled at {STEP_LADDER[index]} steps a ring cycle "
+              f"(see {name}.log); repeated at a finer step", flush=True)
+
+    deck = partial(loop_deck, setup, channel, ref_delay, release, stop, raw, divider_model, curve)
+    rungs = [partial(deck, steps=steps) for steps in STEP_LADDER]
+    log, attempt = fb.run_rungs(folder, name, rungs, ("timestep too small",), stalled)
     if attempt:
-        print(f"note: run {name} ran at {steps} steps a ring cycle", flush=True)
+        print(f"note: run {name} ran at {STEP_LADDER[attempt]} steps a ring cycle", flush=True)
     vectors = fb.read_raw(folder / raw)
     check_preset(vectors, setup["vtune"], name)
     return vectors, log
@@ -594,10 +591,9 @@ def main(mode):
     fb.write_spiceinit(count_folder)
     with ThreadPoolExecutor(max_workers=1) as pool:
         counting = pool.submit(count_runs, count_folder, header, netlist_text, params, presets)
-        settle_figures_, cpu = settling_run(folder, header, netlist_text, params, settle, standins)
+        figures, cpu = settling_run(folder, header, netlist_text, params, settle, standins)
         count_ok, sign_ok = counting.result()
 
-    figures = settle_figures_
     settled = figures["freq_err_ppm"] <= FREQ_LIMIT_PPM and figures["hold_ps"] <= HOLD_LIMIT_PS
     all_transistors = not standins
     composition = "transistors throughout" if all_transistors else "stand-ins for " + " ".join(standins)

@@ -280,23 +280,19 @@ echo {fb.DONE_MARK}
 
 def run_steps(folder, name, deck, steps, outputs):
     """Run deck(step, options) on each rung until one gives a clean log."""
-    failure = None
     rungs = [(step, options, label) for options, label in zip(OP_OPTIONS, OP_LABELS)
              for step in steps]
-    for attempt, (step, options, label) in enumerate(rungs):
+
+    def fresh(step, options):
         for output in outputs:
             (folder / output).unlink(missing_ok=True)
-        try:
-            fb.run_deck(folder, name, deck(step, options))
-            if attempt:
-                print(f"note: {name} ran at a {step} step limit{label} after {attempt}"
-                      " stalled runs")
-            return
-        except fb.BenchError as error:
-            if not any(word in str(error).lower() for word in STEP_TROUBLE):
-                raise
-            failure = error
-    raise failure
+        return deck(step, options)
+
+    decks = [partial(fresh, step, options) for step, options, _ in rungs]
+    _, attempt = fb.run_rungs(folder, name, decks, STEP_TROUBLE)
+    if attempt:
+        step, _, label = rungs[attempt]
+        print(f"note: {name} ran at a {step} step limit{label} after {attempt} stalled runs")
 
 
 def dc_currents(folder, header, netlist, cells, trim, vdd, name):

@@ -119,3 +119,27 @@ def test_read_raw_of_ngspice(tmp_path):
     time, charged = vectors["time"], vectors["v(b)"]
     # one time constant after the edge the capacitor holds 1 - 1/e of the step
     assert np.interp(1e-9, time, charged) == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+def test_run_rungs_moves_on_only_past_a_stall(monkeypatch, tmp_path):
+    outcomes = iter(["stall", "stall", "ok"])
+    ran, stalls = [], []
+
+    def run_deck(folder, name, text):
+        ran.append(text)
+        if next(outcomes) == "stall":
+            raise fb.BenchError(f"{name}.log: doAnalyses: TRAN:  Timestep too small")
+        return "done"
+
+    monkeypatch.setattr(fb, "run_deck", run_deck)
+    rungs = [lambda k=k: f"deck {k}" for k in range(3)]
+    log, index = fb.run_rungs(tmp_path, "x", rungs, ("timestep too small",),
+                              lambda i, error: stalls.append(i))
+    assert (log, index, ran, stalls) == ("done", 2, ["deck 0", "deck 1", "deck 2"], [0, 1])
+    # a stall on the last rung, or any other failure, is raised
+    monkeypatch.setattr(fb, "run_deck", lambda *a: (_ for _ in ()).throw(fb.BenchError("Timestep too small")))
+    with pytest.raises(fb.BenchError):
+        fb.run_rungs(tmp_path, "x", rungs[:1], ("timestep too small",))
+    monkeypatch.setattr(fb, "run_deck", lambda *a: (_ for _ in ()).throw(fb.BenchError("unknown subckt")))
+    with pytest.raises(fb.BenchError, match="unknown subckt"):
+        fb.run_rungs(tmp_path, "x", rungs, ("timestep too small",))
