@@ -23,8 +23,12 @@ build/rtl/flam_mash.json: $(RTL)
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The loop bench runs a second ngspice process beside its whole-transistor settling run at tt,
+# so sign-off takes one worker less than the machine has cores.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 test: build unit signoff
 

@@ -1,5 +1,6 @@
 """Shared pieces of Flam's command benches: running ngspice, reading its output, timing edges."""
 
+import itertools
 import os
 import re
 import subprocess
@@ -92,16 +93,93 @@ def run_deck(folder, name, text):
 CPU_SECONDS = {}
 
 
-def run_rungs(folder, name, rungs, trouble, stalled=None):
+def run_paused(folder, name, text, saves, on_pause):
+    """Run a deck whose .control block starts a transient with a breakpoint (stop when time > T),
+    in ngspice's pipe mode, and steer it at each pause.
+
+    At every pause, and where the transient ends, the waveforms so far go to NAME.raw and
+    on_pause(path of NAME.raw) decides: None ends the run; (commands, next_time) sends the
+    commands (such as alter lines), sets the next breakpoint (None for none) and resumes.
+    The log and the CPU time are kept as run_deck keeps them. Returns the log's text."""
+    deck = Path(folder, f"{name}.sp")
+    log = Path(folder, f"{name}.log")
+    raw = Path(folder, f"{name}.raw")
+    deck.write_text(text)
+    process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               errors="replace", bufsize=1)
+    lines = []
+    out = open(log, "w")
+
+    def keep(line):
+        lines.append(line)
+        out.write(line)
+        out.flush()
+
+    def send(*commands):
+        try:
+            process.stdin.write("".join(f"{command}\n" for command in commands))
+            process.stdin.flush()
+        except BrokenPipeError as error:
+            raise BenchError(f"{folder}/{name}.log: ngspice stopped taking commands") from error
+
+    def answer(mark):
+        start = len(lines)
+        while True:
+            line = process.stdout.readline()
+            if not line:
+                raise BenchError(f"{folder}/{name}.log: ngspice ended before its pause mark")
+            keep(line)
+            if line.strip() == mark:
+                check_words("".join(lines[start:]), f"{folder}/{name}.log")
+                return
+
+    try:
+        for count in itertools.count():
+            mark = f"flam_pause_{count}"
+            send(f"write {raw.name} {saves}", f"echo {mark}")
+            answer(mark)
+            action = on_pause(raw)
+            if action is None:
+                break
+            commands, next_time = action
+            send("delete all", *commands)
+            if next_time is not None:
+                send(f"stop when time > {next_time:.12e}")
+            send("resume")
+        send("rusage totcputime", f"echo {DONE_MARK}", "quit")
+        process.stdin.close()
+        for line in process.stdout:
+            keep(line)
+    except BaseException:
+        process.kill()
+        raise
+    finally:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.close()
+        CPU_SECONDS[str(deck)] = usage.ru_utime + usage.ru_stime
+    log_text = log.read_text(errors="replace")
+    check_words(log_text, f"{folder}/{name}.log")
+    # the pipe echoes each command, so only the mark's own line counts
+    if DONE_MARK not in (line.strip() for line in lines):
+        raise BenchError(f"{folder}/{name}.log: the run stopped before its end mark")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode} on {deck}")
+    return log_text
+
+
+def run_rungs(folder, name, rungs, trouble, stalled=None, run=None):
     """Run the decks that `rungs` yields, in turn, until one gives a clean log.
 
     A run that fails with one of the `trouble` words (a stalled step) moves on to the next
     rung, after calling stalled(index, error) where given; any other failure, or a stall on the
-    last rung, is raised. Returns the log and the index of the rung that ran."""
+    last rung, is raised. run(folder, name, text) runs a deck (run_deck where not given).
+    Returns the log and the index of the rung that ran."""
     rungs = list(rungs)
     for index, deck in enumerate(rungs):
         try:
-            return run_deck(folder, name, deck()), index
+            return (run or run_deck)(folder, name, deck()), index
         except BenchError as error:
             if not any(word in str(error).lower() for word in trouble) or index == len(rungs) - 1:
                 raise
@@ -121,12 +199,17 @@ FATAL = (
 )
 
 
-def check_log(log_text, where):
+def check_words(log_text, where):
+    """A log must hold none of the simulator's failure words."""
     lower = log_text.lower()
     for word in FATAL:
         if word in lower:
             line = next(l for l in log_text.splitlines() if word in l.lower())
             raise BenchError(f"{where}: {line.strip()}")
+
+
+def check_log(log_text, where):
+    check_words(log_text, where)
     if DONE_MARK not in log_text:
         raise BenchError(f"{where}: the run stopped before its end mark")
 

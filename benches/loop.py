@@ -41,20 +41,28 @@ STEPS_PER_CYCLE = 50
 # The kit's devices stall the step at some switching instants on one step sequence and not on a
 # neighbouring one ("timestep too small"). A stalled run is repeated at a finer step limit.
 STEP_LADDER = (STEPS_PER_CYCLE, 56, 64)
+# The settling run pauses every CHECK_EVERY_NS from CHECK_FROM_NS after the first compared edge
+# and stops once its window shows lock; SETTLE_NS is its longest run.
 SETTLE_NS = 1600
+CHECK_FROM_NS = 460
+CHECK_EVERY_NS = 40
 COUNT_CYCLES = 10
 REF_EDGE_PS = 20
 REF_SOURCE_OHM = 200
 SUPPLY_RAMP_PS = 500
 
-# The phase detector is released this long after power-up (from zero, uic). The settling run
-# starts from a phase error and has 1.6 us to settle, so 60 ns of power-up serve it, and the
-# power run too. The ten-cycle count runs start in lock and need the bias, the pump's replica
-# loop and the filter's vtune node settled: at 60 ns three of the first five cycles at ss_cold
-# still carried up to +4 fC of settling charge, so they release after 120 ns.
+# Each run powers up from zero (uic) with the phase detector held and the reference still,
+# pauses this long after power-up, and then places the reference against the next divided
+# edge and releases the detector half a period before that edge. The settling run starts from
+# a phase error and has 1.6 us to settle, so 60 ns of power-up serve it, and the power run
+# too. The ten-cycle count runs start in lock and need the bias, the pump's replica loop and
+# the filter's vtune node settled: at 60 ns three of the first five cycles at ss_cold still
+# carried up to +4 fC of settling charge, so they release after 120 ns.
 RELEASE_AFTER = 60e-9
 COUNT_RELEASE_AFTER = 120e-9
 D_DELAY_PS = 500
+# a source held still until the bench places it
+IDLE_S = 1.0
 
 # the figures' window: whole repetitions of the ratio sequence, about this long, at the run's end
 WINDOW_CYCLES = 90
@@ -188,9 +196,9 @@ def choose_trim(currents, kvco, ratio):
 
 # ---------------------------------------------------------------- loop decks
 
-def code_sources(vdd, band, trim, release):
+def code_sources(band, trim):
     lines = ["Ven en 0 {vdd}",
-             f"Ven_pfd en_pfd 0 PWL(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})"]
+             f"Ven_pfd en_pfd 0 PULSE(0 {{vdd}} {IDLE_S:g} 20p 20p {IDLE_S:g} {2 * IDLE_S:g})"]
     for bit in range(3):
         lines.append(f"Vt{bit} t{bit} 0 {'{vdd}' if (trim >> bit) & 1 else '0'}")
     for bit in range(5):
@@ -272,8 +280,7 @@ R3 q3 p3 500
 """
 
 
-def loop_deck(setup, channel, ref_delay, release, stop, raw, divider_model, curve=None,
-              steps=STEPS_PER_CYCLE):
+def loop_deck(setup, channel, pause, stop, divider_model, curve=None, steps=STEPS_PER_CYCLE):
     """A closed-loop deck at this corner: transistor top, or behavioural ring and divider."""
     band, trim, vtune_value = setup["band"], setup["trim"], setup["vtune"]
     step = 1 / (steps * float(channel_frequency(channel)))
@@ -317,10 +324,10 @@ Cw_vtune vtune 0 {{cwire}}
 * supply ramped from zero: the divider's latches have no operating point of their own
 Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})
 Vdd_logic vdd_logic 0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})
-{code_sources(setup['vdd'], band, trim, release)}
+{code_sources(band, trim)}
 
 * reference from a pad buffer: real edges through a source resistance
-Vref ref_source 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE_PS}p {REF_EDGE_PS}p {T_REF / 2 - REF_EDGE_PS * 1e-12:.6e} {T_REF:.6e})
+Vref ref_source 0 PULSE({reference_pulse(IDLE_S)})
 Rref ref_source ref {REF_SOURCE_OHM}
 Cw_ref ref 0 {{cwire}}
 
@@ -338,13 +345,21 @@ Cw_ref ref 0 {{cwire}}
 .save {saves}
 .control
 set filetype=binary
+stop when time > {pause:.6e}
 tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
-write {raw} {saves}
-rusage totcputime
-echo {fb.DONE_MARK}
 .endc
 .end
 """
+
+
+def reference_pulse(delay, vdd="{vdd}"):
+    """The reference source's pulse values: first edge at `delay`, its 50 % crossing half an
+    edge later."""
+    return f"0 {vdd} {delay:.6e} {REF_EDGE_PS}p {REF_EDGE_PS}p {T_REF / 2 - REF_EDGE_PS * 1e-12:.6e} {T_REF:.6e}"
+
+
+def deck_saves(deck):
+    return re.search(r"^\.save (.*)$", deck, re.MULTILINE).group(1)
 
 
 def channel_frequency(channel):
@@ -354,23 +369,52 @@ def channel_frequency(channel):
 
 # ---------------------------------------------------------------- runs
 
-def run_loop(folder, name, setup, channel, ref_delay, release, stop, divider_model, curve=None):
+def run_loop(folder, name, setup, channel, after, pauses, divider_model, curve=None, shift=0.0,
+             judge=None):
+    """One loop run from power-up: held `after` seconds, then the reference placed `shift` late
+    against the next divided edge (first) and the phase detector released half a period before
+    it. The run pauses at first + each of `pauses` and ends at the last, or where judge(vectors)
+    says so. Returns the vectors, first and the log."""
     compile_logic(folder, channel, divider_model)
-    raw = f"{name}.raw"
+    # the stop time as the deck writes it, so the end check compares like with like
+    stop = float(f"{after + 3 * T_REF + pauses[-1]:.6e}")
+    vdd = setup["vdd"]
+    state = {}
+
+    def on_pause(raw):
+        vectors = fb.read_raw(raw)
+        if "first" not in state:
+            check_preset(vectors, setup["vtune"], name)
+            first = next_divided_edge(vectors, vdd, T_REF / 2 + 0.1e-9)
+            state["first"], state["index"] = first, 0
+            delay = first + shift - REF_EDGE_PS * 1e-12 / 2
+            return ([f"alter @vref[pulse] = [ {reference_pulse(delay, f'{vdd:g}')} ]",
+                     f"alter @ven_pfd[pulse] = [ 0 {vdd:g} {first - T_REF / 2:.6e} 20p 20p {IDLE_S:g} {2 * IDLE_S:g} ]"],
+                    first + pauses[0])
+        state["vectors"] = vectors
+        index = state["index"]
+        ended = vectors["time"][-1] >= stop * (1 - 1e-9)
+        if ended or index == len(pauses) - 1 or (judge and judge(vectors)):
+            return None
+        state["index"] = index + 1
+        return [], state["first"] + pauses[index + 1]
+
     def stalled(index, error):
         # the log's own line stays in the run's log: signoff reads ngspice's words in a
         # command's output as a failed run
         print(f"note: run {name} stalled at {STEP_LADDER[index]} steps a ring cycle "
               f"(see {name}.log); repeated at a finer step", flush=True)
+        state.clear()
 
-    deck = partial(loop_deck, setup, channel, ref_delay, release, stop, raw, divider_model, curve)
+    deck = partial(loop_deck, setup, channel, after, stop, divider_model, curve)
     rungs = [partial(deck, steps=steps) for steps in STEP_LADDER]
-    log, attempt = fb.run_rungs(folder, name, rungs, ("timestep too small",), stalled)
+    run = partial(fb.run_paused, saves=deck_saves(deck()), on_pause=on_pause)
+    log, attempt = fb.run_rungs(folder, name, rungs, ("timestep too small",), stalled, run)
     if attempt:
         print(f"note: run {name} ran at {STEP_LADDER[attempt]} steps a ring cycle", flush=True)
-    vectors = fb.read_raw(folder / raw)
-    check_preset(vectors, setup["vtune"], name)
-    return vectors, log
+    if "vectors" not in state:
+        raise fb.BenchError(f"run {name} ended before its first compared edge")
+    return state["vectors"], state["first"], log
 
 
 def check_preset(vectors, vtune_value, name, tolerance=0.005):
@@ -381,24 +425,36 @@ def check_preset(vectors, vtune_value, name, tolerance=0.005):
                             f"{vtune_value:.4f} V")
 
 
-def release_edge(folder, setup, channel, divider_model, curve, after):
-    """The first divided edge `after` seconds from power-up, from a run with the pump held off.
-
-    The reference is placed against this edge and the pump released half a period before it.
-    The run also checks that the preset ring runs near the channel's frequency."""
-    stop = after + 1.5 * T_REF
-    vectors, _ = run_loop(folder, "prerun", setup, channel, 1.0, stop, stop, divider_model, curve)
-    edges = fb.crossings(vectors["time"], vectors["v(clkdiv)"], setup["vdd"] / 2, "rise")
-    late = edges[edges > after]
-    settled = edges[edges > after - 6 * T_REF]
-    if len(late) < 1 or len(settled) < 6:
+def next_divided_edge(vectors, vdd, lead):
+    """The first divided edge at least `lead` after the record's end, predicted from the last
+    edge, the ratio codes and the ring's period. Also checks that the preset ring divides to
+    about the reference period."""
+    time = vectors["time"]
+    end = time[-1]
+    edges = fb.crossings(time, vectors["v(clkdiv)"], vdd / 2, "rise")
+    recent = edges[edges > end - 6.5 * T_REF]
+    if len(recent) < 6:
         raise fb.BenchError("too few divided edges after power-up: the ring or divider did not start")
-    period = (settled[-1] - settled[0]) / (len(settled) - 1)
+    period = (recent[-1] - recent[0]) / (len(recent) - 1)
     print(f"preset check: mean divided period {period * 1e9:.4f} ns after power-up", flush=True)
     # single cycles differ by the modulator's step, so the mean of several is judged
     if abs(period / T_REF - 1) > 0.05:
         raise fb.BenchError(f"the preset ring divides to a {period * 1e9:.3f} ns period, not 4 ns")
-    return float(late[0])
+    ring = fb.crossings(time, vectors["v(clkout)"], vdd / 2, "rise")
+    ring = ring[ring > recent[0]]
+    if len(ring) < 20:
+        raise fb.BenchError("too few ring edges to predict the next divided edge")
+    ring_period = (ring[-1] - ring[0]) / (len(ring) - 1)
+
+    # the code standing just before a divided edge sets the cycle that edge starts
+    last = recent[-1]
+    following = last + ratios_at_edges(vectors, [last], vdd)[0] * ring_period
+    if following - end < lead:
+        if end - last < D_DELAY_PS * 1e-12 + 0.2e-9:
+            raise fb.BenchError("the next ratio code is not yet on the divider's pins")
+        bits = [vectors[f"v(d{bit})"] for bit in range(5)]
+        following += lm.sample_code(time, bits, [end], vdd)[0] * ring_period
+    return float(following)
 
 
 def ratios_at_edges(vectors, fb_edges, vdd):
@@ -492,14 +548,12 @@ def power_run(folder, header, netlist_text, params, preset):
     """Supply power of the whole core, in lock at 6.0 GHz with the divider at 24, over whole
     reference cycles after the pump's release."""
     setup = dict(corner_setup(folder, header, netlist_text, params, []), **preset)
-    first = release_edge(folder, setup, POWER_CHANNEL, False, None, RELEASE_AFTER)
-    ref_delay = first - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
-    # the stop time as the deck writes it (seven digits), so the end check compares like with like
-    stop = float(f"{first + (POWER_CYCLES + 2) * T_REF:.6e}")
-    vectors, _ = run_loop(folder, "power", setup, POWER_CHANNEL, ref_delay, first - T_REF / 2, stop, False)
+    span = (POWER_CYCLES + 2) * T_REF
+    vectors, first, _ = run_loop(folder, "power", setup, POWER_CHANNEL, RELEASE_AFTER, [span], False)
     time = vectors["time"]
+    stop = first + span
     window = (time >= stop - POWER_CYCLES * T_REF)
-    if time[-1] < stop * (1 - 1e-9) or np.count_nonzero(window) < 100:
+    if time[-1] < stop or np.count_nonzero(window) < 100:
         raise fb.BenchError("the power run ended early")
     energy = np.trapezoid(-vectors["i(vdd)"][window] * params["vdd"], time[window])
     out_edges = fb.crossings(time, vectors["v(clkout)"], params["vdd"] / 2, "rise")
@@ -544,9 +598,9 @@ def main(mode):
     netlist_text = netlist.read_text()
     folder = fb.work_folder(mode)
     # The settling run is whole transistors at tt (lock_typical). At the other corners it runs
-    # with the ring and divider as behavioural stand-ins fitted to this corner's ring: five whole
-    # runs of about 15 CPU minutes each do not fit CI's time, and lock_corners allows the fit
-    # where the whole run exceeds 30 minutes. The count runs are transistors at every corner.
+    # with the ring and divider as behavioural stand-ins fitted to this corner's ring, since a
+    # whole run takes about 50 CPU minutes, past the 30 a corner beyond which lock_corners
+    # allows the fit. The count runs are transistors at every corner.
     default = "" if corner == "tt" else "flam_vco,flam_div"
     standins = [name for name in os.environ.get("FLAM_STANDINS", default).split(",") if name]
     if "flam_div" in standins and "flam_vco" not in standins:
@@ -584,23 +638,26 @@ def main(mode):
     if mode == "model":
         return
 
-    # The settling run and the ten-cycle count runs go on side by side, each in its own folder;
-    # the count runs need only the presets.
+    # The ten-cycle count runs need only the presets and have a folder of their own. Beside the
+    # whole-transistor settling run, the longest of the sign-off, they go on in a second ngspice
+    # process (the Makefile leaves a core for it); beside the stand-ins' run they follow it.
     count_folder = folder / "count"
     count_folder.mkdir(exist_ok=True)
     fb.write_spiceinit(count_folder)
+    counting = partial(count_runs, count_folder, header, netlist_text, params, presets)
+    all_transistors = not standins
     with ThreadPoolExecutor(max_workers=1) as pool:
-        counting = pool.submit(count_runs, count_folder, header, netlist_text, params, presets)
-        figures, cpu = settling_run(folder, header, netlist_text, params, settle, standins)
-        count_ok, sign_ok = counting.result()
+        beside = pool.submit(counting) if all_transistors else None
+        figures, length, cpu = settling_run(folder, header, netlist_text, params, settle, standins)
+        count_ok, sign_ok = beside.result() if beside else counting()
 
     settled = figures["freq_err_ppm"] <= FREQ_LIMIT_PPM and figures["hold_ps"] <= HOLD_LIMIT_PS
-    all_transistors = not standins
     composition = "transistors throughout" if all_transistors else "stand-ins for " + " ".join(standins)
-    print(f"settling run at {corner}: {composition}; {SETTLE_NS} ns, reference a quarter period late; "
+    print(f"settling run at {corner}: {composition}; reference a quarter period late; "
+          f"{length * 1e9:.0f} ns from the first compared edge; "
           f"window of {figures['window_cycles']} reference cycles from {figures['window_start_ns']:.1f} ns, "
           f"whole repetitions of the {figures['repeat_cycles']}-cycle ratio sequence; "
-          f"CPU of its prerun and run {cpu:.0f} s", flush=True)
+          f"CPU of the run {cpu:.0f} s", flush=True)
     print("phase error every 10th cycle, ps: " + " ".join(f"{value:.1f}" for value in figures["phase_error_ps"][::10]))
     fb.figure("freq_err_ppm", figures["freq_err_ppm"])
     fb.figure("hold_ps", figures["hold_ps"])
@@ -613,18 +670,32 @@ def main(mode):
 
 def settling_run(folder, header, netlist_text, params, settle, standins):
     """The settling run from the presets, the reference a quarter period late against the first
-    divided edge. Returns its figures and the CPU seconds of its prerun and run."""
+    compared edge, until its window shows lock or for SETTLE_NS. Returns its figures, the
+    simulated time from the first compared edge and the run's CPU seconds."""
     setup = corner_setup(folder, header, netlist_text, params, standins, settle["curve"],
                          settle["icp"] / (8 + settle["trim"]))
     run_setup = dict(setup, **settle)
     divider_model = "flam_div" in standins
-    curve = settle["curve"]
-    first = release_edge(folder, run_setup, SETTLE_CHANNEL, divider_model, curve, RELEASE_AFTER)
-    ref_delay = first + T_REF / 4 - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
-    vectors, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL, ref_delay, first - T_REF / 2,
-                          first + SETTLE_NS * 1e-9, divider_model, curve)
-    cpu = sum(fb.CPU_SECONDS[str(folder / f"{name}.sp")] for name in ("prerun", "settle"))
-    return settle_figures(vectors, SETTLE_CHANNEL, params["vdd"]), cpu
+    vdd = params["vdd"]
+    pauses = list(np.arange(CHECK_FROM_NS, SETTLE_NS, CHECK_EVERY_NS) * 1e-9) + [SETTLE_NS * 1e-9]
+    vectors, first, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL, RELEASE_AFTER, pauses,
+                                 divider_model, settle["curve"], T_REF / 4,
+                                 partial(window_locked, SETTLE_CHANNEL, vdd))
+    cpu = fb.CPU_SECONDS[str(folder / "settle.sp")]
+    return settle_figures(vectors, SETTLE_CHANNEL, vdd), vectors["time"][-1] - first, cpu
+
+
+def window_locked(channel, vdd, vectors):
+    """Whether the run's last window shows lock; a window that can't be measured yet does not."""
+    now = vectors["time"][-1] * 1e9
+    try:
+        figures = settle_figures(vectors, channel, vdd)
+    except fb.BenchError as error:
+        print(f"check at {now:.0f} ns: no window yet ({error})", flush=True)
+        return False
+    print(f"check at {now:.0f} ns: {figures['freq_err_ppm']:.2f} ppm, hold {figures['hold_ps']:.2f} ps",
+          flush=True)
+    return figures["freq_err_ppm"] <= FREQ_LIMIT_PPM and figures["hold_ps"] <= HOLD_LIMIT_PS
 
 
 def count_runs(folder, header, netlist_text, params, presets):
@@ -635,10 +706,8 @@ def count_runs(folder, header, netlist_text, params, presets):
     for channel in COUNT_CHANNELS:
         run_setup = dict(setup, **presets[channel])
         name = f"count_{channel[0]}"
-        first = release_edge(folder, run_setup, channel, False, None, COUNT_RELEASE_AFTER)
-        ref_delay = first - REF_EDGE_PS * 1e-12 / 2 - T_REF * int(first / T_REF)
-        vectors, _ = run_loop(folder, name, run_setup, channel, ref_delay, first - T_REF / 2,
-                              first + (COUNT_CYCLES + 1.5) * T_REF, False)
+        vectors, first, _ = run_loop(folder, name, run_setup, channel, COUNT_RELEASE_AFTER,
+                                     [(COUNT_CYCLES + 1.5) * T_REF], False)
         figures = count_figures(vectors, vdd, run_setup, first)
         print(f"count run N = {channel[0]}: counts {' '.join(map(str, figures['counts']))}; "
               f"ratios {' '.join(map(str, figures['ratios']))}; "

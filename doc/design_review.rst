@@ -1,8 +1,10 @@
 Design review
 =============
 
-The findings below come from the plan's design review (DR-1 to DR-12) and from a second review
-of the plan and the specification, made by reading them without simulation (R2-1, R2-2). Each
+The findings below come from the plan's design review (DR-1 to DR-12), from a second review
+of the plan and the specification, made by reading them without simulation (R2-1, R2-2), and
+from the review after the first loop had run on transistors (DR-17 and DR-22 so far; the other
+findings of that review, DR-13 to DR-16 and DR-18 to DR-21, are not in this table yet). Each
 is a failing case worked through the plan, with the fix that went into the design or the reason
 there is none yet, and the test or run that covers it. A finding whose cover is not built yet
 names its row in ``signoff/pending``.
@@ -120,3 +122,23 @@ names its row in ``signoff/pending``.
      - Window levels: ``bias`` bench, row bias_levels (vwl and vwh among the levels). The
        monitor, the sequencer's rule and the drift case are not built yet (``flam_vmon``,
        ``flam_seq``, ``flam:spec:logic_*``).
+   * - DR-17
+     - The fresh-clone CI run took 113 minutes against a limit of 120, and the loop bench was
+       allowed 130. The tt settling run simulated 1.66 us although it had settled well before.
+     - high
+     - Every settling run pauses every 40 ns from 460 ns after the first compared edge and stops
+       once its window shows lock (10 ppm, 2 ps hold). The separate power-up run that placed the
+       reference is gone: the run itself pauses after power-up and places the reference. The
+       loop bench has 90 minutes, and sign-off runs one worker less than the machine has cores,
+       because the count runs go on beside the whole-transistor settling run.
+     - The README records each fresh-clone run's time; the loop bench's log gives each settling
+       run's length and CPU time.
+   * - DR-22
+     - From a 1 ns step the window reaches 10 ppm only after about 1 us, so a whole-transistor
+       settling run takes about an hour of CPU, past 30 minutes a corner.
+     - high
+     - The tt run keeps the 1 ns step at its real length. The other corners use the stand-in
+       ring and divider fitted to their benches, and still start from the 1 ns step; starting
+       them 0.1 to 0.25 ns off the locked phase is not done yet.
+     - ``loop`` bench at every corner (rows lock_typical, lock_corners); the log names each
+       run's composition and CPU time.

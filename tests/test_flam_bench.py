@@ -143,3 +143,55 @@ def test_run_rungs_moves_on_only_past_a_stall(monkeypatch, tmp_path):
     monkeypatch.setattr(fb, "run_deck", lambda *a: (_ for _ in ()).throw(fb.BenchError("unknown subckt")))
     with pytest.raises(fb.BenchError, match="unknown subckt"):
         fb.run_rungs(tmp_path, "x", rungs, ("timestep too small",))
+
+
+PAUSED_DECK = """* rc, source held until the bench places it
+V1 a 0 PULSE(0 1 1 10p 10p 0.5n 1n)
+R1 a b 1k
+C1 b 0 0.1p
+.save v(a) v(b)
+.control
+set filetype=binary
+stop when time > 2n
+tran 1p 20n 0 1p uic
+.endc
+.end
+"""
+
+
+def test_run_paused_places_a_source_and_stops_where_told(tmp_path):
+    fb.write_spiceinit(tmp_path)
+    ends = []
+
+    def on_pause(raw):
+        vectors = fb.read_raw(raw)
+        ends.append(vectors["time"][-1])
+        if len(ends) == 1:
+            return ["alter @v1[pulse] = [ 0 1 3n 10p 10p 0.5n 1n ]"], 5.0000004e-9
+        return None
+
+    log = fb.run_paused(tmp_path, "rc", PAUSED_DECK, "v(a) v(b)", on_pause)
+    assert any(line.strip() == fb.DONE_MARK for line in log.splitlines())
+    assert ends[0] == pytest.approx(2e-9, abs=5e-12) and ends[1] == pytest.approx(5e-9, abs=5e-12)
+    # the pause comes after the time asked for, to its last digit
+    assert ends[1] > 5.0000004e-9
+    assert fb.CPU_SECONDS[str(tmp_path / "rc.sp")] > 0
+    vectors = fb.read_raw(tmp_path / "rc.raw")
+    # the source stayed low until the pause placed its first edge at 3 ns, 5 ps to half swing
+    edges = fb.crossings(vectors["time"], vectors["v(a)"], 0.5)
+    assert edges[0] == pytest.approx(3.005e-9, abs=2e-12) and len(edges) == 2
+
+
+def test_run_paused_runs_to_the_end_and_fails_a_broken_deck(tmp_path):
+    fb.write_spiceinit(tmp_path)
+    ends = []
+
+    def resume_once(raw):
+        ends.append(fb.read_raw(raw)["time"][-1])
+        return ([], None) if len(ends) == 1 else None
+
+    fb.run_paused(tmp_path, "rc", PAUSED_DECK, "v(a) v(b)", resume_once)
+    assert ends == pytest.approx([2e-9, 20e-9], rel=1e-2)
+    with pytest.raises(fb.BenchError, match="unknown subckt"):
+        fb.run_paused(tmp_path, "broken", PAUSED_DECK.replace("R1 a b 1k", "X1 a b nosuch"),
+                      "v(a) v(b)", lambda raw: None)

@@ -68,7 +68,7 @@ def test_local_repeat():
     assert loop.local_repeat(list(range(40))) is None
 
 
-def synthetic_lock(error_ppm, slip_ps=0.0, cycles=200):
+def synthetic_lock(error_ppm, slip_ps=0.0, cycles=200, points=400001):
     """Reference, divided and output edges of a locked loop at N + 1/3 with a given output
     frequency error, and ratio bits that follow the repeating sequence."""
     pattern = [20, 21, 20]
@@ -80,7 +80,7 @@ def synthetic_lock(error_ppm, slip_ps=0.0, cycles=200):
     ref_edges = np.arange(cycles + 1) * loop.T_REF + 1e-9
     fb_edges[-20:] += slip_ps * 1e-12
     out_edges = np.arange(int(count[-1]) + 1) * period + 1e-9
-    time = np.linspace(0, ref_edges[-1] + 2e-9, 400001)
+    time = np.linspace(0, ref_edges[-1] + 2e-9, points)
 
     def square(edges, high):
         wave = np.zeros_like(time)
@@ -131,18 +131,23 @@ def test_check_preset_catches_a_dropped_initial_condition():
 
 
 def stalling_runs(monkeypatch, stalls, message="doAnalyses: TRAN:  Timestep too small; time = 1.3e-07"):
-    """run_deck that fails the first `stalls` runs with `message`; returns the step of each run."""
+    """run_paused that fails the first `stalls` runs with `message`, and otherwise pauses once
+    to place the reference and once at the end; returns the step of each run."""
     steps = []
 
-    def run_deck(folder, name, text):
+    def run_paused(folder, name, text, saves, on_pause):
         steps.append(float(re.search(r"^tran (\S+)", text, re.MULTILINE).group(1)))
         if len(steps) <= stalls:
             raise BenchError(f"{folder}/{name}.log: {message}")
+        while on_pause("run.raw") is not None:
+            pass
         return "done"
 
     monkeypatch.setattr(loop, "compile_logic", lambda *args: None)
-    monkeypatch.setattr(loop.fb, "run_deck", run_deck)
-    monkeypatch.setattr(loop.fb, "read_raw", lambda path: {"v(vtune)": np.array([0.3])})
+    monkeypatch.setattr(loop, "next_divided_edge", lambda *args: 1e-7)
+    monkeypatch.setattr(loop.fb, "run_paused", run_paused)
+    monkeypatch.setattr(loop.fb, "read_raw", lambda path: {"v(vtune)": np.array([0.3]),
+                                                           "time": np.array([0.0, 1e-7])})
     return steps
 
 
@@ -152,7 +157,7 @@ SETUP = {"header": "h.spice", "cells": "c.spice", "params": "", "vdd": 0.7, "ban
 
 def test_run_loop_repeats_a_stalled_run_at_a_finer_step(monkeypatch, tmp_path, capsys):
     steps = stalling_runs(monkeypatch, 1)
-    loop.run_loop(tmp_path, "count_16", SETUP, (16, 1, 3), 1e-9, 1e-7, 2e-7, False)
+    loop.run_loop(tmp_path, "count_16", SETUP, (16, 1, 3), 1.2e-7, [4.6e-8], False)
     period = 1 / float(loop.channel_frequency((16, 1, 3)))
     assert steps == pytest.approx([period / 50, period / 56], rel=1e-3)
     # the note names the run and its log, and repeats none of the simulator's own words
@@ -164,12 +169,67 @@ def test_run_loop_repeats_a_stalled_run_at_a_finer_step(monkeypatch, tmp_path, c
 def test_run_loop_gives_up_after_the_finest_step(monkeypatch, tmp_path):
     steps = stalling_runs(monkeypatch, 3)
     with pytest.raises(BenchError, match="Timestep too small"):
-        loop.run_loop(tmp_path, "settle", SETUP, (20, 1, 3), 1e-9, 1e-7, 2e-7, False)
+        loop.run_loop(tmp_path, "settle", SETUP, (20, 1, 3), 6e-8, [4.6e-8], False)
     assert len(steps) == 3
 
 
 def test_run_loop_repeats_no_other_failure(monkeypatch, tmp_path):
     steps = stalling_runs(monkeypatch, 1, message="Error: unknown subckt flam_cp")
     with pytest.raises(BenchError, match="unknown subckt"):
-        loop.run_loop(tmp_path, "settle", SETUP, (20, 1, 3), 1e-9, 1e-7, 2e-7, False)
+        loop.run_loop(tmp_path, "settle", SETUP, (20, 1, 3), 6e-8, [4.6e-8], False)
     assert len(steps) == 1
+
+
+def divided_record(end_after_edge, ratio_scale=1.0, cycles=12):
+    """A divider's record: divided edges whose cycle is set by the code standing just before
+    its first edge (each code reaches the pins 0.5 ns after the edge before), the ring's
+    output, and the record's end `end_after_edge` after divided edge 10. Returns the vectors
+    and the divided edges, two beyond the record's end."""
+    pattern = [21, 20, 20, 19, 21, 20]
+    ratios = [pattern[i % len(pattern)] for i in range(cycles + 2)]
+    ring_period = 1 / (20.3333 * 250e6 * ratio_scale)
+    edges = 1e-9 + np.concatenate([[0], np.cumsum(ratios)]) * ring_period
+    end = edges[10] + end_after_edge
+    time = np.linspace(0, end, 200001)
+    vectors = {"time": time}
+    vectors["v(clkdiv)"] = np.where(((time[:, None] >= edges) & (time[:, None] < edges + 1e-9)).any(axis=1), 0.7, 0.0)
+    vectors["v(clkout)"] = 0.35 - 0.35 * np.cos(2 * np.pi * time / ring_period)
+    # code for the cycle from edge i stands from 0.5 ns after edge i - 1
+    changes = np.concatenate([[0], edges[:-1] + 0.5e-9])
+    code = np.array(ratios)[np.clip(np.searchsorted(changes, time, side="right") - 1, 0, len(ratios) - 1)]
+    for bit in range(5):
+        vectors[f"v(d{bit})"] = ((code >> bit) & 1) * 0.7
+    return vectors, edges
+
+
+def test_next_divided_edge_from_the_last_edge_and_the_codes(capsys):
+    lead = loop.T_REF / 2 + 0.1e-9
+    # 1 ns after edge 10: edge 11 lies beyond the lead, from the code that stood before edge 10
+    vectors, edges = divided_record(1e-9)
+    assert loop.next_divided_edge(vectors, 0.7, lead) == pytest.approx(edges[11], abs=1e-12)
+    # 2.5 ns after edge 10: edge 11 is too close, so edge 12 from the code on the pins now
+    vectors, edges = divided_record(2.5e-9)
+    assert loop.next_divided_edge(vectors, 0.7, lead) == pytest.approx(edges[12], abs=1e-12)
+    assert "mean divided period 3.9" in capsys.readouterr().out
+
+
+def test_next_divided_edge_refuses_a_wrong_preset():
+    # a ring at twice the frequency divides to 2 ns, not 4 ns
+    vectors, _ = divided_record(1e-9, ratio_scale=2.0, cycles=22)
+    with pytest.raises(BenchError, match="period"):
+        loop.next_divided_edge(vectors, 0.7, loop.T_REF / 2 + 0.1e-9)
+    vectors, _ = divided_record(1e-9)
+    vectors["v(clkdiv)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(BenchError, match="did not start"):
+        loop.next_divided_edge(vectors, 0.7, loop.T_REF / 2 + 0.1e-9)
+
+
+def test_window_locked_judges_the_last_window(capsys):
+    # a record fine enough that its edges carry well under the 2 ps hold limit
+    fine = 1600001
+    assert loop.window_locked((20, 1, 3), 0.7, synthetic_lock(5.0, points=fine))
+    assert not loop.window_locked((20, 1, 3), 0.7, synthetic_lock(30.0, points=fine))
+    assert not loop.window_locked((20, 1, 3), 0.7, synthetic_lock(0.0, slip_ps=30.0, points=fine))
+    # too short a record has no window yet, and says so
+    assert not loop.window_locked((20, 1, 3), 0.7, synthetic_lock(0.0, cycles=60))
+    assert "no window yet" in capsys.readouterr().out

@@ -43,11 +43,15 @@ the last whole sign-off run at every corner.
 
 ## Closed loop
 
-The loop bench presets the band, vtune and trim from this corner's ring and pump, starts the
-reference a quarter period late, and runs 1.66 us at 50 steps a ring cycle with the modulator
-in Icarus through ngspice's d_cosim bridge. At tt every block is transistors; at the other
+The loop bench presets the band, vtune and trim from this corner's ring and pump and powers the
+core up from zero with the phase detector held and the reference still. After 60 ns it pauses,
+places the reference a quarter period late against the next divided edge and releases the
+detector half a period before that edge. The run goes on at 50 steps a ring cycle, with the
+modulator in Icarus through ngspice's d_cosim bridge, and from 460 ns after the first compared
+edge it pauses every 40 ns to measure its window. It stops once the window shows lock (at most
+10 ppm and 2 ps of hold), or after 1.6 us. At tt every block is transistors; at the other
 corners the ring and divider are behavioural stand-ins fitted to that corner's ring. Each run's
-log names its composition and its CPU time.
+log names its composition, its length and its CPU time.
 
 In the last whole sign-off run (fresh clone, 2026-12-22, commit 09e4d69) the settling run at tt,
 whole transistors, ended 1.01 ppm from the channel's frequency over 90 reference cycles, with

@@ -124,6 +124,9 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
 - **The power run ended "early" at a stop time it had reached.** The deck writes the stop time
   to seven digits, and the check compared the run's last point with the unrounded value. The
   bench now rounds the stop time as the deck writes it.
+- **The same check failed again once the runs paused**: the pause was asked for at a time
+  written to seven digits, and the run stopped 0.04 ps before the unrounded time. Pauses are now
+  written to thirteen digits.
 - **The whole-transistor loop at tt did not finish in 40 minutes in CI.** Its settling run is
   1.66 us at 2.2 to 2.8 CPU seconds a nanosecond (514 devices at 50 steps a ring cycle; 77 CPU
   minutes with seven other runs on the machine). The loop bench now measures the pump once for all
@@ -155,5 +158,10 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   without its unit's prefix. The figure is in mW; the power bench lists it as printed.
 - **The whole run took 113 minutes on eight cores**, against the plan's aim of 60. The
   whole-transistor settling run at tt took 85 CPU minutes beside the rest of the run (61 alone),
-  and its bench 105 minutes with presets and count runs. The loop bench now has 130 minutes; the
-  run's length is open until the loop's device count or the settling time comes down.
+  and its bench 105 minutes with presets and count runs, although the loop had settled long
+  before the run's fixed 1.66 us ended. Every loop run now powers up, pauses, and places the
+  reference itself, so the separate power-up run is gone, and the settling run stops once its
+  window shows lock (checked every 40 ns from 460 ns after the first compared edge). With the
+  stand-in ring and divider at tt it stopped 1220 ns after the first compared edge, after 1086
+  CPU seconds. The loop bench has 90 minutes, and sign-off runs one worker less than the cores,
+  since the count runs go on beside the whole-transistor settling run.
