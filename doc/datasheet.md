@@ -53,12 +53,13 @@ edge it pauses every 40 ns to measure its window. It stops once the window shows
 corners the ring and divider are behavioural stand-ins fitted to that corner's ring. Each run's
 log names its composition, its length and its CPU time.
 
-In the last whole sign-off run (fresh clone, 2026-12-22, commit 09e4d69) the settling run at tt,
-whole transistors, ended 1.01 ppm from the channel's frequency over 90 reference cycles, with
-0.08 ps of hold, after 5123 CPU seconds for its prerun and run. With the fitted ring and divider
-ss_cold, ss_hot and ff_hot reached 4.29, 3.85 and 0.29 ppm; ff_cold did not finish (see
-`signoff/pending`). The ten-cycle counts on transistors at N = 20 and N = 16 matched their ratios
-at tt, ss_cold, ss_hot and ff_hot.
+In the last whole sign-off run (fresh clone, 2026-12-22, commit b732e25) the settling run at tt,
+whole transistors, stopped 1220 ns after its first compared edge at 8.38 ppm from the channel's
+frequency over 90 reference cycles, with 0.91 ps of hold, after 3209 CPU seconds. With the
+fitted ring and divider ss_cold, ss_hot and ff_hot reached 9.06, 9.40 and 6.92 ppm; ff_cold
+stalled (see `signoff/pending`). The ten-cycle counts on transistors at N = 20 and N = 16
+matched their ratios at tt, ss_cold, ss_hot and ff_hot. The plot below is that tt run
+(transistors, drawn by `scripts/plot_lock.py`).
 
 ![lock transient at tt](plots/lock_typical.png)
 

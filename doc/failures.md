@@ -161,7 +161,10 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   and its bench 105 minutes with presets and count runs, although the loop had settled long
   before the run's fixed 1.66 us ended. Every loop run now powers up, pauses, and places the
   reference itself, so the separate power-up run is gone, and the settling run stops once its
-  window shows lock (checked every 40 ns from 460 ns after the first compared edge). With the
-  stand-in ring and divider at tt it stopped 1220 ns after the first compared edge, after 1086
-  CPU seconds. The loop bench has 90 minutes, and sign-off runs one worker less than the cores,
-  since the count runs go on beside the whole-transistor settling run.
+  window shows lock (checked every 40 ns from 460 ns after the first compared edge). The loop
+  bench has 90 minutes, and sign-off runs one worker less than the cores, since the count runs
+  go on beside the whole-transistor settling run. In the next fresh-clone run the tt settling
+  run stopped 1220 ns after its first compared edge (3209 CPU seconds, its bench 57 minutes) and
+  the whole `.ci/run` took 74 minutes. The margin to 75 minutes is small: the benches add to
+  about 420 worker-minutes, of which the loop takes 35 to 39 minutes at ss_cold, ss_hot and
+  ff_hot, and the divider bench 14 to 21 minutes a corner.
