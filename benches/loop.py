@@ -198,7 +198,7 @@ def choose_trim(currents, kvco, ratio):
 
 def code_sources(band, trim):
     lines = ["Ven en 0 {vdd}",
-             f"Ven_pfd en_pfd 0 PULSE(0 {{vdd}} {IDLE_S:g} 20p 20p {IDLE_S:g} {2 * IDLE_S:g})"]
+             f"Ven_pfd en_pfd 0 PULSE({release_pulse(IDLE_S)})"]
     for bit in range(3):
         lines.append(f"Vt{bit} t{bit} 0 {'{vdd}' if (trim >> bit) & 1 else '0'}")
     for bit in range(5):
@@ -358,6 +358,11 @@ def reference_pulse(delay, vdd="{vdd}"):
     return f"0 {vdd} {delay:.6e} {REF_EDGE_PS}p {REF_EDGE_PS}p {T_REF / 2 - REF_EDGE_PS * 1e-12:.6e} {T_REF:.6e}"
 
 
+def release_pulse(delay, vdd="{vdd}"):
+    """The phase detector's enable: rises at `delay` and stays high."""
+    return f"0 {vdd} {delay:.6e} 20p 20p {IDLE_S:g} {2 * IDLE_S:g}"
+
+
 def deck_saves(deck):
     return re.search(r"^\.save (.*)$", deck, re.MULTILINE).group(1)
 
@@ -389,7 +394,7 @@ def run_loop(folder, name, setup, channel, after, pauses, divider_model, curve=N
             state["first"], state["index"] = first, 0
             delay = first + shift - REF_EDGE_PS * 1e-12 / 2
             return ([f"alter @vref[pulse] = [ {reference_pulse(delay, f'{vdd:g}')} ]",
-                     f"alter @ven_pfd[pulse] = [ 0 {vdd:g} {first - T_REF / 2:.6e} 20p 20p {IDLE_S:g} {2 * IDLE_S:g} ]"],
+                     f"alter @ven_pfd[pulse] = [ {release_pulse(first - T_REF / 2, f'{vdd:g}')} ]"],
                     first + pauses[0])
         state["vectors"] = vectors
         index = state["index"]
@@ -651,7 +656,7 @@ def main(mode):
         figures, length, cpu = settling_run(folder, header, netlist_text, params, settle, standins)
         count_ok, sign_ok = beside.result() if beside else counting()
 
-    settled = figures["freq_err_ppm"] <= FREQ_LIMIT_PPM and figures["hold_ps"] <= HOLD_LIMIT_PS
+    settled = locked(figures)
     composition = "transistors throughout" if all_transistors else "stand-ins for " + " ".join(standins)
     print(f"settling run at {corner}: {composition}; reference a quarter period late; "
           f"{length * 1e9:.0f} ns from the first compared edge; "
@@ -695,6 +700,10 @@ def window_locked(channel, vdd, vectors):
         return False
     print(f"check at {now:.0f} ns: {figures['freq_err_ppm']:.2f} ppm, hold {figures['hold_ps']:.2f} ps",
           flush=True)
+    return locked(figures)
+
+
+def locked(figures):
     return figures["freq_err_ppm"] <= FREQ_LIMIT_PPM and figures["hold_ps"] <= HOLD_LIMIT_PS
 
 
