@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := rtl/flam_mash.sv
 
-.PHONY: all build rtl unit signoff test lock plots table clean
+.PHONY: all build rtl unit signoff test lock plots table crossings clean
 
 all: build
 
@@ -47,3 +47,7 @@ table:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) doc/crossings.md

@@ -46,6 +46,11 @@ STEP_LADDER = (STEPS_PER_CYCLE, 56, 64)
 SETTLE_NS = 1600
 CHECK_FROM_NS = 460
 CHECK_EVERY_NS = 40
+# Phase step of the settling run, the reference late against the locked phase. At tt it is a
+# quarter period, whose response row model_match compares with the model; from 1 ns the window
+# reaches 10 ppm only after about 1 us. Elsewhere a 0.2 ns step settles in about half that.
+STEP_TYPICAL_S = T_REF / 4
+STEP_CORNER_S = 0.2e-9
 COUNT_CYCLES = 10
 REF_EDGE_PS = 20
 REF_SOURCE_OHM = 200
@@ -603,9 +608,10 @@ def main(mode):
     netlist_text = netlist.read_text()
     folder = fb.work_folder(mode)
     # The settling run is whole transistors at tt (lock_typical). At the other corners it runs
-    # with the ring and divider as behavioural stand-ins fitted to this corner's ring, since a
-    # whole run takes about 50 CPU minutes, past the 30 a corner beyond which lock_corners
-    # allows the fit. The count runs are transistors at every corner.
+    # with the ring and divider as behavioural stand-ins fitted to this corner's ring: even from
+    # a 0.2 ns step a whole run needs about 1 us to reach 10 ppm (2504 CPU s at ss_cold), past
+    # the 30 minutes a corner beyond which lock_corners allows the fit. The count runs are
+    # transistors at every corner.
     default = "" if corner == "tt" else "flam_vco,flam_div"
     standins = [name for name in os.environ.get("FLAM_STANDINS", default).split(",") if name]
     if "flam_div" in standins and "flam_vco" not in standins:
@@ -653,12 +659,14 @@ def main(mode):
     all_transistors = not standins
     with ThreadPoolExecutor(max_workers=1) as pool:
         beside = pool.submit(counting) if all_transistors else None
-        figures, length, cpu = settling_run(folder, header, netlist_text, params, settle, standins)
+        step = STEP_TYPICAL_S if corner == "tt" else STEP_CORNER_S
+        figures, length, cpu = settling_run(folder, header, netlist_text, params, settle, standins, step)
         count_ok, sign_ok = beside.result() if beside else counting()
 
     settled = locked(figures)
-    composition = "transistors throughout" if all_transistors else "stand-ins for " + " ".join(standins)
-    print(f"settling run at {corner}: {composition}; reference a quarter period late; "
+    composition = ("transistors throughout" if all_transistors else "stand-ins for " + " ".join(standins)
+                   + " (a whole-transistor run exceeds 30 CPU minutes here)")
+    print(f"settling run at {corner}: {composition}; reference {step * 1e9:.2f} ns late; "
           f"{length * 1e9:.0f} ns from the first compared edge; "
           f"window of {figures['window_cycles']} reference cycles from {figures['window_start_ns']:.1f} ns, "
           f"whole repetitions of the {figures['repeat_cycles']}-cycle ratio sequence; "
@@ -673,10 +681,10 @@ def main(mode):
     fb.figure("sign_ok", int(sign_ok))
 
 
-def settling_run(folder, header, netlist_text, params, settle, standins):
-    """The settling run from the presets, the reference a quarter period late against the first
-    compared edge, until its window shows lock or for SETTLE_NS. Returns its figures, the
-    simulated time from the first compared edge and the run's CPU seconds."""
+def settling_run(folder, header, netlist_text, params, settle, standins, step):
+    """The settling run from the presets, the reference `step` late against the first compared
+    edge, until its window shows lock or for SETTLE_NS. Returns its figures, the simulated time
+    from the first compared edge and the run's CPU seconds."""
     setup = corner_setup(folder, header, netlist_text, params, standins, settle["curve"],
                          settle["icp"] / (8 + settle["trim"]))
     run_setup = dict(setup, **settle)
@@ -684,7 +692,7 @@ def settling_run(folder, header, netlist_text, params, settle, standins):
     vdd = params["vdd"]
     pauses = list(np.arange(CHECK_FROM_NS, SETTLE_NS, CHECK_EVERY_NS) * 1e-9) + [SETTLE_NS * 1e-9]
     vectors, first, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL, RELEASE_AFTER, pauses,
-                                 divider_model, settle["curve"], T_REF / 4,
+                                 divider_model, settle["curve"], step,
                                  partial(window_locked, SETTLE_CHANNEL, vdd))
     cpu = fb.CPU_SECONDS[str(folder / "settle.sp")]
     return settle_figures(vectors, SETTLE_CHANNEL, vdd), vectors["time"][-1] - first, cpu
