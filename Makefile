@@ -5,7 +5,8 @@ PYTHON ?= python3
 YOSYS ?= yosys
 export TMPDIR ?= /tmp
 
-RTL := rtl/flam_mash.sv
+RTL := $(wildcard rtl/*.sv)
+MODULES := flam_sync flam_reset_sync flam_mash flam_regs flam_start flam_count flam_lock flam_seq flam_ctrl
 
 .PHONY: all build rtl unit signoff test lock plots table clean
 
@@ -13,12 +14,12 @@ all: build
 
 build: rtl
 
-# synthesis of every module catches what Icarus lets through
-rtl: build/rtl/flam_mash.json
+# synthesis of every module catches what Icarus and Verilator let through
+rtl: $(MODULES:%=build/rtl/%.json)
 
-build/rtl/flam_mash.json: $(RTL)
+build/rtl/%.json: $(RTL)
 	mkdir -p build/rtl
-	$(YOSYS) -q -l build/rtl/synth.log -p "read_slang $(RTL); synth -top flam_mash; check -assert; write_json $@"
+	$(YOSYS) -q -l build/rtl/$*.log -p "read_slang --top $* $(RTL); synth -top $*; check -assert; write_json $@"
 
 unit:
 	$(PYTHON) -m pytest -q tests
