@@ -168,11 +168,11 @@ def main():
     except fb.BenchError as error:
         print(f"logic bench error: {error}", file=sys.stderr, flush=True)
         return 1
-    fb.figure("logic.reset_unknown", unknown)
-    fb.figure("logic.ratio_moduli", moduli)
-    fb.figure("logic.ratio_errors", errors)
-    fb.figure("logic.cases", cases)
-    fb.figure("logic.failures", failures)
+    fb.figure("reset_unknown", unknown)
+    fb.figure("ratio_moduli", moduli)
+    fb.figure("ratio_errors", errors)
+    fb.figure("cases", cases)
+    fb.figure("failures", failures)
     children = os.times()
     print(f"CPU {time.process_time() - started + children.children_user + children.children_system:.0f} s "
           "(this process and its children)", flush=True)
