@@ -44,9 +44,9 @@ def reset_unknown(text):
     return values[0]
 
 
-def run_reset_test(folder):
+def run_reset_test(folder, rtl=RTL):
     compiled = folder / "reset.vvp"
-    run(["iverilog", "-g2012", "-o", compiled, RESET_BENCH, *RTL], folder, folder / "reset_build.log")
+    run(["iverilog", "-g2012", "-o", compiled, RESET_BENCH, *rtl], folder, folder / "reset_build.log")
     return reset_unknown(run(["vvp", "-n", compiled], folder, folder / "reset.log"))
 
 
@@ -96,8 +96,8 @@ def ratio_errors(cases, text):
     return errors
 
 
-def run_ratio_check(folder, rtl_folder=ROOT / "rtl"):
-    cases = read_ratio_cases(RATIO_CASES)
+def run_ratio_check(folder, rtl_folder=ROOT / "rtl", case_file=RATIO_CASES):
+    cases = read_ratio_cases(case_file)
     run(["verilator", "--cc", "--exe", "--build", "-j", JOBS, "-Mdir", folder / "obj",
          "--top-module", "flam_mash", Path(rtl_folder) / "flam_mash.sv", RATIO_HARNESS,
          "-o", "mean_ratio"], folder, folder / "ratio_build.log")
