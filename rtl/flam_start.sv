@@ -3,7 +3,8 @@
 // then watches the divided clock through a heartbeat that toggles every 8 divided cycles. Once
 // 16 divided cycles are seen it releases the divided clock's reset. If the heartbeat then stops
 // for 64 reference cycles, the divided clock's logic is put back into reset, which opens the loop
-// at vmid, and the dead clock is reported until enable is cleared.
+// at vmid. The dead clock stays reported until enable is cleared, and the logic is released
+// again if 16 divided cycles are seen once more.
 module flam_start (
     input  logic ref_clk,
     input  logic rst_n,

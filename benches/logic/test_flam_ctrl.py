@@ -86,7 +86,7 @@ class Bench:
         last = (None, None, None)
         while True:
             c = self.read_controls()
-            state = (c.band, c.cal_mid, c.close)
+            state = (c.band, c.cal_lo, c.cal_mid, c.cal_hi, c.close)
             if state != last:
                 self.events.append((self.now_ns(), c.band, c.cal_lo, c.cal_mid, c.cal_hi,
                                     c.close, c.en_pfd))
@@ -272,8 +272,13 @@ async def cold_start(dut):
         await Timer(4, unit="ns")
     released = bench.now_ns() - enabled
     assert 50 * 4 <= released < 50 * 4 + 300, f"clk_div logic released after {released} ns"
+    released_at = enabled + released
     took = await calibrate_and_check(bench, 20)
-    dut._log.info(f"lock flag {took / 1000:.2f} us after enable")
+    trim_at = min(e[0] for e in bench.events if e[2])
+    closed_at = min(e[0] for e in bench.events if e[5])
+    dut._log.info(f"band search {(trim_at - released_at) / 4:.0f} and trim "
+                  f"{(closed_at - trim_at) / 4:.0f} reference cycles, lock flag "
+                  f"{(released + took) / 1000:.2f} us after enable")
 
 
 @cocotb.test()
