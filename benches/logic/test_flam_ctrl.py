@@ -416,6 +416,7 @@ async def band_hop_at_slow_corner(dut):
     await ramp(bench, 120, 40)
     await bench.hold(4)
     steps = band_steps(bench, locked_at)
+    dut._log.info(f"band steps {[(round(t), b, drive) for t, b, drive in steps]}")
     assert steps, "no band step"
     for _, band, through_drive in steps:
         assert through_drive == (band >= 30), f"steps {steps}"
