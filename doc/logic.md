@@ -92,8 +92,10 @@ hop).
 | apply_during_calibration, reset_during_calibration | the apply waits, the reset is immediate |
 | gain_count_worst_quantization | counts with fractions 0.98 and 0.02 at N = 16 |
 
-In the cold start case on the plant model the band search took 300 reference cycles and the trim
-360 (including the wait at vmid before closing), and the lock flag came 4.16 us after enable.
-Each count carries about 10 cycles of crossing and sequencing beyond its window, so a search that
-needs the sixth count takes about 372 cycles, over the 312 of the lock-time budget, and the trim
-is over its 328.
+The figures below come from the plant model, in the logic bench run of commit d273343
+(`signoff sim signoff/flam.toml logic --corner tt`, 27 s wall and about 36 CPU seconds with its
+builds). In the cold start case the band search took 300 reference cycles and the trim 360
+(including the wait at vmid before closing), and the lock flag came 4.16 us after enable. Each
+count carries about 10 cycles of crossing and sequencing beyond its window. We estimate that a
+search that needs the sixth count takes about 372 cycles, over the 312 of the lock-time budget,
+and the trim is over its 328 as run.
