@@ -293,6 +293,27 @@ async def calibrate_and_lock(dut, setting):
 
 
 @cocotb.test()
+@cocotb.parametrize(end=[
+    cocotb.Param((0, 16), "band_0_at_4g0"),
+    cocotb.Param((31, 24), "band_31_at_6g0"),
+])
+async def lock_at_band_ends(dut, end):
+    """Targets at the end bands: band 0 needs the sixth count, band 31 is reached by the search."""
+    band, n = end
+    bands = plant.band_table(n * plant.F_REF * (3.7 if band == 0 else 1.0), 3.7)
+    bench = Bench(dut, plant.typical(bands=bands))
+    await bench.start()
+    await bench.channel(n)
+    while int(dut.seq.state.value) < 2:
+        await Timer(4, unit="ns")
+    searching = bench.now_ns()
+    await calibrate_and_check(bench, n)
+    assert int(dut.b.value) == band
+    trim_at = min(e[0] for e in bench.events if e[2])
+    dut._log.info(f"band search {(trim_at - searching) / 4:.0f} reference cycles")
+
+
+@cocotb.test()
 @cocotb.parametrize(case=[
     cocotb.Param(("beyond_top", dict(bands=plant.band_table(5.2e9, 2.0)), 24), "beyond_top"),
     cocotb.Param(("beyond_bottom", dict(bands=plant.band_table(9.0e9, 1.6)), 16),

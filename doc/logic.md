@@ -82,6 +82,7 @@ hop).
 |---|---|
 | cold_start | enable, bias wait, release after the heartbeat, lock |
 | calibrate_and_lock (6) | 4.0, 5.0 and 6.0 GHz, integer and fractional: closest band, trim, vtune, phase |
+| lock_at_band_ends (2) | 4.0 GHz at band 0 (sixth count) and 6.0 GHz at band 31 |
 | calibration_fails (4) | target beyond the top or bottom band, Kvco too low or too high |
 | ring_never_starts, ring_stops_while_locked | no divided clock, loop open at vmid |
 | change_while_locked (2) | N 16 to 24, integer to fractional 999/1000 |
@@ -92,10 +93,10 @@ hop).
 | apply_during_calibration, reset_during_calibration | the apply waits, the reset is immediate |
 | gain_count_worst_quantization | counts with fractions 0.98 and 0.02 at N = 16 |
 
-The figures below come from the plant model, in the logic bench run of commit d273343
-(`signoff sim signoff/flam.toml logic --corner tt`, 27 s wall and about 36 CPU seconds with its
-builds). In the cold start case the band search took 300 reference cycles and the trim 360
-(including the wait at vmid before closing), and the lock flag came 4.16 us after enable. Each
-count carries about 10 cycles of crossing and sequencing beyond its window. We estimate that a
-search that needs the sixth count takes about 372 cycles, over the 312 of the lock-time budget,
-and the trim is over its 328 as run.
+These figures come from the plant model, in the logic bench run of commit COMMIT
+(`python3 benches/logic.py`, about 35 CPU seconds with its builds). In the cold start case the
+band search took 300 reference cycles and the trim 360 (including the wait at vmid before
+closing), and the lock flag came 4.16 us after enable. A search that needs the sixth count
+(lock_at_band_ends at band 0) took 368 cycles. Each count carries about 10 cycles of crossing and
+sequencing beyond its window, so the search with its sixth count is over the 312 cycles of the
+lock-time budget, and the trim is over its 328.
