@@ -93,7 +93,7 @@ hop).
 | apply_during_calibration, reset_during_calibration | the apply waits, the reset is immediate |
 | gain_count_worst_quantization | counts with fractions 0.98 and 0.02 at N = 16 |
 
-These figures come from the plant model, in the logic bench run of commit COMMIT
+These figures come from the plant model, in the logic bench run of commit 67a7d4c
 (`python3 benches/logic.py`, about 35 CPU seconds with its builds). In the cold start case the
 band search took 300 reference cycles and the trim 360 (including the wait at vmid before
 closing), and the lock flag came 4.16 us after enable. A search that needs the sixth count
