@@ -7,7 +7,8 @@
 // counts show whether the target lies inside the band. The loop is then closed from vmid. While
 // locked, vmon reports move the band by one, and vmon is ignored until the loop has resettled.
 // Steps that touch band HOP_BAND or above go through the filter's calibration drive, because a
-// direct step there can slip a cycle at the slow corner.
+// direct step there can slip a cycle at the slow corner. A loop that has not locked 64 windows
+// after closing is reported as lost, like a loss of lock.
 module flam_seq #(
     parameter int HOP_BAND = 30
 ) (
@@ -67,6 +68,7 @@ module flam_seq #(
     localparam logic [8:0] DESIGN_GAIN = 9'd284;
 
     localparam int RESETTLE_WINDOWS = 16;
+    localparam int LOCK_WINDOWS = 64;
     localparam int CLOSE_WAIT = 15;
 
     // Configuration in force. It is reset only with the whole block, since the divided clock's
@@ -160,6 +162,7 @@ module flam_seq #(
     // Watch and band steps
     logic [4:0] settle;
     logic [4:0] ignore;
+    logic [6:0] unlocked;
     logic [3:0] wait_cycles;
 
     logic [27:0] miss;
@@ -216,6 +219,7 @@ module flam_seq #(
             best_trim   <= '0;
             settle      <= '0;
             ignore      <= '0;
+            unlocked    <= '0;
             wait_cycles <= '0;
         end else begin
             mash_apply <= 1'b0;
@@ -398,6 +402,7 @@ module flam_seq #(
                         run        <= 1'b1;
                         calibrated <= 1'b1;
                         ignore     <= 5'(RESETTLE_WINDOWS);
+                        unlocked   <= '0;
                         state      <= WATCH;
                     end else begin
                         wait_cycles <= wait_cycles - 4'd1;
@@ -408,10 +413,16 @@ module flam_seq #(
                     if (tick && ignore != 0)
                         ignore <= ignore - 5'd1;
 
+                    // A loop that has not locked within 64 windows counts as lost
+                    if (locked)
+                        unlocked <= '0;
+                    else if (tick && unlocked != 7'(LOCK_WINDOWS))
+                        unlocked <= unlocked + 7'd1;
+
                     if (take) begin
                         if (changed)
                             state <= BEGIN;
-                    end else if (lost) begin
+                    end else if (lost || (tick && !locked && unlocked == 7'(LOCK_WINDOWS - 1))) begin
                         lost_lock <= 1'b1;
                         if (auto_seen)
                             state <= BEGIN;
@@ -433,11 +444,12 @@ module flam_seq #(
                 // Band step through the calibration drive
                 HOP: begin
                     if (wait_cycles == 0) begin
-                        cal_mid <= 1'b0;
-                        en_pfd  <= 1'b1;
-                        close   <= 1'b1;
-                        run     <= 1'b1;
-                        state   <= WATCH;
+                        cal_mid  <= 1'b0;
+                        en_pfd   <= 1'b1;
+                        close    <= 1'b1;
+                        run      <= 1'b1;
+                        unlocked <= '0;
+                        state    <= WATCH;
                     end else begin
                         wait_cycles <= wait_cycles - 4'd1;
                     end

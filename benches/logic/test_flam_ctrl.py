@@ -479,6 +479,22 @@ async def loss_without_auto_recalibration(dut):
 
 
 @cocotb.test()
+async def lock_never_comes(dut):
+    """No pump current and the ring 2.5 % off: lost lock after 64 windows, nothing else."""
+    bands = [f * 1.025 for f in plant.typical().bands]
+    bench = Bench(dut, plant.typical(bands=bands, icp_unit=0.0))
+    await bench.start(auto_recal=False)
+    await bench.channel(20)
+    await bench.wait_status(CALIBRATED, 4.0)
+    closed_at = bench.now_ns()
+    status = await bench.wait_status(LOST, 12.0)
+    waited = bench.now_ns() - closed_at
+    assert 60 * 32 * 4 <= waited <= 70 * 32 * 4, f"lost lock reported {waited:.0f} ns after close"
+    assert status & CALIBRATED and not status & (LOCKED | FAILED), f"status {status:#x}"
+    assert int(dut.close.value) == 1
+
+
+@cocotb.test()
 async def rejected_settings(dut):
     """N 15 and 25, M 1 and 2^20 + 1, K = M: rejected, last good setting kept, still locked."""
     bench = Bench(dut, plant.typical())

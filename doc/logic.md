@@ -35,7 +35,8 @@ vtune are driven to vmid for 15 divided cycles and the loop closes again.
 
 Any accepted apply that changes the channel, the mode or an override recalibrates. An apply that
 arrives during calibration waits for its end. With auto-recalibration set, a loss of lock
-recalibrates too. A failed calibration leaves the loop open at vmid until the next apply. If the
+recalibrates too, and so does a loop that has not locked within 64 windows of closing, which is
+reported as lost lock. A failed calibration leaves the loop open at vmid until the next apply. If the
 divided clock stops for 64 reference cycles, its logic is reset, which opens the loop at vmid, and
 the status shows no divided clock and a failed calibration.
 
@@ -89,6 +90,7 @@ hop).
 | temperature_ramp | 150 K at -0.1 %/K with comparator offsets: single steps, no slip |
 | band_hop_at_slow_corner | 6 GHz at ss: the step into band 31 goes through the calibration drive |
 | fractional_lock_and_loss, loss_without_auto_recalibration | N 20 + 1/3 holds lock, a 25 % jump loses it |
+| lock_never_comes | no pump current: reported as lost after 64 windows, loop left closed |
 | rejected_settings | N 15 and 25, M 1 and 2^20 + 1, K = M |
 | apply_during_calibration, reset_during_calibration | the apply waits, the reset is immediate |
 | gain_count_worst_quantization | counts with fractions 0.98 and 0.02 at N = 16 |
