@@ -154,7 +154,7 @@ def run_cases(folder, expected):
 
 
 # Cases of test_flam_ctrl.py, parametrised ones counted once a setting
-CASES = 1 + 1 + 6 + 2 + 4 + 1 + 1 + 2 + 1 + 1 + 1 + 1 + 1 + 1 + 1 + 1
+CASES = 1 + 1 + 6 + 2 + 4 + 1 + 1 + 2 + 1 + 1 + 1 + 1 + 1 + 1 + 1 + 2
 
 
 def main():

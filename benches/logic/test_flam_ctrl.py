@@ -556,10 +556,14 @@ async def reset_during_calibration(dut):
 
 
 @cocotb.test()
-async def gain_count_worst_quantization(dut):
-    """Counts at vlo and vhi with fractions 0.98 and 0.02: the trim stays within its budget."""
+@cocotb.parametrize(counts=[
+    cocotb.Param((185.98, 209.02), "low_098_high_002"),
+    cocotb.Param((186.02, 208.98), "low_002_high_098"),
+])
+async def gain_count_worst_quantization(dut, counts):
+    """Counts at vlo and vhi a hair either side of whole numbers: the trim stays in budget."""
     n = 16
-    count_low, count_high = 185.98, 209.02
+    count_low, count_high = counts
     scale = TRIM_WINDOW * plant.T_REF / TRIM_RATIO
     vlo, vhi, vmid = 0.2, 0.5, 0.35
     f_low, f_high = count_low / scale, count_high / scale

@@ -93,7 +93,7 @@ hop).
 | lock_never_comes | no pump current: reported as lost after 64 windows, loop left closed |
 | rejected_settings | N 15 and 25, M 1 and 2^20 + 1, K = M |
 | apply_during_calibration, reset_during_calibration | the apply waits, the reset is immediate |
-| gain_count_worst_quantization | counts with fractions 0.98 and 0.02 at N = 16 |
+| gain_count_worst_quantization (2) | counts 0.02 either side of whole numbers at N = 16, both orders |
 
 These figures come from the plant model, in the logic bench run of commit 67a7d4c
 (`python3 benches/logic.py`, about 35 CPU seconds with its builds). In the cold start case the
