@@ -160,7 +160,6 @@ module flam_seq #(
     assign gain   = 28'(weight) * 28'(spread) * 28'd4096;
 
     // Watch and band steps
-    logic [4:0] settle;
     logic [4:0] ignore;
     logic [6:0] unlocked;
     logic [3:0] wait_cycles;
@@ -217,7 +216,6 @@ module flam_seq #(
             weight      <= '0;
             best_miss   <= '1;
             best_trim   <= '0;
-            settle      <= '0;
             ignore      <= '0;
             unlocked    <= '0;
             wait_cycles <= '0;
