@@ -1,4 +1,4 @@
-"""Flam divider bench: every ratio 13 to 28 in a sequence with jumps, and the highest input frequency."""
+"""Flam divider bench: every ratio 13 to 28 in a sequence with jumps, and the reach over the ring."""
 
 import sys
 from pathlib import Path
@@ -6,13 +6,15 @@ from pathlib import Path
 import numpy as np
 
 import flam_bench as fb
+import vco
 
 RATIOS = tuple(range(13, 29))
 LATENCY = 1
 
-# ratio held from power-up while the chain settles; the sequence starts after this many out edges
+# ratio held from power-up; the sequence starts after its first whole cycle
 SETTLE_RATIO = 20
-SETTLE_CYCLES = 3
+# clk cycles of the settle run: out may toggle before the clock starts and count short at first
+SETTLE_RUN_CYCLES = 2 * SETTLE_RATIO + 8
 
 # Every ratio, the 15/16 crossing both ways, and jumps out of the short cycles (13 to 15),
 # which read the next ratio soonest after it was set.
@@ -29,17 +31,20 @@ LATE_PS = 980
 # the pin driver's input ramps over EDGE_PS, ending at the target time
 EDGE_PS = 20
 
-# Late changes matter at the top clock (1.1 times the fastest band), where a cycle of 13 is
-# shortest; early ones at the bottom of the locked range, where the first cell reads d0 last.
-CHECKS = ((7.2, SEQUENCE, LATE_PS), (4.0, EARLY_SEQUENCE, EARLY_PS))
-# highest frequency by bisection over these, above or below the top check (7.9 GHz is
-# 10 % above 1.1 times the fastest band's design frequency of 6.5 GHz)
-UP_GHZ = (7.9, 9.0, 10.0, 11.0, 12.0, 14.0)
-DOWN_GHZ = (4.5, 5.0, 5.5, 6.0, 6.5, 7.0)
+# Locked range. Late changes matter at its top (1.1 times the design's 6.5 GHz), where a
+# cycle of 13 is shortest; early ones at its bottom, where the first cell reads d0 last.
+LOCKED_CHECKS = ((7.2, SEQUENCE, LATE_PS), (4.0, EARLY_SEQUENCE, EARLY_PS))
 
-POWER_GHZ = 6.0
-POWER_RATIO = 24
-POWER_CYCLES = 2
+# Reach: every ratio at 1.1 times the ring's fastest band at 0.5 V. Only band search and trim
+# run there, with d held, and the modulator runs in lock alone, so d changes early here. A
+# late change can't be met at this rate: a cycle of 13 at 13 GHz ends 20 ps after 980 ps.
+FAST_BAND = 31
+FAST_VTUNE = 0.5
+REACH = 1.1
+# Headroom search in multiples of the fastest band, above the reach or below it. One run each
+# way, since each takes about 80 CPU seconds and the model bench runs this search too.
+UP_FACTORS = (1.25,)
+DOWN_FACTORS = (1.0,)
 
 STEPS_PER_PERIOD = 50
 RAMP_NS = 0.5
@@ -128,7 +133,8 @@ Nd4_p d4 pin_bar4 vdd vdd pmos_rvt nfin=2
 
 * The default chgtol (10 fC) exceeds every node charge on this kit, so trap integration
 * would run without charge error control, ring on fast nodes and end in a time step too small.
-.options chgtol=1e-18
+* 0.1 fC keeps the control on; 1e-18 gave the same edges within 0.2 ps at twice the CPU.
+.options chgtol=1e-16
 
 .control
 tran {step_ps:.4f}p {stop_ns:.4f}n 0 {step_ps:.4f}p
@@ -247,16 +253,29 @@ def simulate(folder, header, netlist, vdd, frequency_ghz, cycles, pins, name, po
     return fb.read_wrdata(Path(folder, waveform), 8 if power else 7)
 
 
-def settle_edges(folder, header, netlist, vdd, frequency_ghz, name):
-    """Out edges of a run that holds the settle ratio, for scheduling the sequence."""
-    cycles = (SETTLE_CYCLES + 1) * SETTLE_RATIO + 10
+def first_whole_cycle(counts, ratio):
+    """Index of the out edge that ends the first cycle of `ratio` clk periods, or None."""
+    whole = np.nonzero(np.asarray(counts) == ratio)[0]
+    return int(whole[0]) + 1 if len(whole) else None
+
+
+def settle_run(folder, header, netlist, vdd, frequency_ghz, name):
+    """A run that holds the settle ratio: its out edges and the anchor, the edge that ends its
+    first whole cycle, for scheduling the sequence, and the supply power and clk-to-out delay
+    over that cycle."""
     pins = pin_sources(vdd, SETTLE_RATIO, [], [])
-    time, (clk, out, *_) = simulate(folder, header, netlist, vdd, frequency_ghz, cycles, pins,
-                                    name)
-    out_rises = fb.crossings(time, out, vdd / 2, "rise")
-    if len(out_rises) < SETTLE_CYCLES + 1:
-        raise CountFailure(f"{name}: only {len(out_rises)} out edges while settling")
-    return out_rises
+    time, (clk, out, *_, current) = simulate(folder, header, netlist, vdd, frequency_ghz,
+                                             SETTLE_RUN_CYCLES, pins, name, power=True)
+    level = vdd / 2
+    out_rises = fb.crossings(time, out, level, "rise")
+    clk_rises = fb.crossings(time, clk, level, "rise")
+    counts = count_cycles(clk_rises, out_rises)
+    anchor = first_whole_cycle(counts, SETTLE_RATIO)
+    if anchor is None:
+        raise CountFailure(f"{name}: counted {counts.tolist()} while settling at {SETTLE_RATIO}")
+    cycle = out_rises[anchor - 1:anchor + 1]
+    return {"edges": out_rises, "anchor": anchor, "power": mean_power(time, current, vdd, *cycle),
+            "delay": float(np.mean(edge_delays(clk_rises, cycle)))}
 
 
 def run_sequence(folder, header, netlist, vdd, frequency_ghz, sequence, delays, name):
@@ -264,25 +283,29 @@ def run_sequence(folder, header, netlist, vdd, frequency_ghz, sequence, delays, 
     if len(sequence) != len(delays):
         raise fb.BenchError("one delay is needed for every ratio of the sequence")
     period = 1e-9 / frequency_ghz
-    settled = settle_edges(folder, header, netlist, vdd, frequency_ghz, f"{name}_settle")
-    changes, _ = change_schedule(settled[SETTLE_CYCLES], period, sequence, delays)
+    settle = settle_run(folder, header, netlist, vdd, frequency_ghz, f"{name}_settle")
+    anchor = settle["anchor"]
+    start = settle["edges"][anchor]
+    changes, _ = change_schedule(start, period, sequence, delays)
     pins = pin_sources(vdd, SETTLE_RATIO, changes, sequence)
-    cycles = (settled[SETTLE_CYCLES] - CLOCK_START_NS * 1e-9) / period + sum(sequence) + 2 * max(RATIOS)
+    # the cycle after the anchor still holds the settle ratio
+    cycles = (start - CLOCK_START_NS * 1e-9) / period + SETTLE_RATIO + sum(sequence) + 2
     time, (clk, out, *pin_waves) = simulate(folder, header, netlist, vdd, frequency_ghz,
                                             int(np.ceil(cycles)), pins, name)
 
     level = vdd / 2
     clk_rises = fb.crossings(time, clk, level, "rise")
     out_rises = fb.crossings(time, out, level, "rise")
-    if len(out_rises) <= SETTLE_CYCLES or abs(out_rises[SETTLE_CYCLES] - settled[SETTLE_CYCLES]) > 1e-12:
+    if len(out_rises) <= anchor or abs(out_rises[anchor] - start) > 1e-12:
         raise CountFailure(f"{name}: the run did not start up as its settle run did")
     counts = count_cycles(clk_rises, out_rises)
     present = ratios_at(time, pin_waves, level, out_rises)
-    errors, checked, wrong = check_ratios(counts, present, LATENCY, SETTLE_CYCLES + 1,
+    errors, checked, wrong = check_ratios(counts, present, LATENCY, anchor + 1,
                                           len(sequence))
     window = change_delays(time, pin_waves, level, out_rises)
     highs = high_times(out_rises, fb.crossings(time, out, level, "fall"))
-    return {"errors": errors, "checked": checked, "wrong": wrong, "window": window, "high": highs}
+    return {"errors": errors, "checked": checked, "wrong": wrong, "window": window, "high": highs,
+            "power": settle["power"], "delay": settle["delay"]}
 
 
 def window_holds(window):
@@ -297,20 +320,24 @@ def passes(result):
 def failed_run(sequence):
     """The result of a run in which the divider never counted: every cycle wrong."""
     return {"errors": len(sequence), "checked": len(sequence), "wrong": [],
-            "window": np.zeros(0), "high": np.zeros(0)}
-
-
-def counts_right(folder, header, netlist, vdd, frequency_ghz, sequence, delays, name):
-    """Whether every ratio counted right, with d changing inside its window."""
-    try:
-        return passes(run_sequence(folder, header, netlist, vdd, frequency_ghz, sequence,
-                                   delays, name))
-    except CountFailure:
-        return False
+            "window": np.zeros(0), "high": np.zeros(0), "power": None, "delay": None}
 
 
 def check_name(prefix, frequency):
-    return f"{prefix}_{frequency:g}ghz".replace(".", "p")
+    return f"{prefix}_{frequency:.3g}ghz".replace(".", "p")
+
+
+def sequence_check(folder, header, netlist, vdd, frequency_ghz, sequence, delay, name):
+    """run_sequence with one change delay, a divider that never counted taken as all wrong."""
+    try:
+        result = run_sequence(folder, header, netlist, vdd, frequency_ghz, sequence,
+                              [delay] * len(sequence), name)
+    except CountFailure as failure:
+        print(failure, file=sys.stderr)
+        result = failed_run(sequence)
+    for cycle, expected, counted in result["wrong"]:
+        print(f"{name}: cycle {cycle} counted {counted} for {expected}", file=sys.stderr)
+    return result
 
 
 def highest_passing(frequencies, passes_at):
@@ -329,82 +356,94 @@ def highest_passing(frequencies, passes_at):
     return frequencies[low] if low >= 0 else None
 
 
+def headroom_pct(highest_hz, fastest_hz):
+    """Highest frequency at which every ratio counts, over the fastest band's, less 100 %."""
+    if not (np.isfinite(highest_hz) and np.isfinite(fastest_hz)) or fastest_hz <= 0:
+        raise fb.BenchError(f"no headroom from {highest_hz} Hz over {fastest_hz} Hz")
+    return 100 * highest_hz / fastest_hz - 100
+
+
+def fastest_band(folder, header, netlist, vdd):
+    """The ring's fastest band at the top of the tuning range, in Hz, with its buffers."""
+    frequency, _ = vco.measure(folder, header, netlist, vdd, FAST_BAND, FAST_VTUNE,
+                               vco.FIRST_GUESS_HZ, vco.FIRST_START_S)
+    return frequency
+
+
+def reach(folder, header, netlist, vdd):
+    """The fastest band, the check of every ratio at REACH times it, and the highest multiple
+    of it at which every ratio counts (0 where none of those tried does)."""
+    fastest = fastest_band(folder, header, netlist, vdd)
+    print(f"band {FAST_BAND} at {FAST_VTUNE:.2f} V: {fastest / 1e9:.4f} GHz", flush=True)
+
+    def run(factor):
+        frequency = round(factor * fastest / 1e9, 3)
+        result = sequence_check(folder, header, netlist, vdd, frequency, SEQUENCE, EARLY_PS,
+                                check_name("reach", frequency))
+        print(f"every ratio at {frequency:.3f} GHz ({factor:g} x the fastest band):"
+              f" {'counts' if passes(result) else 'fails'}", flush=True)
+        return result
+
+    top = run(REACH)
+    if passes(top):
+        factor = highest_passing(UP_FACTORS, lambda factor: passes(run(factor))) or REACH
+    else:
+        factor = highest_passing(DOWN_FACTORS, lambda factor: passes(run(factor))) or 0.0
+    return {"fastest_hz": fastest, "top": top, "factor": factor,
+            "headroom_pct": headroom_pct(factor * fastest, fastest)}
+
+
+def headroom(folder, header, netlist_text, vdd):
+    """div.headroom_pct for the model bench: netlist_text must hold flam_bias, flam_vco,
+    flam_buf and flam_div. Runs in a folder of its own below `folder`."""
+    folder = Path(folder) / "div_headroom"
+    folder.mkdir(parents=True, exist_ok=True)
+    fb.write_spiceinit(folder)
+    cells = folder / "cells.spice"
+    cells.write_text(netlist_text)
+    return reach(folder, header, cells, vdd)["headroom_pct"]
+
+
 def main():
     header, netlist = fb.corner_files()
     vdd = fb.corner_params(header.read_text())["vdd"]
     folder = fb.work_folder("div")
 
-    # every ratio at both ends of the clock range
-    errors = 0
-    checked = 0
-    window = []
-    highs = []
-    top_ok = False
-    for frequency, sequence, delay in CHECKS:
-        name = check_name("check", frequency)
-        try:
-            result = run_sequence(folder, header, netlist, vdd, frequency, sequence,
-                                  [delay] * len(sequence), name)
-        except CountFailure as failure:
-            print(failure, file=sys.stderr)
-            result = failed_run(sequence)
-        errors += result["errors"]
-        checked += result["checked"]
-        window.extend(result["window"])
-        highs.extend(result["high"])
-        for cycle, expected, counted in result["wrong"]:
-            print(f"{name}: cycle {cycle} counted {counted} for {expected}", file=sys.stderr)
-        if frequency == max(check[0] for check in CHECKS):
-            top_ok = passes(result)
-    window = np.sort(window)
+    # every ratio at the reach over the ring, then at both ends of the locked range
+    found = reach(folder, header, netlist, vdd)
+    reach_cpu = sum(fb.CPU_SECONDS.values())
+    results = [found["top"]]
+    for frequency, sequence, delay in LOCKED_CHECKS:
+        results.append(sequence_check(folder, header, netlist, vdd, frequency, sequence, delay,
+                                      check_name("locked", frequency)))
+    errors = sum(result["errors"] for result in results)
+    checked = sum(result["checked"] for result in results)
+    window = np.sort(np.concatenate([result["window"] for result in results]))
+    highs = np.concatenate([result["high"] for result in results])
     if errors == 0 and not window_holds(window):
         raise fb.BenchError(
             f"d changed {window[0] * 1e9:.3f} to {window[-1] * 1e9:.3f} ns after out, "
             f"outside {WINDOW_NS[0]} to {WINDOW_NS[1]} ns"
         )
 
-    # highest frequency with every ratio counting right, d changing late
-    late = [LATE_PS] * len(SEQUENCE)
-
-    def passes_at(frequency):
-        return counts_right(folder, header, netlist, vdd, frequency, SEQUENCE, late,
-                            check_name("search", frequency))
-
-    top = max(check[0] for check in CHECKS)
-    if top_ok:
-        fmax = highest_passing(UP_GHZ, passes_at) or top
-    else:
-        fmax = highest_passing(DOWN_GHZ, passes_at) or 0.0
-
-    # power and clk-to-out delay at a fixed ratio
-    cycles = (SETTLE_CYCLES + POWER_CYCLES + 2) * POWER_RATIO
-    pins = pin_sources(vdd, POWER_RATIO, [], [])
-    time, (clk, out, *_, current) = simulate(folder, header, netlist, vdd, POWER_GHZ, cycles, pins,
-                                             "power", power=True)
-    level = vdd / 2
-    out_rises = fb.crossings(time, out, level, "rise")
-    clk_rises = fb.crossings(time, clk, level, "rise")
-    if len(out_rises) < SETTLE_CYCLES + POWER_CYCLES + 1:
-        raise fb.BenchError(f"only {len(out_rises)} out edges in the power run")
-    measured = slice(SETTLE_CYCLES, SETTLE_CYCLES + POWER_CYCLES)
-    counts = count_cycles(clk_rises, out_rises)[measured]
-    if np.any(counts != POWER_RATIO):
-        raise fb.BenchError(f"power run counted {counts.tolist()}, not {POWER_RATIO}")
-    power = mean_power(time, current, vdd, out_rises[SETTLE_CYCLES],
-                       out_rises[SETTLE_CYCLES + POWER_CYCLES])
-    delay = edge_delays(clk_rises, out_rises[measured])
-
     fb.figure("ratio_errors", errors)
     fb.figure("ratios_checked", checked)
-    fb.figure("fmax_ghz", fmax)
+    fb.figure("fastest_band_ghz", found["fastest_hz"] / 1e9)
+    fb.figure("fmax_ghz", found["factor"] * found["fastest_hz"] / 1e9)
+    fb.figure("headroom_pct", found["headroom_pct"])
     # left out when no run counted, so that a row on them fails rather than reads a stale value
     if len(window):
         fb.figure("d_change_min_ns", window[0] * 1e9)
         fb.figure("d_change_max_ns", window[-1] * 1e9)
-    if highs:
-        fb.figure("out_high_min_ps", min(highs) * 1e12)
-    fb.figure("clk_to_out_ps", float(np.mean(delay)) * 1e12)
-    fb.figure("power_uw", power * 1e6)
+    if len(highs):
+        fb.figure("out_high_min_ps", highs.min() * 1e12)
+    # power and clk-to-out at 7.2 GHz and the settle ratio, from the late check's settle run
+    late = results[1]
+    if late["power"] is not None:
+        fb.figure("clk_to_out_ps", late["delay"] * 1e12)
+        fb.figure("power_uw", late["power"] * 1e6)
+    print(f"CPU of the simulations: {sum(fb.CPU_SECONDS.values()):.0f} s, of which the ring and"
+          f" the reach {reach_cpu:.0f} s", flush=True)
 
 
 if __name__ == "__main__":

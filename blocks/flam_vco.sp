@@ -92,10 +92,11 @@ Nhold2 p2 en_n vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jpe
 Nhold3 p3 en vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 
 * fixed load
-* 20.4 fF sets the fastest band. Scaled like the bank, it keeps that band near 1/(RC).
-Cfix1 p1 vss {20.4f*cscale}
-Cfix2 p2 vss {20.4f*cscale}
-Cfix3 p3 vss {20.4f*cscale}
+* 17 fF sets the fastest band, 6.5 GHz at ss_cold with the junctions. Scaled like the bank, it
+* keeps that band near 1/(RC).
+Cfix1 p1 vss {17f*cscale}
+Cfix2 p2 vss {17f*cscale}
+Cfix3 p3 vss {17f*cscale}
 
 * band bank, bit high = capacitor off
 * switch 12 fins a unit of 4 fF

@@ -192,7 +192,7 @@ def test_mean_power_known_answer_and_sign():
 
 @pytest.mark.parametrize("threshold", [-1, 0, 2, 5])
 def test_highest_passing_finds_the_last_pass_in_few_runs(threshold):
-    frequencies = div.UP_GHZ
+    frequencies = (7.9, 9.0, 10.0, 11.0, 12.0, 14.0)
     tried = []
 
     def passes_at(frequency):
@@ -202,6 +202,82 @@ def test_highest_passing_finds_the_last_pass_in_few_runs(threshold):
     found = div.highest_passing(frequencies, passes_at)
     assert found == (frequencies[threshold] if threshold >= 0 else None)
     assert len(tried) <= int(np.ceil(np.log2(len(frequencies) + 1)))
+
+
+def test_headroom_known_answer_and_sign():
+    assert div.headroom_pct(11e9, 10e9) == pytest.approx(10.0)
+    assert div.headroom_pct(10e9, 11e9) == pytest.approx(-9.0909, rel=1e-4)
+    # a factor of 2 either way is far off
+    assert div.headroom_pct(22e9, 10e9) == pytest.approx(120.0)
+    assert div.headroom_pct(0.0, 10e9) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("highest, fastest", [(11e9, 0.0), (11e9, -1e9), (np.nan, 10e9),
+                                              (11e9, np.inf)])
+def test_headroom_refuses_garbled_input(highest, fastest):
+    with pytest.raises(fb.BenchError):
+        div.headroom_pct(highest, fastest)
+
+
+def fake_checks(monkeypatch, fastest_hz, limit_ghz):
+    """reach() on a ring of `fastest_hz` and a divider that counts every ratio up to limit_ghz;
+    returns the frequencies run and the sequences and delays used."""
+    runs = []
+    monkeypatch.setattr(div, "fastest_band", lambda *args: fastest_hz)
+
+    def sequence_check(folder, header, netlist, vdd, frequency_ghz, sequence, delay, name):
+        runs.append((frequency_ghz, sequence, delay))
+        good = frequency_ghz <= limit_ghz
+        return {"errors": 0 if good else 3, "checked": len(sequence), "wrong": [],
+                "window": np.array([0.31e-9, 0.32e-9]), "high": np.array([50e-12]),
+                "power": None, "delay": None}
+
+    monkeypatch.setattr(div, "sequence_check", sequence_check)
+    return runs
+
+
+@pytest.mark.parametrize("limit, factor", [(100.0, 1.25), (12.0, 1.1), (10.5, 1.0), (9.0, 0.0)])
+def test_reach_runs_at_the_ring_and_searches_the_right_way(monkeypatch, limit, factor):
+    runs = fake_checks(monkeypatch, 10e9, limit)
+    found = div.reach("folder", "header", "cells", VDD)
+    frequencies = [run[0] for run in runs]
+    # the reach check comes first, at 1.1 times the ring's fastest band, every ratio, early d
+    assert frequencies[0] == pytest.approx(11.0)
+    assert all(run[1] == div.SEQUENCE and run[2] == div.EARLY_PS for run in runs)
+    assert len(runs) == 2
+    assert frequencies[1] == pytest.approx(12.5 if limit >= 11.0 else 10.0)
+    assert found["factor"] == factor
+    assert found["headroom_pct"] == pytest.approx(100 * factor - 100)
+    assert found["fastest_hz"] == 10e9
+    assert (found["top"]["errors"] == 0) == (limit >= 11.0)
+
+
+def test_reach_follows_the_measured_band(monkeypatch):
+    runs = fake_checks(monkeypatch, 6e9, 7.0)
+    found = div.reach("folder", "header", "cells", VDD)
+    assert [run[0] for run in runs] == pytest.approx([6.6, 7.5])
+    assert found["headroom_pct"] == pytest.approx(10.0)
+
+
+def test_headroom_writes_its_cells_in_a_folder_of_its_own(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(fb, "write_spiceinit", lambda folder: None)
+
+    def reach(folder, header, netlist, vdd):
+        seen.append((folder, Path(netlist).read_text(), vdd))
+        return {"headroom_pct": 17.5}
+
+    monkeypatch.setattr(div, "reach", reach)
+    assert div.headroom(tmp_path, "header", "* cells\n", 0.665) == 17.5
+    folder, text, vdd = seen[0]
+    assert folder == tmp_path / "div_headroom" and text == "* cells\n" and vdd == 0.665
+
+
+def test_first_whole_cycle_skips_the_short_start():
+    assert div.first_whole_cycle([1, 4, 20, 20], 20) == 3
+    assert div.first_whole_cycle([20, 20], 20) == 1
+    assert div.first_whole_cycle([1, 4, 19, 21], 20) is None
+    assert div.first_whole_cycle([], 20) is None
 
 
 # whole run on a model of the divider
@@ -244,6 +320,9 @@ def divider_model(latency=1, slip_at=None):
         clk = np.interp(grid, clk_t, clk_v)
         out_t, out_v = ramps(sorted([(t, 1) for t in out_edges] + [(t + period, 0) for t in out_edges]))
         out = np.interp(grid, out_t, out_v)
+        if power:
+            # 10 uA drawn from the supply, negative as ngspice gives a source's branch current
+            return grid, [clk, out, *pin_levels, np.full_like(grid, -10e-6)]
         return grid, [clk, out, *pin_levels]
 
     return simulate
@@ -254,6 +333,8 @@ def test_run_sequence_on_a_model_that_counts_right(monkeypatch, tmp_path):
     delays = [div.LATE_PS] * len(div.SEQUENCE)
     result = div.run_sequence(tmp_path, None, None, VDD, 7.2, div.SEQUENCE, delays, "model")
     assert result["errors"] == 0
+    assert result["power"] == pytest.approx(VDD * 10e-6)
+    assert result["delay"] == pytest.approx(20e-12, abs=1e-12)
     assert result["checked"] >= len(div.SEQUENCE)
     assert div.passes(result)
     assert result["window"][-1] == pytest.approx(div.LATE_PS * 1e-12 - div.EDGE_PS * 0.5e-12, abs=3e-12)
@@ -316,27 +397,28 @@ def test_a_run_that_stopped_fails(tmp_path):
 
 def flat(folder, header, netlist, vdd, frequency_ghz, cycles, pins, name, power=False):
     grid = np.linspace(0, 10e-9, 100)
-    return grid, [np.zeros(100)] * 7
+    return grid, [np.zeros(100)] * (8 if power else 7)
 
 
 def test_settle_fails_when_out_never_rises(monkeypatch, tmp_path):
     monkeypatch.setattr(div, "simulate", flat)
     with pytest.raises(div.CountFailure):
-        div.settle_edges(tmp_path, None, None, VDD, 7.2, "flat")
+        div.settle_run(tmp_path, None, None, VDD, 7.2, "flat")
 
 
 def test_a_divider_that_stops_fails_the_frequency_but_a_failed_simulation_fails_the_bench(
         monkeypatch, tmp_path):
     monkeypatch.setattr(div, "simulate", flat)
-    args = (tmp_path, None, None, VDD, 12.0, div.SEQUENCE, [div.LATE_PS] * len(div.SEQUENCE), "x")
-    assert div.counts_right(*args) is False
+    args = (tmp_path, None, None, VDD, 12.0, div.SEQUENCE, div.EARLY_PS, "x")
+    result = div.sequence_check(*args)
+    assert result["errors"] == len(div.SEQUENCE) and not div.passes(result)
 
     def stopped(*_, **__):
         raise fb.BenchError("run.log: Timestep too small")
 
     monkeypatch.setattr(div, "simulate", stopped)
     with pytest.raises(fb.BenchError):
-        div.counts_right(*args)
+        div.sequence_check(*args)
     assert div.failed_run(div.SEQUENCE)["errors"] == len(div.SEQUENCE)
 
 
