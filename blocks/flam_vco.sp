@@ -92,8 +92,8 @@ Nhold2 p2 en_n vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jpe
 Nhold3 p3 en vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 
 * fixed load
-* 17 fF sets the fastest band, 6.5 GHz at ss_cold with the junctions. Scaled like the bank, it
-* keeps that band near 1/(RC).
+* 17 fF sets the fastest band: 6.62 GHz at 0.5 V at ss_cold with the junctions (vco bench,
+* transistors). Scaled like the bank, it keeps that band near 1/(RC).
 Cfix1 p1 vss {17f*cscale}
 Cfix2 p2 vss {17f*cscale}
 Cfix3 p3 vss {17f*cscale}
