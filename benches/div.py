@@ -118,6 +118,18 @@ Nfb_n fb_stage out 0 0 nmos_rvt nfin=4
 Nfb_p fb_stage out vdd vdd pmos_rvt nfin=4
 Clogic out 0 3f
 
+* wire load on every net between blocks, as at the top level
+* Without it the clock input node has only the coupling capacitor, and the 4 GHz run at tt
+* stopped there with a timestep too small.
+Cw_clock_in clock_in 0 {{cwire}}
+Cw_clk clk 0 {{cwire}}
+Cw_out out 0 {{cwire}}
+Cw_d0 d0 0 {{cwire}}
+Cw_d1 d1 0 {{cwire}}
+Cw_d2 d2 0 {{cwire}}
+Cw_d3 d3 0 {{cwire}}
+Cw_d4 d4 0 {{cwire}}
+
 * modulator stand-in: scheduled levels through the kit inverters that drive the d pins
 {pins}
 Nd0_n d0 pin_bar0 0 0 nmos_rvt nfin=2
