@@ -109,6 +109,9 @@ vbench vdd 0 pwl(0 0 {RAMP_NS}n {vdd})
 * ring node stand-in: finite edges through a source resistance, into the divider's buffer
 vclock clock_source 0 pulse(0 {vdd} {CLOCK_START_NS}n {edge_ps:.3f}p {edge_ps:.3f}p {high_ps:.3f}p {period_ps:.3f}p)
 rclock clock_source clock_in 1k
+* 2 fF of the ring node's own load, far below the real node's. With the coupling capacitor
+* alone on it, runs at 4 GHz stalled at this node with a timestep too small.
+Cring clock_in 0 2f
 Xbuffer vdd 0 clock_in clk flam_buf
 
 Xdivider vdd_div 0 clk d0 d1 d2 d3 d4 out flam_div
@@ -119,8 +122,6 @@ Nfb_p fb_stage out vdd vdd pmos_rvt nfin=4
 Clogic out 0 3f
 
 * wire load on every net between blocks, as at the top level
-* Without it the clock input node has only the coupling capacitor, and the 4 GHz run at tt
-* stopped there with a timestep too small.
 Cw_clock_in clock_in 0 {{cwire}}
 Cw_clk clk 0 {{cwire}}
 Cw_out out 0 {{cwire}}
