@@ -47,6 +47,10 @@ UP_FACTORS = (1.25,)
 DOWN_FACTORS = (1.0,)
 
 STEPS_PER_PERIOD = 50
+# charge tolerance of the transient, tighter for clocks below SLOW_GHZ (see the deck)
+CHGTOL = 1e-16
+SLOW_CHGTOL = 1e-18
+SLOW_GHZ = 5.0
 RAMP_NS = 0.5
 CLOCK_START_NS = 1.0
 
@@ -109,8 +113,7 @@ vbench vdd 0 pwl(0 0 {RAMP_NS}n {vdd})
 * ring node stand-in: finite edges through a source resistance, into the divider's buffer
 vclock clock_source 0 pulse(0 {vdd} {CLOCK_START_NS}n {edge_ps:.3f}p {edge_ps:.3f}p {high_ps:.3f}p {period_ps:.3f}p)
 rclock clock_source clock_in 1k
-* 2 fF of the ring node's own load, far below the real node's. With the coupling capacitor
-* alone on it, runs at 4 GHz stalled at this node with a timestep too small.
+* 2 fF of the ring node's own load, far below the real node's
 Cring clock_in 0 2f
 Xbuffer vdd 0 clock_in clk flam_buf
 
@@ -146,8 +149,9 @@ Nd4_p d4 pin_bar4 vdd vdd pmos_rvt nfin=2
 
 * The default chgtol (10 fC) exceeds every node charge on this kit, so trap integration
 * would run without charge error control, ring on fast nodes and end in a time step too small.
-* 0.1 fC keeps the control on; 1e-18 gave the same edges within 0.2 ps at twice the CPU.
-.options chgtol=1e-16
+* 0.1 fC keeps the control on at half the CPU of 1e-18, with the same edges within 0.2 ps at
+* 10 GHz. At 4 GHz it stalled on the clock input at tt and ss_cold, so slow clocks keep 1e-18.
+.options chgtol={CHGTOL if frequency_ghz >= SLOW_GHZ else SLOW_CHGTOL:g}
 
 .control
 tran {step_ps:.4f}p {stop_ns:.4f}n 0 {step_ps:.4f}p

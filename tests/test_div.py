@@ -441,3 +441,8 @@ def test_bench_exits_nonzero_on_a_header_without_vdd(tmp_path):
     result = subprocess.run([sys.executable, str(BENCHES / "div.py")], env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_slow_clocks_keep_the_tight_charge_tolerance():
+    assert ".options chgtol=1e-18" in div.deck("h", "n", VDD, 4.0, 10, "w.txt", "")
+    assert ".options chgtol=1e-16" in div.deck("h", "n", VDD, 7.2, 10, "w.txt", "")
