@@ -1,0 +1,1 @@
+"""Flam's phase-domain model."""

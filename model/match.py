@@ -1,0 +1,40 @@
+"""The model against the transistor loop's response to a phase step."""
+
+import numpy as np
+
+from . import events
+from .params import ModelError
+
+WINDOW_S = 1e-6
+
+
+def step_response(loop, ratios, start_error):
+    """The model's phase error per reference cycle from the same start and ratio sequence."""
+    return events.simulate(loop, ratios, start_error).errors
+
+
+def step_error_pct(errors, ratios, loop, window=WINDOW_S):
+    """Normalised rms difference, in percent, between the model's and the transistors' phase
+    error over the cycles of the first `window` seconds.
+
+    errors[k] is the transistor run's t_fb - t_ref of reference cycle k in seconds, from the
+    first compared edge on; ratios[k] the divider's count of the cycle divided edge k starts.
+    The model starts from errors[0] with the filter at the ring's v_lock and is run on the same
+    ratios. The rms difference is divided by the rms of the transistors' error over the window.
+    """
+    errors = np.asarray(errors, dtype=float)
+    ratios = np.asarray(ratios)
+    if errors.ndim != 1 or ratios.shape != errors.shape:
+        raise ModelError("the record needs one ratio for each phase error")
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("the phase error record holds a value that is not a number")
+    if np.any(np.abs(errors) >= 1 / loop.f_ref):
+        raise ModelError("a phase error of a period or more: the record is not paired per cycle")
+    cycles = int(round(window * loop.f_ref))
+    if len(errors) < cycles:
+        raise ModelError(f"the record holds {len(errors)} cycles, the window needs {cycles}")
+    if abs(errors[0]) < 0.05 / loop.f_ref:
+        raise ModelError("the record does not start with a phase step")
+    model = step_response(loop, ratios[:cycles], errors[0])
+    difference = model - errors[:cycles]
+    return 100 * np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(errors[:cycles] ** 2))
