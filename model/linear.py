@@ -31,7 +31,7 @@ def unity_gain(loop):
     if excess(low) <= 0 or excess(high) >= 0:
         raise ModelError("the open loop does not cross unity between 10 kHz and 125 MHz")
     grid = np.linspace(low, high, 400)
-    values = np.array([excess(value) for value in grid])
+    values = np.log(np.abs(open_loop(loop, 10 ** grid)))
     crossings = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
     if len(crossings) != 1:
         raise ModelError("the open loop crosses unity more than once")

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Flam's model bench: this corner's ring, pump, detector and filter, then the loop model."""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+# the model package must come ahead of this file, which shares its name
+sys.path.insert(0, str(ROOT))
+
+import flam_bench as fb  # noqa: E402
+import loop as loop_bench  # noqa: E402
+import pump as pump_bench  # noqa: E402
+import vco  # noqa: E402
+from model import channels, noise, spurs  # noqa: E402
+from model.params import F_REF, Filter, Loop, ModelError, Pump, Ring  # noqa: E402
+
+# Worst offset seed of the pump, from the pump_mc bench at tt (20 seeds of 15 mV):
+# mismatch_worst_pct 26.25 and icp_spread_pct 64.67. That bench takes about 20 CPU minutes,
+# so the model takes its figures as constants, at every corner.
+SEED_MISMATCH = 0.2625
+SEED_ICP_SPREAD = 0.6467
+
+# The divider's clock-to-output delay at tt (div bench, 32 ps) adds to the sampling delay.
+DIVIDER_DELAY_S = 32e-12
+# The pump's leakage taken at its row's limit, 10 nA.
+LEAKAGE_A = 10e-9
+# The sink's pulse width sets only the reference spur's shape; its charge is measured.
+SINK_WIDTH_S = 0.5e-9
+
+SPUR_CHANNELS = ((20, 1, 3), (16, 1000, 1001), (23, 999, 1000), (20, 4, 13), (17, 1, 7),
+                 (18, 1, 2 ** 20), (21, 262144, 524309))
+START_S = 2e-9
+
+
+class Rings:
+    """f(band, vtune) of this corner's ring, each point measured once."""
+
+    def __init__(self, folder, header, cells, vdd):
+        self.folder, self.header, self.cells, self.vdd = folder, header, cells, vdd
+        self.points = {}
+
+    def f(self, band, vtune):
+        key = (band, round(vtune, 4))
+        if key not in self.points:
+            near = [value for (other, _), value in self.points.items() if other == band]
+            guess = near[0] if near else 5e9
+            self.points[key], _ = vco.measure(self.folder, self.header, self.cells, self.vdd,
+                                              band, vtune, guess, START_S)
+        return self.points[key]
+
+    def search(self, vmid, target):
+        """The sequencer's binary search at vmid, then the closer of the two bands."""
+        low, high = 0, 31
+        while low < high:
+            band = (low + high + 1) // 2
+            if self.f(band, vmid) > target:
+                high = band - 1
+            else:
+                low = band
+        candidates = [band for band in (low, low + 1) if band <= 31]
+        return min(candidates, key=lambda band: abs(self.f(band, vmid) - target))
+
+
+def measure_bands(rings, levels):
+    """Every band the channels from 4.0 to 6.0 GHz can choose, at five levels from vlo to vhi."""
+    vlo, vmid, vhi = levels
+    first = rings.search(vmid, channels.F_LOW_HZ)
+    last = rings.search(vmid, channels.F_HIGH_HZ)
+    at_mid = {band: rings.f(band, vmid) for band in range(first, last + 1)}
+    used = {min(at_mid, key=lambda band: abs(at_mid[band] - target)) for target in channels.channel_grid()}
+    volts = (vlo, (vlo + vmid) / 2, vmid, (vmid + vhi) / 2, vhi)
+    bands = []
+    for band in sorted(used):
+        bands.append(channels.Band(band, volts, tuple(rings.f(band, v) for v in volts)))
+        print(f"band {band}: " + " ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in
+                                          zip(volts, bands[-1].hertz)), flush=True)
+    return bands
+
+
+def measure_pumps(folder, header, cells_file, vdd):
+    cells = pump_bench.cells_in(Path(cells_file).read_text())
+    curves = []
+    for trim in range(8):
+        up, dn = pump_bench.dc_currents(folder, header, cells_file, cells, trim, vdd, f"pump_t{trim}")
+        curves.append((tuple(pump_bench.GRID_V), tuple(up), tuple(dn)))
+    up_widths, dn_widths, charges = pump_bench.pulses(folder, header, cells_file, cells, vdd)
+    return curves, float(np.mean(dn_widths)), float(np.mean(charges))
+
+
+def filter_values(netlist_text, params):
+    blocks = loop_bench.subckt_blocks(netlist_text)
+    if "flam_lf" not in blocks:
+        raise fb.BenchError("the netlist has no flam_lf")
+    resistors = loop_bench.element_values(blocks["flam_lf"], "R", params["rscale"])
+    caps = loop_bench.element_values(blocks["flam_lf"], "C", params["cscale"])
+    try:
+        return Filter(r1=resistors["R1"][2], c1=caps["C1"][2], c2=caps["C2"][2],
+                      r3=resistors["R3"][2], c3=caps["C3"][2])
+    except KeyError as error:
+        raise fb.BenchError(f"flam_lf has no {error.args[0]}") from error
+
+
+def header_temperature(text):
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise fb.BenchError("the corner header has no .temp line")
+    return float(match.group(1))
+
+
+def main():
+    header, netlist = fb.corner_files()
+    params = fb.corner_params(header.read_text())
+    vdd = params["vdd"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    netlist_text = netlist.read_text()
+    folder = fb.work_folder("model").resolve()
+    header = header.resolve()
+    cells = folder / "cells.spice"
+    cells.write_text(loop_bench.compose_cells(netlist_text, []))
+
+    # blocks at this corner
+    levels = (2 / 7 * vdd, vdd / 2, 5 / 7 * vdd)
+    rings = Rings(folder, header, cells, vdd)
+    bands = measure_bands(rings, levels)
+    curves, reset_pulse, lock_charge = measure_pumps(folder, header, cells, vdd)
+    sink_charge = max(0.0, -lock_charge)
+    pumps = [Pump(grid, up, dn, reset_pulse=reset_pulse, leakage=LEAKAGE_A,
+                  sink_current=sink_charge / SINK_WIDTH_S, sink_width=SINK_WIDTH_S if sink_charge else 0.0)
+             for grid, up, dn in curves]
+    lf = filter_values(netlist_text, params)
+    print(f"model at {corner}: {len(rings.points)} ring runs, bands {bands[0].number} to "
+          f"{bands[-1].number}; PFD reset pulse {reset_pulse * 1e12:.1f} ps; net charge of a cycle "
+          f"with both edges together {lock_charge * 1e15:.2f} fC; filter R1 {lf.r1:.4g} C1 {lf.c1:.4g} "
+          f"C2 {lf.c2:.4g} R3 {lf.r3:.4g} C3 {lf.c3:.4g}", flush=True)
+
+    # linear loop over every channel, after trim
+    nominal = channels.sweep(bands, levels[1], pumps, lf, 0.0, DIVIDER_DELAY_S)
+    low, high, margin, _ = channels.sweep(bands, levels[1], pumps, lf, SEED_ICP_SPREAD, DIVIDER_DELAY_S)
+    for name, row in (("least bandwidth", low), ("greatest bandwidth", high), ("least margin", margin)):
+        print(f"{name}: {row['target'] / 1e9:.3f} GHz, band {row['band']}, trim {row['trim']}, "
+              f"vtune {row['vtune']:.3f} V, Kvco {row['kvco'] / 1e9:.3f} GHz/V, Icp {row['icp'] * 1e6:.2f} uA: "
+              f"{row['bandwidth'] / 1e6:.3f} MHz, {row['margin']:.1f} deg", flush=True)
+    fb.figure("bw_min_mhz", low["bandwidth"] / 1e6)
+    fb.figure("bw_max_mhz", high["bandwidth"] / 1e6)
+    fb.figure("pm_min_deg", margin["margin"])
+    fb.figure("bw_nominal_min_mhz", nominal[0]["bandwidth"] / 1e6)
+    fb.figure("bw_nominal_max_mhz", nominal[1]["bandwidth"] / 1e6)
+    fb.figure("pm_nominal_min_deg", nominal[2]["margin"])
+
+    # spurs at the worst seed's mismatch, either way round
+    fractional = []
+    reference = []
+    for channel in SPUR_CHANNELS:
+        target = (channel[0] + channel[1] / channel[2]) * F_REF
+        for band, trim, v_lock, loop in channels.channel_loops(target, bands, levels[1], pumps, lf, 0.0,
+                                                               DIVIDER_DELAY_S, (0,), (0,)):
+            for sign in (1, -1):
+                seeded = Loop(loop.ratio, loop.ring, loop.pump.with_mismatch(sign * SEED_MISMATCH),
+                              lf, DIVIDER_DELAY_S)
+                level, offset = spurs.fractional_spur(seeded, channel)
+                fractional.append((level, offset, channel, sign))
+                reference.append((spurs.reference_spur(seeded), channel, sign))
+    worst = max(fractional)
+    print(f"largest fractional line {worst[0]:.1f} dBc at {worst[1] / 1e6:.3f} MHz, channel "
+          f"{worst[2][0]} + {worst[2][1]}/{worst[2][2]}, up/dn mismatch {worst[3] * SEED_MISMATCH * 100:+.2f} %; "
+          f"offset sink {'on, t_off ' + format(spurs.lock_error(seeded) * 1e12, '.0f') + ' ps' if sink_charge else 'absent or off in lock'}",
+          flush=True)
+    fb.figure("frac_spur_dbc", worst[0])
+    fb.figure("ref_spur_dbc", max(reference)[0])
+    fb.figure("spur_dbc", max(worst[0], max(reference)[0]))
+
+    # Jitter, a partial estimate: the modulator's quantization noise and the filter's resistors
+    # only. The ring's and the pump's device noise are not in, so it is printed under its own
+    # name and the jitter row stays without a figure.
+    worst = None
+    frequencies = noise.frequencies()
+    temperature = 273.15 + header_temperature(header.read_text())
+    for target in channels.channel_grid():
+        for band, trim, v_lock, loop in channels.channel_loops(target, bands, levels[1], pumps, lf, 0.0,
+                                                               DIVIDER_DELAY_S, (0,), (0,)):
+            sources = {"modulator": noise.modulator(loop, frequencies),
+                       "filter resistors": noise.resistors(loop, frequencies, temperature)}
+            total = sum(sources.values())
+            jitter = noise.jitter(frequencies, total, target)
+            if worst is None or jitter > worst[0]:
+                worst = (jitter, target, sources)
+    jitter, target, sources = worst
+    table = np.column_stack([frequencies] + list(sources.values()))
+    np.savetxt(folder / "phase_noise.txt", table, header=f"{corner} {target:.6e} Hz: frequency, "
+               + ", ".join(sources), fmt="%.6e")
+    print(f"jitter, partial estimate from the modulator's quantization noise and the filter's resistor "
+          f"noise through the linear loop, 10 kHz to 125 MHz, worst channel {target / 1e9:.3f} GHz: "
+          + ", ".join(f"{name} {noise.jitter(frequencies, value, target) * 1e12:.2f} ps"
+                      for name, value in sources.items())
+          + "; the ring's and the pump's device noise are not in", flush=True)
+    fb.figure("jitter_partial_ps", jitter * 1e12)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    fb.figure("cpu_s", usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fb.BenchError, ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
