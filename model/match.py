@@ -3,9 +3,22 @@
 import numpy as np
 
 from . import events
-from .params import ModelError
+from .params import Filter, Loop, ModelError, Pump, Ring
 
 WINDOW_S = 1e-6
+
+
+def loop_from_presets(ratio, kvco, icp, vtune, resistors, caps, reset_pulse=55e-12):
+    """The loop of a settling run's presets. resistors and caps map R1, R3 and C1 to C3 to
+    (node, node, value) at the corner, as the loop bench reads them from flam_lf; the ring
+    starts at the channel's frequency at vtune."""
+    try:
+        lf = Filter(r1=resistors["R1"][2], c1=caps["C1"][2], c2=caps["C2"][2],
+                    r3=resistors["R3"][2], c3=caps["C3"][2])
+    except KeyError as error:
+        raise ModelError(f"the filter has no {error.args[0]}") from error
+    f_lock = float(ratio) * Loop.__dataclass_fields__["f_ref"].default
+    return Loop(float(ratio), Ring(f_lock, vtune, kvco), Pump.flat(icp, reset_pulse=reset_pulse), lf)
 
 
 def step_response(loop, ratios, start_error):

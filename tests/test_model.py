@@ -165,6 +165,18 @@ def test_step_error_of_the_model_against_itself_and_a_wrong_gain():
     assert match.step_error_pct(-record.errors, ratios, design_loop()) > 50
 
 
+def test_loop_from_presets_reads_the_filter():
+    resistors = {"R1": ("vctrl", "c1_top", 5.5e3), "R3": ("vctrl", "r3_end", 8.8e3)}
+    caps = {"C1": ("c1_top", "vss", 44e-12), "C2": ("vctrl", "vss", 1.25e-12), "C3": ("vtune", "vss", 0.3e-12)}
+    loop = match.loop_from_presets(20 + 1 / 3, 2e9, 48e-6, 0.35, resistors, caps)
+    assert loop.filter == FILTER
+    assert loop.ring.f_lock == pytest.approx(F_OUT)
+    assert loop.icp() == pytest.approx(48e-6)
+    del caps["C3"]
+    with pytest.raises(ModelError):
+        match.loop_from_presets(20 + 1 / 3, 2e9, 48e-6, 0.35, resistors, caps)
+
+
 def test_garbled_step_record_fails():
     ratios = mash.sequence(20, 1, 3, 300)
     errors = events.simulate(design_loop(), ratios, -1e-9).errors
@@ -289,3 +301,31 @@ def test_seed_mismatch_is_the_pump_mc_figure():
     row = re.search(r"\| pump_mismatch_sampled \| pump_mc\.mismatch_worst_pct \| [^|]* \| ([0-9.]+) %", readme)
     assert row, "README's results table lacks the pump_mc mismatch row"
     assert 100 * model_bench.SEED_MISMATCH == pytest.approx(float(row.group(1)), abs=0.005)
+
+
+def test_header_temperature():
+    model_bench = bench_module("model")
+    assert model_bench.header_temperature("* ss_hot\n.temp 125\n.param vdd=0.665\n") == 125
+    assert model_bench.header_temperature(".TEMP -40\n") == -40
+    with pytest.raises(model_bench.fb.BenchError):
+        model_bench.header_temperature("* no temperature\n.param vdd=0.7\n")
+
+
+class FakeRings:
+    """Band b at vmid runs at 3 GHz times 1.04^b."""
+
+    def __init__(self, model_bench):
+        self.rings = model_bench.Rings(None, None, None, 0.7)
+        self.rings.f = lambda band, vtune: 3e9 * 1.04 ** band
+
+    def search(self, target):
+        return self.rings.search(0.35, target)
+
+
+def test_band_search_ends_at_the_nearer_band():
+    rings = FakeRings(bench_module("model"))
+    for band in (0, 7, 16, 30):
+        centre = 3e9 * 1.04 ** band
+        assert rings.search(centre * 1.01) == band
+        assert rings.search(centre * 0.99) == band
+    assert rings.search(3e9 * 1.04 ** 20 * 1.03) == 21
