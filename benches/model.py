@@ -68,13 +68,13 @@ class Rings:
 
 
 def measure_bands(rings, levels):
-    """Every band the channels from 4.0 to 6.0 GHz can choose, at five levels from vlo to vhi."""
+    """Every band the channels from 4.0 to 6.0 GHz can choose, at vlo, vmid and vhi."""
     vlo, vmid, vhi = levels
     first = rings.search(vmid, channels.F_LOW_HZ)
     last = rings.search(vmid, channels.F_HIGH_HZ)
     at_mid = {band: rings.f(band, vmid) for band in range(first, last + 1)}
     used = {min(at_mid, key=lambda band: abs(at_mid[band] - target)) for target in channels.channel_grid()}
-    volts = (vlo, (vlo + vmid) / 2, vmid, (vmid + vhi) / 2, vhi)
+    volts = (vlo, vmid, vhi)
     bands = []
     for band in sorted(used):
         bands.append(channels.Band(band, volts, tuple(rings.f(band, v) for v in volts)))
@@ -84,10 +84,19 @@ def measure_bands(rings, levels):
 
 
 def measure_pumps(folder, header, cells_file, vdd):
+    """Up and down currents of every trim, and the detector's pulse and net charge in lock.
+
+    Trims 1 to 6 are interpolated between the measured 0 and 7, since each trim step adds
+    whole units. The DC runs stall and retry at the cold corners, so this keeps the bench
+    inside its CPU time."""
     cells = pump_bench.cells_in(Path(cells_file).read_text())
+    ends = {}
+    for trim in (0, 7):
+        ends[trim] = pump_bench.dc_currents(folder, header, cells_file, cells, trim, vdd, f"pump_t{trim}")
     curves = []
     for trim in range(8):
-        up, dn = pump_bench.dc_currents(folder, header, cells_file, cells, trim, vdd, f"pump_t{trim}")
+        share = trim / 7
+        up, dn = ((1 - share) * ends[0][kind] + share * ends[7][kind] for kind in (0, 1))
         curves.append((tuple(pump_bench.GRID_V), tuple(up), tuple(dn)))
     up_widths, dn_widths, charges = pump_bench.pulses(folder, header, cells_file, cells, vdd)
     return curves, float(np.mean(dn_widths)), float(np.mean(charges))

@@ -329,3 +329,26 @@ def test_band_search_ends_at_the_nearer_band():
         assert rings.search(centre * 1.01) == band
         assert rings.search(centre * 0.99) == band
     assert rings.search(3e9 * 1.04 ** 20 * 1.03) == 21
+
+
+def test_pump_trims_between_the_measured_ends(monkeypatch, tmp_path):
+    model_bench = bench_module("model")
+    grid = model_bench.pump_bench.GRID_V
+    measured = []
+
+    def currents(folder, header, cells_file, cells, trim, vdd, name):
+        measured.append(trim)
+        return 4e-6 * (8 + trim) * np.ones(len(grid)), 3.9e-6 * (8 + trim) * np.ones(len(grid))
+
+    monkeypatch.setattr(model_bench.pump_bench, "dc_currents", currents)
+    monkeypatch.setattr(model_bench.pump_bench, "pulses",
+                        lambda *args: (np.array([50e-12]), np.array([55e-12, 57e-12]), np.array([-20e-15, -22e-15])))
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt flam_cp a b\n.ends\n.subckt flam_pfd a b\n.ends\n")
+    curves, reset_pulse, charge = model_bench.measure_pumps(tmp_path, None, cells, 0.7)
+    assert measured == [0, 7]
+    for trim in range(8):
+        assert curves[trim][1][0] == pytest.approx(4e-6 * (8 + trim))
+        assert curves[trim][2][0] == pytest.approx(3.9e-6 * (8 + trim))
+    assert reset_pulse == pytest.approx(56e-12)
+    assert charge == pytest.approx(-21e-15)
