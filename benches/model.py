@@ -20,13 +20,15 @@ import vco  # noqa: E402
 from model import channels, noise, spurs  # noqa: E402
 from model.params import F_REF, Filter, Loop, ModelError, Pump, Ring  # noqa: E402
 
-# Worst offset seed of the pump, from the pump_mc bench at tt (20 seeds of 15 mV):
-# mismatch_worst_pct 26.25 and icp_spread_pct 64.67. That bench takes about 20 CPU minutes,
-# so the model takes its figures as constants, at every corner.
+# Worst offset seed of the pump, from the pump_mc bench at tt on transistors (20 seeds of
+# 15 mV, signoff sim on commit a89beae): mismatch_worst_pct 26.25 and icp_spread_pct 64.67.
+# That bench takes about 20 CPU minutes, so the model takes its figures as constants, at
+# every corner.
 SEED_MISMATCH = 0.2625
 SEED_ICP_SPREAD = 0.6467
 
-# The divider's clock-to-output delay at tt (div bench, 32 ps) adds to the sampling delay.
+# The divider's clock-to-output delay at tt (div bench on transistors, 32 ps) adds to the
+# sampling delay.
 DIVIDER_DELAY_S = 32e-12
 # The pump's leakage taken at its row's limit, 10 nA.
 LEAKAGE_A = 10e-9
