@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import events
-from .params import Filter, Loop, ModelError, Pump, Ring
+from .params import F_REF, Filter, Loop, ModelError, Pump, Ring
 
 WINDOW_S = 1e-6
 
@@ -17,7 +17,7 @@ def loop_from_presets(ratio, kvco, icp, vtune, resistors, caps, reset_pulse=55e-
                     r3=resistors["R3"][2], c3=caps["C3"][2])
     except KeyError as error:
         raise ModelError(f"the filter has no {error.args[0]}") from error
-    f_lock = float(ratio) * Loop.__dataclass_fields__["f_ref"].default
+    f_lock = float(ratio) * F_REF
     return Loop(float(ratio), Ring(f_lock, vtune, kvco), Pump.flat(icp, reset_pulse=reset_pulse), lf)
 
 
