@@ -18,6 +18,11 @@ import pump
 import vco
 
 ROOT = Path(__file__).resolve().parents[1]
+# the model package sits at the root, beside benches/
+sys.path.insert(0, str(ROOT))
+from model.match import loop_from_presets, step_error_pct  # noqa: E402
+from model.params import ModelError  # noqa: E402
+
 STANDINS = ROOT / "benches" / "standin"
 LOGIC = [ROOT / "benches" / "cosim" / "flam_loop_logic.sv", ROOT / "rtl" / "flam_mash.sv"]
 
@@ -660,7 +665,8 @@ def main(mode):
     with ThreadPoolExecutor(max_workers=1) as pool:
         beside = pool.submit(counting) if all_transistors else None
         step = STEP_TYPICAL_S if corner == "tt" else STEP_CORNER_S
-        figures, length, cpu = settling_run(folder, header, netlist_text, params, settle, standins, step)
+        figures, length, cpu, vectors = settling_run(folder, header, netlist_text, params, settle,
+                                                     standins, step)
         count_ok, sign_ok = beside.result() if beside else counting()
 
     settled = locked(figures)
@@ -679,6 +685,27 @@ def main(mode):
     fb.figure("settle_cpu_s", cpu)
     fb.figure("count_ok", int(count_ok))
     fb.figure("sign_ok", int(sign_ok))
+    if corner == "tt" and all_transistors:
+        step_response(vectors, netlist_text, params, settle)
+
+
+def step_response(vectors, netlist_text, params, settle):
+    """Row model_match: the model's response to the tt run's 1 ns step against the transistors'.
+    A record the model can't take leaves the figure out, so the row fails on its own."""
+    vdd = params["vdd"]
+    time = vectors["time"]
+    ref_times, error = lm.pair_edges(fb.crossings(time, vectors["v(ref)"], vdd / 2, "rise"),
+                                     fb.crossings(time, vectors["v(clkdiv)"], vdd / 2, "rise"), T_REF)
+    ratios = ratios_at_edges(vectors, ref_times + error, vdd)
+    blocks = subckt_blocks(netlist_text)
+    resistors = element_values(blocks["flam_lf"], "R", params["rscale"])
+    caps = element_values(blocks["flam_lf"], "C", params["cscale"])
+    ratio = Fraction(SETTLE_CHANNEL[0]) + Fraction(SETTLE_CHANNEL[1], SETTLE_CHANNEL[2])
+    try:
+        model_loop = loop_from_presets(ratio, settle["kvco"], settle["icp"], settle["vtune"], resistors, caps)
+        fb.figure("step_err_pct", step_error_pct(error, ratios, model_loop))
+    except ModelError as error_text:
+        print(f"model_match: the model could not take this record ({error_text})", flush=True)
 
 
 def settling_run(folder, header, netlist_text, params, settle, standins, step):
@@ -695,7 +722,7 @@ def settling_run(folder, header, netlist_text, params, settle, standins, step):
                                  divider_model, settle["curve"], step,
                                  partial(window_locked, SETTLE_CHANNEL, vdd))
     cpu = fb.CPU_SECONDS[str(folder / "settle.sp")]
-    return settle_figures(vectors, SETTLE_CHANNEL, vdd), vectors["time"][-1] - first, cpu
+    return settle_figures(vectors, SETTLE_CHANNEL, vdd), vectors["time"][-1] - first, cpu, vectors
 
 
 def window_locked(channel, vdd, vectors):

@@ -296,7 +296,7 @@ def test_garbled_noise_fails():
 # ---------------------------------------------------------------- the bench's stated figures
 
 def test_seed_mismatch_is_the_pump_mc_figure():
-    model_bench = bench_module("model")
+    model_bench = bench_module("model_bench")
     readme = (ROOT / "README.md").read_text()
     row = re.search(r"\| pump_mismatch_sampled \| pump_mc\.mismatch_worst_pct \| [^|]* \| ([0-9.]+) %", readme)
     assert row, "README's results table lacks the pump_mc mismatch row"
@@ -304,7 +304,7 @@ def test_seed_mismatch_is_the_pump_mc_figure():
 
 
 def test_header_temperature():
-    model_bench = bench_module("model")
+    model_bench = bench_module("model_bench")
     assert model_bench.header_temperature("* ss_hot\n.temp 125\n.param vdd=0.665\n") == 125
     assert model_bench.header_temperature(".TEMP -40\n") == -40
     with pytest.raises(model_bench.fb.BenchError):
@@ -323,7 +323,7 @@ class FakeRings:
 
 
 def test_band_search_ends_at_the_nearer_band():
-    rings = FakeRings(bench_module("model"))
+    rings = FakeRings(bench_module("model_bench"))
     for band in (0, 7, 16, 30):
         centre = 3e9 * 1.04 ** band
         assert rings.search(centre * 1.01) == band
@@ -332,7 +332,7 @@ def test_band_search_ends_at_the_nearer_band():
 
 
 def test_pump_trims_between_the_measured_ends(monkeypatch, tmp_path):
-    model_bench = bench_module("model")
+    model_bench = bench_module("model_bench")
     grid = model_bench.pump_bench.GRID_V
     measured = []
 

@@ -10,11 +10,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-# the model package must come ahead of this file, which shares its name
+# the model package sits at the root, beside benches/
 sys.path.insert(0, str(ROOT))
 
 import flam_bench as fb  # noqa: E402
 import loop as loop_bench  # noqa: E402
+import div  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import vco  # noqa: E402
 from model import channels, noise, spurs  # noqa: E402
@@ -211,6 +212,9 @@ def main():
                       for name, value in sources.items())
           + "; the ring's and the pump's device noise are not in", flush=True)
     fb.figure("jitter_partial_ps", jitter * 1e12)
+
+    # divider's reach over the fastest band, on transistors
+    fb.figure("div_headroom_pct", div.headroom(folder, header, netlist_text, vdd))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
