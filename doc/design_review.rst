@@ -3,11 +3,10 @@ Design review
 
 The findings below come from the plan's design review (DR-1 to DR-12), from a second review
 of the plan and the specification, made by reading them without simulation (R2-1, R2-2), and
-from the review after the first loop had run on transistors (DR-17 and DR-22 so far; the other
-findings of that review, DR-13 to DR-16 and DR-18 to DR-21, are not in this table yet). Each
-is a failing case worked through the plan, with the fix that went into the design or the reason
-there is none yet, and the test or run that covers it. A finding whose cover is not built yet
-names its row in ``signoff/pending``.
+from the review after the first loop had run on transistors (DR-13 to DR-22). Each is a failing
+case worked through the plan, with the fix that went into the design or the reason there is none
+yet, and the test or run that covers it. A finding whose cover is not built yet names its row in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +23,9 @@ names its row in ``signoff/pending``.
      - high
      - A start-up controller on the reference clock enables the blocks, waits for the bias,
        releases the divided-clock reset after 16 divided cycles, and reports a stopped clock.
-     - Not covered yet: the start-up logic is not built (``flam:spec:logic_*``,
-       ``flam:spec:reset_unknown``).
+     - ``logic`` bench: the Icarus reset test with clk_div held still (row reset_unknown), and
+       the cocotb cases cold start, ring that never starts and ring that stops while locked (row
+       logic_failures).
    * - DR-2
      - Levels and pump current made by a beta-multiplier current in resistors follow absolute
        temperature; at ss_hot vhi would sit above the supply and the trimmed bandwidth reaches
@@ -48,43 +48,53 @@ names its row in ``signoff/pending``.
        the trim's errors.
      - high
      - Zero at fc/6 and poles at 6 fc and 15 fc, placed with C3's loading and the PFD's delay.
-     - Not covered yet: the phase-domain model is not built (``flam:spec:phase_margin``).
+     - ``model`` bench at every corner, row phase_margin, with the half-period sampling delay and
+       the divider's delay in the loop; it misses at the worst offset seed
+       (``flam:spec:phase_margin``).
    * - DR-5
      - The lock-time budget added to 5.02 us.
      - medium
      - Shorter band-search counts and a sixth count only at band 0: 4.4 us.
-     - Not covered yet (``flam:spec:lock_time``).
+     - ``logic`` bench, case lock_at_band_ends (band 0 through the sixth count); the RTL's counts
+       take 368 and 360 cycles against 312 and 328, and row lock_time waits for the model's lock
+       transient (``flam:spec:lock_time``).
    * - DR-6
      - With cleared accumulators a rational input gives tones: 4/13 at about -27 dBc.
      - high
      - ``flam_mash`` runs every stage on M' = M 2^k with K' = K 2^k and seeds the first
        accumulator with 1 on apply.
-     - ``tests/test_mash.py`` (RTL against the reference model edge by edge, exact mean over whole
-       periods of the model); the loop runs use it. Spurs row not yet (``flam:spec:spurs``).
+     - ``tests/test_mash.py`` (RTL against the reference model edge by edge); ``logic`` bench, rows
+       mean_ratio and mean_ratio_moduli (exact mean over whole periods for 34 moduli, 2 to 2^20);
+       planted fault mash_wrap; ``model`` bench, row spurs, over small, large and prime moduli and
+       near-integer channels (``flam:spec:spurs``, which misses for the pump's mismatch).
    * - DR-7
      - Two 128-cycle counts give Kvco to +-16 %, so the trimmed bandwidth can reach 5.3 MHz.
      - medium
      - The trim divides by 13 and counts 160 cycles at each level.
-     - Not covered yet: the sequencer is not built (``flam:spec:logic_*``).
+     - ``logic`` bench, case gain_count_worst_quantization, in both orders.
    * - DR-8
      - Calibrated at 25 C with little tuning left, the ring leaves the tuning range after a
        25 to 30 K rise and lock is lost.
      - high
      - The ring goes as 1/(RC); the window monitor reports vtune outside its window and the
        sequencer steps the band while locked.
-     - Not covered yet: ``flam_vmon`` and the sequencer are not built (``flam_vmon``).
+     - ``logic`` bench, case temperature_ramp (band steps after lock, comparator offsets, the
+       monitor ignored until resettled); ``vmon`` bench at every corner (``flam:spec:vmon_*``,
+       whose trips spread too far under offsets). The model's ramp case is not built
+       (``model``).
    * - DR-9
      - A change of N, K, M or mode while locked never recalibrates, so the pump drives vtune to
        a rail.
      - medium
      - Every accepted apply that changes the channel or mode recalibrates.
-     - Not covered yet (``flam:spec:logic_*``).
+     - ``logic`` bench, case change_while_locked (N 16 to 24, integer to fractional at 999/1000).
    * - DR-10
      - Lock-detector windows launched on reference rising edges coincide with divided edges in
        lock, so windows count 31 or 33.
      - medium
      - Window edges launch on the reference's falling edge.
-     - Not covered yet (``flam:spec:logic_*``).
+     - ``logic`` bench, cases fractional_lock_and_loss, loss_without_auto_recalibration and the
+       fractional calibrate_and_lock cases.
    * - DR-11
      - At N = 20, K/M = 1/3 the divider only runs 19 to 21, so the 15/16 extension switch is
        never simulated on transistors.
@@ -119,9 +129,71 @@ names its row in ``signoff/pending``.
      - The window levels are 3/10 and 7/10 of VDD (0.21 and 0.49 V at 0.7 V, 0.20 and 0.47 V at
        0.665 V). The monitor must be ignored until the loop has resettled after a step, and a
        slow-corner 6 GHz drift case with comparator offsets must pass.
-     - Window levels: ``bias`` bench, row bias_levels (vwl and vwh among the levels). The
-       monitor, the sequencer's rule and the drift case are not built yet (``flam_vmon``,
-       ``flam_seq``, ``flam:spec:logic_*``).
+     - Window levels: ``bias`` bench, row bias_levels. The sequencer's rule and the drift case at
+       ss and 6 GHz: ``logic`` bench, cases temperature_ramp and band_hop_at_slow_corner. The
+       comparators: ``vmon`` bench, still open (``flam:spec:vmon_*``).
+   * - DR-13
+     - Under 15 mV offsets the pump's up/dn mismatch reached 26 %; locked with no offset the
+       detector swings across zero, and the bent transfer folds the modulator's noise into
+       spurs (-30 dBc at N + 1000/1001).
+     - high
+     - An offset sink of fixed width after each reference edge, on only while the loop is
+       closed, holds the detector on one side. Designed on branch h-pump, not yet in the blocks.
+     - ``model`` bench, row spurs with the worst seed: -26 dBc without the sink, listed
+       (``flam:spec:spurs``, ``pump_offset_sink``); the sink-polarity fault waits for the sink.
+   * - DR-14
+     - The bias sinks forced 0.1 V across their resistors, so one amplifier's offset moved the
+       pump's current by up to 65 % and the ring by 17.8 % at one sigma; some seeds oscillated.
+     - high
+     - 0.2 V on the sense resistors, 24-device amplifier inputs, degenerated loads: within 6.04 %
+       over 20 seeds at every corner (branch h-bias, bias_mc bench). It makes the decks 2.6 times
+       slower and is not yet in the blocks.
+     - ``buf`` bench (row duty_samples) and ``pump_mc`` bench; both still open with the bias in
+       the blocks (``flam:spec:duty_samples``, ``bias_offsets``).
+   * - DR-15
+     - The ring's fastest band reaches 9.4 GHz at tt and 12.6 GHz at ff, and the divider was
+       checked to 10 GHz only.
+     - high
+     - The divider bench measures the fastest band at 0.5 V and checks every ratio at 1.1 and
+       1.25 times it; the divider needed no change (its apparent limit was the bench's late d).
+     - ``div`` bench at every corner (rows div_ratios and div_reach); ``model`` bench, row
+       div_headroom.
+   * - DR-16
+     - No transistor carried junction areas, so the kit's cards gave no junction capacitance.
+     - medium
+     - adej, asej, pdej and psej on every transistor from its fin count, through a function
+       written once in each block.
+     - Every bench on flam_lf, flam_vco, flam_buf, flam_div and flam_vmon; flam_bias, flam_pfd
+       and flam_cp not yet (``junction_areas``); the ff_cold loop rerun is in the whole run.
+   * - DR-18
+     - A steady offset current against one pulse a cycle puts about 22 uA at 250 MHz into the
+       filter, a -33 dBc reference spur at ff.
+     - high
+     - The offset is a gated sink pulse just after each reference edge; the model computes the
+       reference spur from the charge waveform and the filter's impedance.
+     - ``model`` bench, figure ref_spur_dbc within row spurs; the sink itself waits
+       (``pump_offset_sink``).
+   * - DR-19
+     - The bandwidth budget added fixed per-channel errors as rss; as a product they reach
+       5.45 MHz at tt.
+     - high
+     - The model takes the worst-case product over every channel at the worst offset seed; count
+       windows open on a divided edge.
+     - ``model`` bench, rows bandwidth_low and bandwidth_high (open for the pump's 64.67 %
+       spread, ``flam:spec:bandwidth_*``).
+   * - DR-20
+     - A band step while locked at ss in the top band pair puts 2.7 to 3.5 ns on the divided edge
+       and slips a cycle.
+     - medium
+     - Steps at or above a set band go through the filter's calibration drive.
+     - ``logic`` bench, case band_hop_at_slow_corner; the drive's settling, rows lf_cal_settle
+       and lf_cal_error. The model's case is not built (``model``).
+   * - DR-21
+     - A fixed sink cannot hold t_off in its window over the trim's 1.875:1.
+     - medium
+     - The sink is built from the up source's units and trim bits (branch h-pump): t_off 0.82
+       to 1.00 ns over the trims at tt and 0.77 to 1.13 ns at ss_hot, nominal.
+     - Not covered in the blocks yet (``pump_offset_sink``).
    * - DR-17
      - The fresh-clone CI run took 113 minutes against a limit of 120, and the loop bench was
        allowed 130. The tt settling run simulated 1.66 us although it had settled well before.
@@ -137,8 +209,8 @@ names its row in ``signoff/pending``.
      - From a 1 ns step the window reaches 10 ppm only after about 1 us, so a whole-transistor
        settling run takes about an hour of CPU, past 30 minutes a corner.
      - high
-     - The tt run keeps the 1 ns step at its real length. The other corners use the stand-in
-       ring and divider fitted to their benches, and still start from the 1 ns step; starting
-       them 0.1 to 0.25 ns off the locked phase is not done yet.
+     - The tt run keeps the 1 ns step at its real length. The other corners start 0.2 ns off
+       and use the stand-in ring and divider fitted to their benches, because a whole-transistor
+       run from 0.2 ns at ss_cold still took 2504 CPU seconds (980 ns to 10 ppm).
      - ``loop`` bench at every corner (rows lock_typical, lock_corners); the log names each
        run's composition and CPU time.

@@ -20,13 +20,14 @@ is pre-layout.
        +------+-------+   |   +---| bias |-----------------------+-------+  (divider input)<-+
               | clk_div   d       +------+
               +---------->+---------------------------------+
-                          | logic: MASH (flam_mash), codes   |
+                          | flam_ctrl: registers, start-up, |<-- ref, pclk, APB
+                          | sequencer, count, lock, MASH    |
                           +---------------------------------+
 ```
 
 ## Set-up
 
-The machine needs ngspice 45 with its Icarus bridge, Icarus Verilog 13, Yosys with read_slang,
+The machine needs ngspice 45 with its Icarus bridge, Icarus Verilog 13, Verilator 5, Yosys with read_slang,
 the ASAP7 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the
 sign-off command `signoff`. `signoff` is the project's sign-off tool: only a run that ends with
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -36,6 +37,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && export PATH=$PWD/.venv/bin:$PATH
 make lock    # closed loop on transistors at the typical corner, and its lock-transient plot
 make test    # what CI runs: RTL synthesis, the unit tests, and a whole `signoff run`
+make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 ```
 
 `make lock` runs the loop bench at tt: the presets from the ring and pump benches, then the
@@ -58,13 +60,13 @@ the total on seven workers, not the tt loop alone, sets its length.
 
 | folder | contents |
 |---|---|
-| `blocks/` | one subcircuit a file: `flam_bias`, `flam_pfd`, `flam_cp`, `flam_lf`, `flam_vco`, `flam_buf`, `flam_div`, and the top `flam_pll` |
-| `rtl/` | synthesisable SystemVerilog: `flam_mash` |
-| `benches/` | ngspice decks and command benches that print the sign-off figures; `standin/` holds the behavioural blocks used while closing the loop |
-| `model/` | Python reference of the modulator (the phase-domain model follows) |
+| `blocks/` | one subcircuit a file: `flam_bias`, `flam_pfd`, `flam_cp`, `flam_lf`, `flam_vco`, `flam_buf`, `flam_div`, `flam_vmon`, and the top `flam_pll` |
+| `rtl/` | synthesisable SystemVerilog: `flam_ctrl` on top of `flam_regs`, `flam_start`, `flam_seq`, `flam_count`, `flam_lock`, `flam_mash` and two synchronisers |
+| `benches/` | ngspice decks and command benches that print the sign-off figures; `standin/` holds the behavioural blocks used while closing the loop; `logic/` the logic bench's Icarus, Verilator and cocotb parts |
+| `model/` | the phase-domain model (loop parameters, linear loop, event-driven run, spurs, noise, step comparison), the modulator's reference and the plant that the logic bench closes its loops around |
 | `signoff/` | `flam.toml`, the locked `flam.limits.toml`, and `pending` |
 | `tests/` | unit tests of the measurement code and the modulator |
-| `doc/` | design review table, design failures, datasheet notes and plots |
+| `doc/` | design review table, design failures, datasheet notes, the logic's notes, the crossings and plots |
 
 ## Results
 

@@ -1,7 +1,9 @@
 # Design failures
 
-Each entry is a failure met while building the first loop, with its cause and the fix that went
-in. Figures are schematic-level transistor runs in ngspice unless the entry says otherwise.
+Each entry is a failure met while building the loop, with its cause and the fix that went in.
+Figures are schematic-level transistor runs in ngspice unless the entry says otherwise. Work on
+the branches h-bias and h-pump is not in the blocks yet (signoff/pending, bias_offsets and
+pump_offset_sink); its failures are listed here too, marked with the branch.
 
 ## Bias (flam_bias)
 
@@ -22,6 +24,16 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   can't reach 6 GHz, and one at ss_cold and ff_cold never settles, so the duty-cycle bench counts
   16 to 19 samples (row duty_samples, listed in signoff/pending).
 
+- **Branch h-bias, the rebuild for offsets.** Split into unit devices, the multiplier left the
+  start-up sense device a quarter of its current, so the start node sat at 0.24 V at tt and the
+  start-up device stayed partly on. Two 8-fin sense devices and 4 MOhm fixed it. With 4 devices a
+  side, one seed at ss_cold halved the multiplier's current and the ring amplifier's second stage
+  slewed for 130 ns (157 ns start-up, 17 % overshoot); 8 devices a side and 2 uA second stages
+  fixed it. The wide devices then started the multiplier through gate-drain coupling during the
+  ramp, which would hide the start-up fault; 50 fF on nbias holds it off. A 16/4-device version
+  spread 12.3 % at ss_hot, so the 24/8 version stays, at 186 devices, which makes a ring deck
+  with the bias 2.6 times slower. That cost keeps it out of the blocks for now.
+
 ## Phase detector and pump (flam_pfd, flam_cp)
 
 - **No operating point at the cold corners with a trim group off.** Stacks turned off by their
@@ -39,16 +51,26 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   3 % budget. See the pump_mismatch_sampled row, listed in signoff/pending with the run's figure;
   the unit arrays average the offsets but not enough yet.
 
+- **Branch h-pump, the offset sink.** Junction areas pushed the PFD's least pulse to 92.2 ps at
+  ss_hot (limit 80); a resized reset path (3-fin arm clear, 4-fin set, 3-fin reset NAND, 27 kOhm)
+  gives 76.6 ps at ss_hot and 43.8 ps at ff_cold. The first sink's current rose 31 % from 0.2 to
+  0.5 V on vctrl; 16-device stacks bring that to 24 %, still four times the up source's 6 %, so
+  t_off reaches 1.125 ns at ss_hot and 0.49 V, close to its 1.2 ns limit. DC sweeps in the
+  mismatch bench spent minutes in gmin and source stepping on one seed, so it keeps its ramps.
+
 ## Loop filter (flam_lf)
 
 - **Two bias resistors fed from cal lines** let the idle line take most of the current. One resistor
   from the run line with a shunt gated by cal_lo replaced them.
 - **Calibration hand-over glitches** took vtune to 0.65 V and to 0.055 V. Fixed with stronger
   pull-ups and pull-down, a CMOS inverse of cal_lo and a wider drive device.
-- **Open: cal_lo settles 1.41 mV below vlo at ss_hot** (budget 1 mV) and takes 20.7 ns at ss_cold
-  (budget 20 ns). The lower buffer's offset moves about 1.3 mV from tt to hot. The filter's own
-  deck also fails its operating point at the cold corners with every cal line low; the cause is
-  not found yet. Neither is a sign-off row yet; both are listed in signoff/pending.
+- **No operating point at ss_cold and ff_cold in the filter's deck.** While the lower buffer is off,
+  its tail and diode nodes sat between switched-off devices, held only by femtoamps at -40 C, and
+  the solve ran to NaN (ngspice named vhi only as the first node of its list). Every idle
+  amplifier node is now tied to a rail.
+- **cal_lo settled 1.41 mV below vlo at ss_hot.** With rvt loads the lower buffer's input pair kept
+  about 55 mV and a gain of about 2. lvt loads and drive, and an 18-fin drive, give a gain of about
+  7.5; the worst error is now 0.33 mV and the slowest settling 19.14 ns (ss_cold).
 
 ## Ring and buffers (flam_vco, flam_buf)
 
@@ -61,9 +83,12 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   degeneration and slvt mirrors bring the ring's own share to 7.6 %.
 - **Nominal duty cycle 48.9 %**: the output inverter rose slower than it fell. The output PMOS is
   now 14 fins.
-- **Open: the ring's range is about 4:1** (2.3 to 9.4 GHz at tt, up to 12.6 GHz at ff), far wider
-  than the 3.7 to 6.5 GHz plan, so the divider would have to count up to 13.9 GHz for the
-  div_headroom row. Listed in signoff/pending.
+- **Junction areas slowed the fastest band by 10 to 12 %**, to 6.13 GHz at ss_cold against the
+  plan's 6.5 GHz top. The ring's fixed load went from 20.4 to 17 fF, which gives 6.62 GHz. The
+  buffers' 2 fF output stand-in went, since the devices now carry their own junctions.
+- **The ring's range is about 4:1** (2.36 to 9.01 GHz at tt, up to 12.3 GHz at ff_hot), wider than
+  the 3.7 to 6.5 GHz plan. The divider counts every ratio at 1.25 times the fastest band, so this
+  costs simulation time and power, not function.
 
 ## Divider (flam_div)
 
@@ -82,6 +107,14 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
 - **The bench's Verilog stimulus advanced two ratios per output edge**, because the bridge passes
   through an unknown level and both 0 to x and x to 1 are rising edges. The bench now drives d from
   PWL levels through kit inverters, timed from a settle run at the same corner.
+- **The divider seemed to fail above 10 to 11 GHz.** Its bench changed d 980 ps after out, and at
+  11 GHz a cycle of 13 ends before that, so d3 was read before it changed (17 counted as 25). It is
+  a limit of the timing window, not of speed: at the fastest bands only band search and trim run,
+  with d held. The reach check now changes d early; late changes are checked at 7.2 GHz.
+- **With junctions, 4 GHz runs stalled** at the clock input with the looser charge tolerance that
+  halves the CPU time at 10 GHz. Clocks under 5 GHz keep chgtol at 1e-18.
+- **Out toggled before the clock started** once the devices carried junctions, so the first counts
+  were 1 and 4. The sequence is now anchored at the first whole cycle of 20.
 - **Open: 173 devices against an aim of 120**, which sets much of the loop run's time.
 
 ## Modulator (flam_mash)
@@ -89,6 +122,45 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
 - **The first quantizer missed 1.25 ns by 280 ps** as an add followed by a subtract. Both sums are
   now formed side by side, and every adder is a written-out Kogge-Stone tree, because the stock
   flow maps a plain + to a ripple chain.
+
+## Window comparators (flam_vmon)
+
+- **The kit's devices stall the step** at the comparators' regeneration and at inverters driven
+  from a slow node, and ngspice names the wrong node. 50 fF on the stage nodes, 10 fF on the
+  inverter and output nodes, and vtune driven through R3 onto C3 as the filter does cured part of
+  it; about a third of the offset seeds still stall at 0.2, 0.15 and 0.12 ns steps.
+- **A steering switch with its gate on its own drain conducted in both states**, so seeds latched.
+  Complementary switches on the stage node replaced it.
+- **Open: the trips spread too far under offsets.** The single-ended first stage's output reaches
+  the pair's common source, the reference device enters triode, and the trip is then set by a
+  mirror ratio that 15 mV offsets move by about 35 %. The first stage must be redone (rows vmon_*,
+  listed).
+
+## Control logic (rtl/)
+
+- **Verilator starts every variable at 0**, so the divided-clock reset gate was low from the start,
+  never made a falling edge, and the clk_div flops were never reset. The bench now runs with
+  unique random initial values and drives reset high then low. The reset is level-sensitive, so
+  silicon is not affected, and Icarus starts at X.
+- **Loss-of-lock cases never lost lock**: the plant's tuning spans +-14 %, so a 10 % ring jump was
+  absorbed. The cases use a 25 % jump.
+- **Yosys elaborated only one module** with read_slang's automatic top. The rtl target passes
+  --top for each module.
+- **A planted fault hid over one period.** With the modulator wrapping at M' - 1, K = 1 and
+  M = 2^20 still sums right over one period by chance; the other 26 channels of the list catch it.
+
+## Model (model/)
+
+- **`import model` loaded the bench script** benches/model.py, which shadowed the package. The
+  script is now benches/model_bench.py.
+- **The step comparison worsened with a measured start frequency** (27.6 % against 12 %): the ring
+  is still settling from power-up when the reference is placed. The model starts at the channel's
+  frequency.
+- **The spur FFT's level fell 6 dB per doubled record** with a matched pump at 20 + 1/3, which is
+  the modulator's slowly moving pattern, not a line. The bench uses 2^14 cycles and a flat-top
+  window, and reports the largest bin.
+- **The model bench took 873 CPU seconds at ff_cold**, where the pump's DC runs stall and retry. It
+  now measures trims 0 and 7 and three ring levels a band.
 
 ## Loop decks
 
@@ -147,6 +219,13 @@ in. Figures are schematic-level transistor runs in ngspice unless the entry says
   loop holds a static phase offset of about 15 ps, and ten-cycle runs show cycles of a few
   picoseconds of early feedback with positive charge (row loop_sign, listed). The turn-on charge
   of the source-switched unit arrays is the first suspect.
+
+- **A 0.2 ns step did not make a whole-transistor run short enough away from tt.** At ss_cold
+  the window reached 10 ppm only 980 ns after the first compared edge (2504 CPU seconds, past 30
+  minutes), about as long as from 1 ns. The preset vtune was within 0.8 mV of where the loop
+  locked, but at Kvco 2.24 GHz/V that is still 350 ppm, and the filter's zero lets it die away
+  with a time constant of about 240 ns. The other corners keep the fitted stand-ins and start
+  0.2 ns off; at ss_hot that run stopped after 900 ns and 791 CPU seconds.
 
 ## Sign-off runs
 
