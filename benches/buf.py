@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Output duty cycle at 6 GHz over fixed-seed threshold mismatch, untrimmed."""
 
-import re
 import sys
 
 import numpy as np
@@ -26,45 +25,7 @@ TUNING_ATTEMPTS = 8
 RUN_ATTEMPTS = 3
 
 COPIES = ("flam_buf_div", "flam_buf_out", "flam_buf_dummy")
-DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-
-
-def subcircuits(netlist):
-    """The netlist's subcircuits by lower-case name, each as its list of lines."""
-    blocks = {}
-    name = None
-    for line in netlist.splitlines():
-        match = SUBCKT.match(line)
-        if match:
-            name = match.group(1).lower()
-            blocks[name] = []
-        if name:
-            blocks[name].append(line)
-            if line.strip().lower().startswith(".ends"):
-                name = None
-    if name:
-        raise fb.BenchError(f"subcircuit {name} has no .ends")
-    for needed in ("flam_bias", "flam_vco", "flam_buf"):
-        if needed not in blocks:
-            raise fb.BenchError(f"the netlist has no subcircuit {needed}")
-    return blocks
-
-
-def with_offsets(lines, draw):
-    """A subcircuit's lines with delvtrand from draw() on every device line, and the offsets."""
-    out = []
-    offsets = []
-    for line in lines:
-        if DEVICE.match(line):
-            if "delvtrand" in line.lower():
-                raise fb.BenchError(f"device already carries an offset: {line.strip()}")
-            offsets.append(draw())
-            line = f"{line.rstrip()} delvtrand={offsets[-1]:.6g}"
-        out.append(line)
-    if not offsets:
-        raise fb.BenchError(f"no device lines in {lines[0].strip()}")
-    return out, offsets
+BUF_CELLS = ("flam_bias", "flam_vco", "flam_buf")
 
 
 def renamed(lines, name):
@@ -76,7 +37,7 @@ def renamed(lines, name):
 def sample_netlist(netlist, seed):
     """The cells with offsets drawn from this seed (none for seed None), and the offsets.
     Each ring node gets its own copy of the buffer, so the three buffers mismatch apart."""
-    blocks = subcircuits(netlist)
+    blocks = fb.subcircuits(netlist, BUF_CELLS)
     generator = np.random.default_rng(seed)
     cells = [blocks["flam_bias"], blocks["flam_vco"]]
     cells += [renamed(blocks["flam_buf"], copy) for copy in COPIES]
@@ -84,7 +45,7 @@ def sample_netlist(netlist, seed):
     offsets = []
     for lines in cells:
         if seed is not None:
-            lines, drawn = with_offsets(lines, lambda: float(generator.normal(0.0, SIGMA_V)))
+            lines, drawn = fb.with_offsets(lines, lambda: float(generator.normal(0.0, SIGMA_V)))
             offsets += drawn
         text += lines
     return "\n".join(text) + "\n", offsets

@@ -331,3 +331,47 @@ def figure(name, value):
     if not np.isfinite(value):
         raise BenchError(f"figure {name} is not a number")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+# ---------------------------------------------------------------- offsets
+
+DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+
+
+def subcircuits(netlist, needed=()):
+    """The netlist's subcircuits by lower-case name, each as its list of lines; each name in
+    `needed` must be among them."""
+    blocks = {}
+    name = None
+    for line in netlist.splitlines():
+        match = SUBCKT.match(line)
+        if match:
+            name = match.group(1).lower()
+            blocks[name] = []
+        if name:
+            blocks[name].append(line)
+            if line.strip().lower().startswith(".ends"):
+                name = None
+    if name:
+        raise BenchError(f"subcircuit {name} has no .ends")
+    for name in needed:
+        if name not in blocks:
+            raise BenchError(f"the netlist has no subcircuit {name}")
+    return blocks
+
+
+def with_offsets(lines, draw):
+    """A subcircuit's lines with delvtrand from draw() on every device line, and the offsets."""
+    out = []
+    offsets = []
+    for line in lines:
+        if DEVICE.match(line):
+            if "delvtrand" in line.lower():
+                raise BenchError(f"device already carries an offset: {line.strip()}")
+            offsets.append(draw())
+            line = f"{line.rstrip()} delvtrand={offsets[-1]:.6g}"
+        out.append(line)
+    if not offsets:
+        raise BenchError(f"no device lines in {lines[0].strip()}")
+    return out, offsets

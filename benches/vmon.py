@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Window comparators: trip levels, hysteresis and chatter over fixed-seed threshold offsets."""
 
-import re
 import resource
 import sys
 
@@ -39,54 +38,13 @@ EDGE_S = 1e-9
 STEPS = ("0.2n", "0.15n", "0.12n")
 TROUBLE = ("timestep too small",)
 
-DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-
-
-def subcircuits(netlist):
-    """The netlist's subcircuits by lower-case name, each as its list of lines."""
-    blocks = {}
-    name = None
-    for line in netlist.splitlines():
-        match = SUBCKT.match(line)
-        if match:
-            name = match.group(1).lower()
-            blocks[name] = []
-        if name:
-            blocks[name].append(line)
-            if line.strip().lower().startswith(".ends"):
-                name = None
-    if name:
-        raise fb.BenchError(f"subcircuit {name} has no .ends")
-    for needed in ("flam_vmon",):
-        if needed not in blocks:
-            raise fb.BenchError(f"the netlist has no subcircuit {needed}")
-    return blocks
-
-
-def with_offsets(lines, draw):
-    """A subcircuit's lines with delvtrand from draw() on every device line, and the offsets."""
-    out = []
-    offsets = []
-    for line in lines:
-        if DEVICE.match(line):
-            if "delvtrand" in line.lower():
-                raise fb.BenchError(f"device already carries an offset: {line.strip()}")
-            offsets.append(draw())
-            line = f"{line.rstrip()} delvtrand={offsets[-1]:.6g}"
-        out.append(line)
-    if not offsets:
-        raise fb.BenchError(f"no device lines in {lines[0].strip()}")
-    return out, offsets
-
-
 def sample_netlist(netlist, seed):
     """The comparators with offsets from this seed (none for None), and the offsets."""
-    vmon = subcircuits(netlist)["flam_vmon"]
+    vmon = fb.subcircuits(netlist, ("flam_vmon",))["flam_vmon"]
     offsets = []
     if seed is not None:
         generator = np.random.default_rng(seed)
-        vmon, offsets = with_offsets(vmon, lambda: float(generator.normal(0.0, SIGMA_V)))
+        vmon, offsets = fb.with_offsets(vmon, lambda: float(generator.normal(0.0, SIGMA_V)))
     return "\n".join(vmon) + "\n", offsets
 
 
