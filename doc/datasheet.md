@@ -1,4 +1,4 @@
-# Flam datasheet (pre-layout, first loop)
+# Flam datasheet (pre-layout)
 
 Flam makes 4.0 to 6.0 GHz as (N + K/M) x 250 MHz, N = 16 to 24, M = 2 to 2^20, on ASAP7 at
 0.7 V. This sheet gives the analog core `flam_pll` as it stands: hand-written transistor
@@ -24,28 +24,29 @@ the whole run that made them; what is not met is listed in `signoff/pending`.
 
 ## Figures of the blocks at tt
 
-Each figure below is from a `signoff sim signoff/flam.toml BENCH --corner tt` run on the
-schematic transistors, made on 2026-12-22 while designing; the README's table holds the figures of
-the last whole sign-off run at every corner.
+Each figure below is from the whole sign-off run of commit c8fad7d (fresh clone, 2026-12-22) on
+the schematic transistors at tt, except the offset run of the pump, which has not changed since
+it was made. The README's table holds that run's worst figures over every corner.
 
 | block | figure | value | run |
 |---|---|---|---|
-| ring | range over the 32 bands, vtune 0.2 to 0.5 V | 2.34 to 9.37 GHz | vco bench |
-| ring | least overlap of neighbouring bands | 48.2 % | vco bench |
-| ring | gain at 5.08 GHz (band 22, vtune 0.307 V) | 2.55 GHz/V | loop bench, presets |
+| ring | range over the 32 bands, vtune 0.2 to 0.5 V | 2.36 to 9.01 GHz | vco bench |
+| ring | least overlap of neighbouring bands | 47.2 % | vco bench |
+| ring | gain at 5.08 GHz (band 22, vtune 0.328 V) | 2.39 GHz/V | loop bench, presets |
 | pump | Icp at trim 4, vctrl 0.35 V | 47.4 uA up, 47.4 uA down | pump bench |
 | pump | up/dn mismatch, 0.2 to 0.45 V, every trim | 0.17 % (0.63 % at 0.5 V) | pump bench |
 | pump | up/dn mismatch, 20 seeds of 15 mV offsets | 26.3 % worst, 10.7 % rms | pump_mc bench |
 | PFD | least up or down pulse in lock | 55 ps | pump bench |
-| divider | ratio errors, every ratio 13 to 28 | 0 of 32 checked | div bench |
-| divider | clock to output | 32 ps | div bench |
-| core | supply power in lock at 6.0 GHz (N = 24) | 0.84 mW | power bench |
+| divider | ratio errors, every ratio 13 to 28, at 7.2 and 4.0 GHz and at 1.1 and 1.25 times the fastest band | 0 | div bench |
+| divider | clock to output | 37 ps | div bench |
+| core | supply power in lock at 6.0 GHz (N = 24) | 0.86 mW | power bench |
+| filter | slowest calibration settling to 1 mV | 12.6 ns | lf bench |
 
 ## Closed loop
 
 The loop bench presets the band, vtune and trim from this corner's ring and pump and powers the
 core up from zero with the phase detector held and the reference still. After 60 ns it pauses,
-places the reference a quarter period late against the next divided edge and releases the
+places the reference 1 ns late at tt (0.2 ns at the other corners) against the next divided edge and releases the
 detector half a period before that edge. The run goes on at 50 steps a ring cycle, with the
 modulator in Icarus through ngspice's d_cosim bridge, and from 460 ns after the first compared
 edge it pauses every 40 ns to measure its window. It stops once the window shows lock (at most
@@ -53,17 +54,58 @@ edge it pauses every 40 ns to measure its window. It stops once the window shows
 corners the ring and divider are behavioural stand-ins fitted to that corner's ring. Each run's
 log names its composition, its length and its CPU time.
 
-In the last whole sign-off run (fresh clone, 2026-12-22, commit b732e25) the settling run at tt,
-whole transistors, stopped 1220 ns after its first compared edge at 8.38 ppm from the channel's
-frequency over 90 reference cycles, with 0.91 ps of hold, after 3209 CPU seconds. With the
-fitted ring and divider ss_cold, ss_hot and ff_hot reached 9.06, 9.40 and 6.92 ppm; ff_cold
-stalled (see `signoff/pending`). The ten-cycle counts on transistors at N = 20 and N = 16
-matched their ratios at tt, ss_cold, ss_hot and ff_hot. The plot below is that tt run
-(transistors, drawn by `scripts/plot_lock.py`).
+In the whole sign-off run of commit c8fad7d (fresh clone, 2026-12-22) the settling run at tt,
+whole transistors, stopped 1100 ns after its first compared edge at 9.92 ppm from the channel's
+frequency over 90 reference cycles, with 1.21 ps of hold, after 2932 CPU seconds. With the fitted
+ring and divider ss_cold, ss_hot and ff_hot reached 9.54, 9.86 and 9.86 ppm; ff_cold stalled (see
+`signoff/pending`). A whole-transistor run from the 0.2 ns step at ss_cold, made while designing,
+needed 980 ns and 2504 CPU seconds to reach 10 ppm, past the 30 minutes a corner that allow the
+fitted form. The ten-cycle counts on transistors at N = 20 and N = 16 matched their ratios at tt,
+ss_cold, ss_hot and ff_hot. The plot below is the tt settling run of commit b732e25
+(transistors, drawn by `scripts/plot_lock.py`); it has not been redrawn from the later run.
 
 ![lock transient at tt](plots/lock_typical.png)
 
 ![ring tuning curves at tt](plots/tuning_typical.png)
 
-Random jitter, phase noise and fractional spurs are not estimated yet: the phase-domain model
-that will take the blocks' sensitivities and device noise is not built (see `signoff/pending`).
+## Loop dynamics, spurs and jitter (model)
+
+The phase-domain model in `model/` takes this corner's ring, pump, detector and filter from
+transistor runs made by the `model` bench, and then works out the loop over every channel from
+4.0 to 6.0 GHz after the trim. The bandwidth and phase-margin figures are the worst-case product
+of DR-19 at the pump's worst offset seed (pump_mc at tt: 64.67 % Icp spread, 26.25 % up/dn
+mismatch), which the model applies at every corner. The spur figure is the larger of the
+fractional line, from an FFT of a cycle-by-cycle run with the modulator's sequence over small,
+large and prime moduli, and the reference line, from the charge waveform within a cycle and the
+filter's impedance.
+
+The figures below are from the model bench in the whole sign-off run of commit c8fad7d (fresh
+clone, 2026-12-22), at the worst offset seed.
+
+| corner | bandwidth, least and greatest (MHz) | phase margin (deg) | spur (dBc) | reference spur (dBc) | divider headroom (%) | jitter, partial (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1.41 to 6.52 | 54.8 | -26.1 | -95.3 | 25 | 2.13 |
+| ss_hot | 1.28 to 6.15 | 50.7 | -26.5 | -97.6 | 25 | 1.58 |
+| ss_cold | 1.58 to 7.15 | 46.3 | -26.2 | -96.6 | 25 | 1.72 |
+| ff_hot | 1.38 to 5.72 | 51.7 | -25.8 | -92.9 | 25 | 2.41 |
+| ff_cold | 1.61 to 6.57 | 54.8 | -25.6 | -90.8 | 25 | 2.72 |
+
+Without offsets the bandwidth stays within 3.33 to 4.68 MHz and the margin above 57.1 deg, so the
+misses come from the bias's current spread and the missing offset sink (both listed in
+`signoff/pending`), not from the filter. The jitter figure is a partial estimate from the
+modulator's quantization noise and the filter resistors' thermal noise through the linear loop.
+The ring's impulse sensitivity and device noise and the pump's noise are not in it yet, so it is
+not given as random jitter. The plot shows its sources at tt.
+
+![phase noise by source at tt (model, partial)](plots/phase_noise_typical.png)
+
+On the 1 ns phase step at tt, the model's response differs from the whole-transistor run by
+9.21 % rms over the first microsecond (row model_match).
+
+## Control logic
+
+`flam_ctrl` runs start-up on the reference, band search, pump trim, lock detection and the band
+step on the divided clock, and takes its setting through an APB port. Its registers, sequences
+and the cases of its self-checking bench are in `logic.md`. On the plant of that bench, lock was
+flagged 4.16 us after enable; band search takes 368 reference cycles with the sixth count and the
+trim 360, longer than the plan's 312 and 328.

@@ -247,3 +247,9 @@ pump_offset_sink); its failures are listed here too, marked with the branch.
   the whole `.ci/run` took 74 minutes. The margin to 75 minutes is small: the benches add to
   about 420 worker-minutes, of which the loop takes 35 to 39 minutes at ss_cold, ss_hot and
   ff_hot, and the divider bench 14 to 21 minutes a corner.
+- **The whole run of e11b503 ended SIGNOFF FAIL on row model_match**, which holds at every corner
+  while the loop bench prints its figure at tt only, where the settling run is whole
+  transistors (9.21 % there). The other corners' settling runs use the fitted stand-ins, so there
+  is no transistor step response to compare with; the row is listed for them in
+  signoff/pending. That run took 63 minutes, with the tt settling run at 1100 ns and 2932 CPU
+  seconds.
