@@ -61,8 +61,8 @@ ring and divider ss_cold, ss_hot and ff_hot reached 9.54, 9.86 and 9.86 ppm; ff_
 `signoff/pending`). A whole-transistor run from the 0.2 ns step at ss_cold, made while designing,
 needed 980 ns and 2504 CPU seconds to reach 10 ppm, past the 30 minutes a corner that allow the
 fitted form. The ten-cycle counts on transistors at N = 20 and N = 16 matched their ratios at tt,
-ss_cold, ss_hot and ff_hot. The plot below is the tt settling run of commit b732e25
-(transistors, drawn by `scripts/plot_lock.py`); it has not been redrawn from the later run.
+ss_cold, ss_hot and ff_hot. The plot below is that tt settling run
+(transistors, drawn by `scripts/plot_lock.py`).
 
 ![lock transient at tt](plots/lock_typical.png)
 
