@@ -52,7 +52,7 @@ at tt runs two simulations at once.
 The last `.ci/run` on a fresh clone (commit c8fad7d, 2026-12-22, empty HOME, eight cores) took
 63 minutes and ended SIGNOFF OPEN. Sign-off itself took 62 minutes with seven workers. Its
 longest bench was the loop at tt: its presets, then the whole-transistor settling run, which
-stopped 1100 ns after its first compared edge with 2932 CPU seconds, while the count runs went on
+stopped 1100 ns after its first compared edge with 3102 CPU seconds, while the count runs went on
 beside it. The other corners' settling runs start 0.2 ns off the locked phase with the fitted
 ring and divider, and stop after 860 to 1020 ns.
 

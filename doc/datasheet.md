@@ -56,7 +56,7 @@ log names its composition, its length and its CPU time.
 
 In the whole sign-off run of commit c8fad7d (fresh clone, 2026-12-22) the settling run at tt,
 whole transistors, stopped 1100 ns after its first compared edge at 9.92 ppm from the channel's
-frequency over 90 reference cycles, with 1.21 ps of hold, after 2932 CPU seconds. With the fitted
+frequency over 90 reference cycles, with 1.21 ps of hold, after 3102 CPU seconds. With the fitted
 ring and divider ss_cold, ss_hot and ff_hot reached 9.54, 9.86 and 9.86 ppm; ff_cold stalled (see
 `signoff/pending`). A whole-transistor run from the 0.2 ns step at ss_cold, made while designing,
 needed 980 ns and 2504 CPU seconds to reach 10 ppm, past the 30 minutes a corner that allow the
