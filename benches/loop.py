@@ -52,8 +52,9 @@ SETTLE_NS = 1600
 CHECK_FROM_NS = 460
 CHECK_EVERY_NS = 40
 # Phase step of the settling run, the reference late against the locked phase. At tt it is a
-# quarter period, whose response row model_match compares with the model; from 1 ns the window
-# reaches 10 ppm only after about 1 us. Elsewhere a 0.2 ns step settles in about half that.
+# quarter period, whose response row model_match compares with the model. Elsewhere a 0.2 ns
+# step, though the window still needs about 1 us to reach 10 ppm (980 ns at ss_cold), since the
+# preset's few tenths of a mV on vtune die away with the filter zero's time constant.
 STEP_TYPICAL_S = T_REF / 4
 STEP_CORNER_S = 0.2e-9
 COUNT_CYCLES = 10
@@ -711,7 +712,7 @@ def step_response(vectors, netlist_text, params, settle):
 def settling_run(folder, header, netlist_text, params, settle, standins, step):
     """The settling run from the presets, the reference `step` late against the first compared
     edge, until its window shows lock or for SETTLE_NS. Returns its figures, the simulated time
-    from the first compared edge and the run's CPU seconds."""
+    from the first compared edge, the run's CPU seconds and its vectors."""
     setup = corner_setup(folder, header, netlist_text, params, standins, settle["curve"],
                          settle["icp"] / (8 + settle["trim"]))
     run_setup = dict(setup, **settle)
