@@ -5,6 +5,11 @@ Figures are schematic-level transistor runs in ngspice unless the entry says oth
 the branches h-bias and h-pump is not in the blocks yet (signoff/pending, bias_offsets and
 pump_offset_sink); its failures are listed here too, marked with the branch.
 
+Notes marked with a branch describe work that is not on main yet. Branch main-next holds the
+comparators redone and wired into flam_pll, the model's jitter estimate and lock transient with
+the RTL, the band step in the model and the benches' savings; branch int holds main-next with
+the pump's offset sink and the bias rebuilt for offsets.
+
 ## Bias (flam_bias)
 
 - **vmid could not stand across the sink resistor.** The pump's and ring's diode inputs sit as low
@@ -34,6 +39,24 @@ pump_offset_sink); its failures are listed here too, marked with the branch.
   spread 12.3 % at ss_hot, so the 24/8 version stays, at 186 devices, which makes a ring deck
   with the bias 2.6 times slower. That cost keeps it out of the blocks for now.
 
+- (branch int) **The bias rebuilt for offsets made every deck 2.6 times slower** (186 devices). Matrix load
+  took 450 of 510 seconds of a loop-deck run, so the cost is the device count, about 1.1 CPU
+  seconds of the 200 ns probe a device. The bias now has 54 devices: one two-stage amplifier
+  holds the mean of both sinks' sense nodes at vlo (0.2 V) through 200 kOhm, the pump's and
+  the ring's sinks share one gate on degenerated lvt units, and the input pair has 11 units a
+  side. It holds both currents within 9.34 % over 20 seeds at every corner (bias_mc). It is on
+  branch int with the offset sink and not yet in the blocks.
+- (branch int) **The beta multiplier stuck low at ratio 8** for offset seed 11 at ss_cold (Iu 75 % low): the
+  ratio is now 64. An lvt pair on 160 kOhm loads went into triode at ss_hot; the pair is rvt on
+  100 kOhm.
+- (branch int) **The filter bench's stand-in deck stalled** at the 300 ns cal_hi edge with the new bias
+  ("timestep too small" at the cal driver's bare gate node). On branch int the cal drivers'
+  nodes carry wire capacitance, as the kit's gate-current model needs on nodes of a fraction of
+  a fF.
+- (branch int) **With the new bias and the sink's DC sweeps, the pump finds no operating point at ss_cold**
+  in any rung (source stepping with gmin stepping off, then two node shunts): the loop bench
+  failed there in a dev run of branch int. Open.
+
 ## Phase detector and pump (flam_pfd, flam_cp)
 
 - **No operating point at the cold corners with a trim group off.** Stacks turned off by their
@@ -57,6 +80,25 @@ pump_offset_sink); its failures are listed here too, marked with the branch.
   0.5 V on vctrl; 16-device stacks bring that to 24 %, still four times the up source's 6 %, so
   t_off reaches 1.125 ns at ss_hot and 0.49 V, close to its 1.2 ns limit. DC sweeps in the
   mismatch bench spent minutes in gmin and source stepping on one seed, so it keeps its ramps.
+
+- (branch int) **The first offset sink made the loop deck 41 % slower** (278 pump and 82 PFD devices, a
+  mirror of copied up units into an nmos diode). A cost probe of 200 ns of the tt settling deck
+  showed that junction areas alone on the old PFD and pump already take 593 of the 590 CPU
+  seconds we allowed. The sink is now a current copier: four two-unit copies of the up units and
+  the trim bits set one nmos stack while the sink is off, and during the pulse the same stack
+  holds its gate on 50 fF and takes that current from vctrl, so no mirror pair adds its
+  offsets (a single-stack mirror had spread the sink ratio from 0.53 to 2.11 over ten seeds).
+  The pulse comes from an RC slow node and a NAND, 9 devices, 844 ps at tt. This sink is on
+  branch int and not yet in the blocks.
+- (branch int) **t_off moved with the trim and vctrl at ss_hot**: at 0.2 V it fell 20 % from trim 0 to 7.
+  The copy's fixed units now have the up array's base switch and a 16-fin feed. The copy's
+  drain does not follow vctrl, so at 0.49 V t_off still runs 1.37 times its 0.2 V value there.
+- (branch int) **Operating points at the cold corners**: every pump DC run without a node shunt fails there
+  after about 140 CPU seconds. A failed operating point now moves straight to the next shunt.
+- (branch int) **The sign test fails at tt with the sink**: t_off from one cycle with the reference and the
+  divided edge together comes out about 23 ps (0.9 fC) short, so a cycle a few ps past it reads
+  as the wrong sign. Measuring again with the divided edge delayed by the first estimate would
+  mend it; not done yet.
 
 ## Loop filter (flam_lf)
 
@@ -89,6 +131,15 @@ pump_offset_sink); its failures are listed here too, marked with the branch.
 - **The ring's range is about 4:1** (2.36 to 9.01 GHz at tt, up to 12.3 GHz at ff_hot), wider than
   the 3.7 to 6.5 GHz plan. The divider counts every ratio at 1.25 times the fastest band, so this
   costs simulation time and power, not function.
+
+- (branch int) **A buffer-bench seed crashed the bench at ff_cold** with the new bias ("no full-swing run of
+  12 cycles in 3 tries"). Such a sample is now counted as unmeasured, which fails duty_samples,
+  and the bench goes on.
+- (branch main-next) **The ring's bias lines set the jitter**: in the model's estimate 1 fC on the ring's starved
+  sum node moves the phase by about 12 ps, and the bias's noise current reaches it through the
+  fixed current, which flam_vco copies four times from iu_ring (24.3 of 24.4 ps at tt with the
+  old bias; 17.56 ps at ss_hot with the bias of branch int). A filter on that current is not
+  built yet.
 
 ## Divider (flam_div)
 
@@ -136,6 +187,13 @@ pump_offset_sink); its failures are listed here too, marked with the branch.
   mirror ratio that 15 mV offsets move by about 35 %. The first stage must be redone (rows vmon_*,
   listed).
 
+- (branch main-next) **The comparators were redone**: resistor-loaded pairs of ten devices a side compare vtune
+  with vwl and vwh, hysteresis comes from a current ratio fed back from the outputs, and a
+  degenerated second stage follows (61 devices). A 44-device cut missed the trip windows at tt
+  and ss_cold. The seed runs' stalls came from the kit's gate-current model on nodes of a
+  fraction of a fF that overshoot a rail; 10 fF on the block's logic nodes and on the bench's
+  load inverters, and two more step rungs, cured them (no stalled seed at any corner).
+
 ## Control logic (rtl/)
 
 - **Verilator starts every variable at 0**, so the divided-clock reset gate was low from the start,
@@ -161,6 +219,18 @@ pump_offset_sink); its failures are listed here too, marked with the branch.
   window, and reports the largest bin.
 - **The model bench took 873 CPU seconds at ff_cold**, where the pump's DC runs stall and retry. It
   now measures trims 0 and 7 and three ring levels a band.
+
+- (branch main-next) **The ring's impulse sensitivity fit took start-up edges** and gave a flat -0.38 rad/fC with a
+  25 ps residual; only edges after 5 ns are used now. Kicks of 5 fC on the bias lines, 8 cycles
+  apart, moved the frequency by 6 %; they are 1 fC and 16 cycles apart now.
+- (branch main-next) **A false operating point at ss_cold** (-8.9 kV on a stage's inner node) gave a gate-current
+  noise of 9e4 A^2/Hz; the stage's inner nodes now guide the operating point, and a node beyond
+  the rails voids the run.
+- (branch main-next) **A windowed frequency in fractional mode** carries the modulator's own phase wander, 15 to
+  30 ppm on 64 cycles, so the lock transient subtracts the share that the same ratios give from
+  a loop started in lock.
+- (branch int) **One failed band-step case voided the lock figures** at ss_hot on branch int (the lowest-gain seed did
+  not lock within 16 us at 6 GHz). A failed band step now voids the band-step figures only.
 
 ## Loop decks
 
@@ -227,6 +297,16 @@ pump_offset_sink); its failures are listed here too, marked with the branch.
   with a time constant of about 240 ns. The other corners keep the fitted stand-ins and start
   0.2 ns off; at ss_hot that run stopped after 900 ns and 791 CPU seconds.
 
+- (branch int) **With the offset sink the tt settling run took a 1.9 ns step** (a dev run of branch h-sink):
+  the reference was placed 1 ns late against the first compared edge, while the loop locks with
+  the reference leading by t_off (0.82 ns). On branch int the step is taken against the locked
+  phase, and model_match compares the model and the transistors against the record's locked
+  phase.
+- (branch main-next) **Shorter count-run releases failed**: at 48 ns the first cycle carried +2.6 fC, and at 84 ns
+  two cycles delivered 36 and 45 % less charge than at 120 ns (ss_cold, N = 20); starting from an
+  operating point moved the modulator by two cycles at ss_hot and failed at ss_cold. The count
+  runs keep 120 ns.
+
 ## Sign-off runs
 
 - **The whole run on a fresh clone voided the whole-transistor settling run at tt**, which had met
@@ -253,3 +333,13 @@ pump_offset_sink); its failures are listed here too, marked with the branch.
   is no transistor step response to compare with; the row is listed for them in
   signoff/pending. That run took 63 minutes, with the tt settling run at 1100 ns and 2932 CPU
   seconds.
+- **The fresh-clone run of main-next (commit 679bb14) was stopped after 49 minutes**: its tt
+  settling run, whole transistors with the redone comparators now in the loop deck, followed
+  the earlier run's trajectory exactly (265 and 370 ppm at 525 and 565 ns) but took about 3.9
+  CPU seconds a simulated ns against 2.66, so it would have ended near 1165 ns after about 76
+  CPU minutes and the whole run near 88 minutes, past the 75 allowed. The count runs at tt,
+  ss_cold and ff_hot also stalled at 50 steps a ring cycle and were repeated at a finer step,
+  and every job after the loop started about 9 minutes later than in the run of c8fad7d. The
+  200 ns cost probe, made on a machine at load 8 to 11, had shown no such growth. Main stays at
+  the blocks of the run of c8fad7d; the comparators' cost in the loop deck has to come down (fewer
+  devices, or the stall-prone nodes) before they are wired in.
