@@ -56,6 +56,10 @@ stopped 1100 ns after its first compared edge with 3102 CPU seconds, while the c
 beside it. The other corners' settling runs start 0.2 ns off the locked phase with the fitted
 ring and divider, and stop after 860 to 1020 ns.
 
+A fresh-clone run of branch main-next (commit 679bb14, 2026-12-23) was stopped after 49 minutes,
+because its tt settling run was heading for about 88 minutes in all; `doc/failures.md` gives
+the cause. Main keeps the product of commit c8fad7d.
+
 ## Layout of the repository
 
 | folder | contents |
