@@ -342,4 +342,8 @@ the pump's offset sink and the bias rebuilt for offsets.
   and every job after the loop started about 9 minutes later than in the run of c8fad7d. The
   200 ns cost probe, made on a machine at load 8 to 11, had shown no such growth. Main stays at
   the blocks of the run of c8fad7d; the comparators' cost in the loop deck has to come down (fewer
-  devices, or the stall-prone nodes) before they are wired in.
+  devices, or the stall-prone nodes) before they are wired in. Afterwards, three 200 ns cost
+  probes of the tt settling deck run side by side on an otherwise idle machine gave 549 CPU
+  seconds with main's blocks, 665 with the redone comparators wired in (main-next) and 692
+  with them, the offset sink and the rebuilt bias (int): the comparators cost 21 %, the sink
+  and the bias about 5 % more.
