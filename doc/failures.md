@@ -132,8 +132,8 @@ the pump's offset sink and the bias rebuilt for offsets.
   the 3.7 to 6.5 GHz plan. The divider counts every ratio at 1.25 times the fastest band, so this
   costs simulation time and power, not function.
 
-- (branch int) **A buffer-bench seed crashed the bench at ff_cold** with the new bias ("no full-swing run of
-  12 cycles in 3 tries"). Such a sample is now counted as unmeasured, which fails duty_samples,
+- (branches main-next and int) **A buffer-bench seed crashed the bench at ff_cold** with the new bias ("no full-swing run of
+  12 cycles in 3 tries"). There such a sample is counted as unmeasured, which fails duty_samples,
   and the bench goes on.
 - (branch main-next) **The ring's bias lines set the jitter**: in the model's estimate 1 fC on the ring's starved
   sum node moves the phase by about 12 ps, and the bias's noise current reaches it through the
@@ -230,7 +230,8 @@ the pump's offset sink and the bias rebuilt for offsets.
   30 ppm on 64 cycles, so the lock transient subtracts the share that the same ratios give from
   a loop started in lock.
 - (branch int) **One failed band-step case voided the lock figures** at ss_hot on branch int (the lowest-gain seed did
-  not lock within 16 us at 6 GHz). A failed band step now voids the band-step figures only.
+  not lock within 16 us at 6 GHz). On branches main-next and int a failed band step voids the
+  band-step figures only.
 
 ## Loop decks
 
@@ -337,9 +338,8 @@ the pump's offset sink and the bias rebuilt for offsets.
   settling run, whole transistors with the redone comparators now in the loop deck, followed
   the earlier run's trajectory exactly (265 and 370 ppm at 525 and 565 ns) but took about 3.9
   CPU seconds a simulated ns against 2.66, so it would have ended near 1165 ns after about 76
-  CPU minutes and the whole run near 88 minutes, past the 75 allowed. The count runs at tt,
-  ss_cold and ff_hot also stalled at 50 steps a ring cycle and were repeated at a finer step,
-  and every job after the loop started about 9 minutes later than in the run of c8fad7d. The
+  CPU minutes and the whole run near 88 minutes, past the 75 allowed. The count run at N = 16
+  at tt also stalled at 50 steps a ring cycle and was repeated at a finer step, and every job after the loop started about 9 minutes later than in the run of c8fad7d. The
   200 ns cost probe, made on a machine at load 8 to 11, had shown no such growth. Main stays at
   the blocks of the run of c8fad7d; the comparators' cost in the loop deck has to come down (fewer
   devices, or the stall-prone nodes) before they are wired in. Afterwards, three 200 ns cost
