@@ -20,6 +20,7 @@ import vco
 ROOT = Path(__file__).resolve().parents[1]
 # the model package sits at the root, beside benches/
 sys.path.insert(0, str(ROOT))
+from model import channels  # noqa: E402
 from model.match import loop_from_presets, step_error_pct  # noqa: E402
 from model.params import ModelError  # noqa: E402
 
@@ -35,11 +36,6 @@ POWER_CHANNEL = (24, 0, 2)
 POWER_CYCLES = 8
 BLOCKS = ("flam_bias", "flam_pfd", "flam_cp", "flam_lf", "flam_vco", "flam_buf", "flam_div")
 
-# loop design point: the filter in flam_lf is sized for this Icp Kvco / N
-ICP_DESIGN = 48e-6
-KVCO_DESIGN = 2.0e9
-N_DESIGN = 20 + Fraction(1, 3)
-LOOP_GAIN_DESIGN = ICP_DESIGN * KVCO_DESIGN / float(N_DESIGN)
 IU_NOMINAL = 4e-6
 
 STEPS_PER_CYCLE = 50
@@ -136,22 +132,10 @@ def element_values(subckt_text, prefix, scale):
 # ---------------------------------------------------------------- block measurements
 
 def choose_band(folder, header, cells_file, vdd, target):
-    """Binary search of the bands at mid vtune, as the sequencer does, then the closer band."""
-    low, high = 0, 31
-    start = 2e-9
-    measured = {}
-    while low < high:
-        band = (low + high + 1) // 2
-        measured[band], _ = vco.measure(folder, header, cells_file, vdd, band, 0.35, target, start)
-        if measured[band] > target:
-            high = band - 1
-        else:
-            low = band
-    candidates = [band for band in (low, low + 1) if band <= 31]
-    for band in candidates:
-        if band not in measured:
-            measured[band], _ = vco.measure(folder, header, cells_file, vdd, band, 0.35, target, start)
-    return min(candidates, key=lambda band: abs(measured[band] - target))
+    """The sequencer's band search on this corner's ring, each band measured at vmid."""
+    def at_mid(band):
+        return vco.measure(folder, header, cells_file, vdd, band, 0.35, target, 2e-9)[0]
+    return channels.search_band(at_mid, target)
 
 
 def tuning_curve(folder, header, cells_file, vdd, band, target, points=(0.25, 0.3, 0.35, 0.4, 0.45)):
@@ -162,22 +146,12 @@ def tuning_curve(folder, header, cells_file, vdd, band, target, points=(0.25, 0.
     return curve
 
 
-def preset_vtune(curve, target):
-    """vtune for the target frequency, and the gain there, from a quadratic through the curve."""
-    volts = np.array([point[0] for point in curve])
-    hertz = np.array([point[1] for point in curve])
-    if np.any(np.diff(hertz) <= 0):
-        raise fb.BenchError("the ring's frequency does not rise with vtune in the chosen band")
-    if not hertz[0] <= target <= hertz[-1]:
-        raise fb.BenchError(f"{target / 1e9:.4f} GHz lies outside the band's measured span "
-                            f"{hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz")
-    fit = np.polyfit(volts, hertz, 2)
-    roots = np.roots(fit - np.array([0, 0, target]))
-    roots = [root.real for root in roots if abs(root.imag) < 1e-12 and volts[0] <= root.real <= volts[-1]]
-    if len(roots) != 1:
-        raise fb.BenchError("no single vtune gives the target frequency")
-    vtune_value = roots[0]
-    return vtune_value, float(np.polyval(np.polyder(fit), vtune_value))
+def preset_vtune(band, curve, target):
+    """vtune for the target frequency, and the gain there, by the model's lock-point rule."""
+    try:
+        return channels.Band(band, tuple(p[0] for p in curve), tuple(p[1] for p in curve)).lock_point(target)
+    except ModelError as error:
+        raise fb.BenchError(str(error)) from error
 
 
 def pump_curves(folder, header, cells_file, vdd):
@@ -197,12 +171,6 @@ def pump_currents(curves, vtune_value):
     if np.any(np.diff(currents) <= 0):
         raise fb.BenchError("the pump's current does not rise with its trim")
     return currents
-
-
-def choose_trim(currents, kvco, ratio):
-    """Trim whose Icp brings Icp Kvco / N nearest the filter's design value."""
-    gains = [current * kvco / ratio for current in currents]
-    return int(np.argmin([abs(gain / LOOP_GAIN_DESIGN - 1) for gain in gains]))
 
 
 # ---------------------------------------------------------------- loop decks
@@ -634,9 +602,9 @@ def main(mode):
         target = float(channel_frequency(channel))
         band = choose_band(folder, header, ring_cells, vdd, target)
         curve = tuning_curve(folder, header, ring_cells, vdd, band, target)
-        vtune_value, kvco = preset_vtune(curve, target)
+        vtune_value, kvco = preset_vtune(band, curve, target)
         currents = pump_currents(curves, vtune_value)
-        trim = choose_trim(currents, kvco, float(Fraction(channel[0]) + Fraction(channel[1], channel[2])))
+        trim = channels.choose_trim(currents, kvco, float(Fraction(channel[0]) + Fraction(channel[1], channel[2])))
         presets[channel] = dict(band=band, vtune=vtune_value, kvco=kvco, trim=trim, curve=curve,
                                 icp=currents[trim])
         print(f"channel {channel[0]} {channel[1]}/{channel[2]}: band {band}, vtune {vtune_value:.4f} V, "

@@ -73,6 +73,27 @@ def choose_band(bands, mid_volts, target):
     return min(bands, key=lambda band: abs(at_mid(band) - target))
 
 
+def search_band(frequency_at_mid, target, bands=32):
+    """Band search as the sequencer runs it: a binary search on the frequency at vmid, then the
+    closer of the two bands that straddle the target. frequency_at_mid(band) is asked once a band."""
+    measured = {}
+
+    def at_mid(band):
+        if band not in measured:
+            measured[band] = frequency_at_mid(band)
+        return measured[band]
+
+    low, high = 0, bands - 1
+    while low < high:
+        band = (low + high + 1) // 2
+        if at_mid(band) > target:
+            high = band - 1
+        else:
+            low = band
+    candidates = [band for band in (low, low + 1) if band < bands]
+    return min(candidates, key=lambda band: abs(at_mid(band) - target))
+
+
 def choose_trim(currents, kvco, ratio):
     """Trim whose Icp brings Icp Kvco / N nearest the design value."""
     gains = np.asarray(currents) * kvco / ratio

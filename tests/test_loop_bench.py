@@ -43,23 +43,25 @@ def test_compose_cells_needs_every_block():
 
 def test_preset_vtune_known_line():
     curve = [(0.25, 4.9e9), (0.3, 5.0e9), (0.35, 5.1e9), (0.4, 5.2e9), (0.45, 5.3e9)]
-    vtune, kvco = loop.preset_vtune(curve, 5.0833e9)
+    vtune, kvco = loop.preset_vtune(7, curve, 5.0833e9)
     assert vtune == pytest.approx(0.3 + 0.0833 / 2, abs=1e-4)
     assert kvco == pytest.approx(2e9, rel=1e-6)
     with pytest.raises(BenchError):
-        loop.preset_vtune(curve, 5.5e9)
+        loop.preset_vtune(7, curve, 5.5e9)
     with pytest.raises(BenchError):
-        loop.preset_vtune(list(reversed(curve)), 5.0833e9)
+        loop.preset_vtune(7, list(reversed(curve)), 5.0833e9)
 
 
-def test_choose_trim_brackets_the_design_gain():
-    ratio = float(loop.N_DESIGN)
-    currents = [4e-6 * (8 + trim) for trim in range(8)]
-    # at the design gain the 12-unit trim (t = 4) is exact; twice the gain asks the least current
-    assert loop.choose_trim(currents, loop.KVCO_DESIGN, ratio) == 4
-    assert loop.choose_trim(currents, 2 * loop.KVCO_DESIGN, ratio) == 0
-    assert loop.choose_trim(currents, 0.5 * loop.KVCO_DESIGN, ratio) == 7
-    assert loop.choose_trim(currents[::-1], loop.KVCO_DESIGN, ratio) == 3
+def test_band_search_measures_as_the_sequencer(monkeypatch, tmp_path):
+    # bands 3 % apart from 3 GHz: 5.0 GHz lies between bands 17 (4.96) and 18 (5.10)
+    asked = []
+
+    def measure(folder, header, cells, vdd, band, vtune, target, start):
+        asked.append(band)
+        return 3e9 * 1.03 ** band, None
+    monkeypatch.setattr(loop.vco, "measure", measure)
+    assert loop.choose_band(tmp_path, "h", "c", 0.7, 5.0e9) == 17
+    assert len(asked) == len(set(asked)) <= 6
 
 
 def test_local_repeat():

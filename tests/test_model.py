@@ -79,12 +79,26 @@ def test_design_point_margin():
 
 # ---------------------------------------------------------------- trim and band
 
-def test_trim_rule_is_the_loop_benchs():
-    loop_bench = bench_module("loop")
-    currents = [32e-6 + 4e-6 * t for t in range(8)]
-    for kvco in (1.2e9, 1.9e9, 2.6e9, 3.5e9):
-        for ratio in (16.0, 20 + 1 / 3, 24.0):
-            assert channels.choose_trim(currents, kvco, ratio) == loop_bench.choose_trim(currents, kvco, ratio)
+def test_choose_trim_brackets_the_design_gain():
+    ratio = channels.N_DESIGN
+    currents = [4e-6 * (8 + trim) for trim in range(8)]
+    # at the design gain the 12-unit trim (t = 4) is exact; twice the gain asks the least current
+    assert channels.choose_trim(currents, channels.KVCO_DESIGN, ratio) == 4
+    assert channels.choose_trim(currents, 2 * channels.KVCO_DESIGN, ratio) == 0
+    assert channels.choose_trim(currents, 0.5 * channels.KVCO_DESIGN, ratio) == 7
+    assert channels.choose_trim(currents[::-1], channels.KVCO_DESIGN, ratio) == 3
+
+
+def test_band_search_takes_the_closer_straddling_band_either_way():
+    # bands 3 % apart from 3 GHz at vmid; band 17 is 4.959 GHz, band 18 5.108 GHz
+    def rising(band):
+        return 3e9 * 1.03 ** band
+    assert channels.search_band(rising, 5.0e9) == 17
+    assert channels.search_band(rising, 5.09e9) == 18
+    assert channels.search_band(rising, 2.0e9) == 0
+    assert channels.search_band(rising, 30e9) == 31
+    # unequal neighbours in the other order: the search must still end on the closer one
+    assert channels.search_band(lambda band: 3e9 * 1.03 ** band + (0.1e9 if band == 17 else 0), 5.0e9) == 17
 
 
 def test_trim_moves_the_right_way():
