@@ -20,7 +20,7 @@ import vco
 ROOT = Path(__file__).resolve().parents[1]
 # the model package sits at the root, beside benches/
 sys.path.insert(0, str(ROOT))
-from model import channels  # noqa: E402
+from model import channels, settle  # noqa: E402
 from model.match import loop_from_presets, step_error_pct  # noqa: E402
 from model.params import ModelError  # noqa: E402
 
@@ -43,15 +43,17 @@ STEPS_PER_CYCLE = 50
 # neighbouring one ("timestep too small"). A stalled run is repeated at a finer step limit.
 STEP_LADDER = (STEPS_PER_CYCLE, 56, 64)
 # The settling run pauses every CHECK_EVERY_NS from CHECK_FROM_NS after the first compared edge
-# and stops once its window shows lock; SETTLE_NS is its longest run.
-SETTLE_NS = 1600
-CHECK_FROM_NS = 460
+# and stops once two successive checks show lock; SETTLE_NS is its longest run. Its first stop
+# comes after the 0.6 us that model_match compares.
+SETTLE_NS = 1620
+CHECK_FROM_NS = 580
 CHECK_EVERY_NS = 40
-# Phase step of the settling run, the reference late against the locked phase. At tt it is a
-# quarter period, whose response row model_match compares with the model. Elsewhere a 0.2 ns
-# step, though the window still needs about 1 us to reach 10 ppm (980 ns at ss_cold), since the
-# preset's few tenths of a mV on vtune die away with the filter zero's time constant.
-STEP_TYPICAL_S = T_REF / 4
+# Phase step of the settling run against the locked phase, fb early. At tt it is the step whose
+# response model_match compares: 0.25 ns stands well above the run's static errors and settles
+# in about 0.95 us with the two-check rule, where a 1 ns step needs about 1.24 us. Elsewhere
+# 0.2 ns, though the window still needs about 1 us to reach 10 ppm (980 ns at ss_cold), since
+# the preset's few tenths of a mV on vtune die away with the filter zero's time constant.
+STEP_TYPICAL_S = 0.25e-9
 STEP_CORNER_S = 0.2e-9
 COUNT_CYCLES = 10
 REF_EDGE_PS = 20
@@ -71,9 +73,6 @@ D_DELAY_PS = 500
 # a source held still until the bench places it
 IDLE_S = 1.0
 
-# the figures' window: whole repetitions of the ratio sequence, about this long, at the run's end
-WINDOW_CYCLES = 90
-LONGEST_REPEAT = 60
 FREQ_LIMIT_PPM = 10
 HOLD_LIMIT_PS = 2.0
 
@@ -447,50 +446,25 @@ def ratios_at_edges(vectors, fb_edges, vdd):
     return lm.sample_code(vectors["time"], bits, np.asarray(fb_edges) - 0.2e-9, vdd)
 
 
-def local_repeat(ratios, longest=LONGEST_REPEAT):
-    """Shortest p with ratios[i] == ratios[i + p] over the whole list, or None."""
-    ratios = np.asarray(ratios)
-    for period in range(1, min(longest, len(ratios) // 2) + 1):
-        if np.array_equal(ratios[period:], ratios[:-period]):
-            return period
-    return None
-
-
 def settle_figures(vectors, channel, vdd):
-    """Frequency error and hold over the last window of whole repetitions of the ratio sequence."""
+    """Frequency error and hold of the run's last 90 cycles, on block means of the ring's time
+    error. With the scaled modulus no window of whole modulator periods exists, and a plain
+    window carries several ppm of the modulator's own wander."""
     time = vectors["time"]
     ref_edges = fb.crossings(time, vectors["v(ref)"], vdd / 2, "rise")
     fb_edges = fb.crossings(time, vectors["v(clkdiv)"], vdd / 2, "rise")
-    out_edges = fb.crossings(time, vectors["v(clkout)"], vdd / 2, "rise")
     ref_times, error = lm.pair_edges(ref_edges, fb_edges, T_REF)
-    if len(ref_times) < WINDOW_CYCLES + 10:
+    if len(ref_times) < settle.SPAN + 2:
         raise fb.BenchError("too few paired reference and divided edges")
-    paired_fb = ref_times + error
-    ratios = ratios_at_edges(vectors, paired_fb, vdd)
-
-    # the ratio sequence of the run's tail, and its shortest exact repetition
-    tail = len(ratios) - 1
-    period = local_repeat(ratios[tail - WINDOW_CYCLES:tail])
-    if not period:
-        raise fb.BenchError(f"the ratio sequence does not repeat within the last {WINDOW_CYCLES} cycles")
-    whole = (WINDOW_CYCLES // period) * period
-    first, last = tail - whole, tail
-    cycles = int(np.sum(ratios[first:last]))
-    target = Fraction(channel[0]) + Fraction(channel[1], channel[2])
-    if cycles != target * whole:
-        raise fb.BenchError(f"the window's ratios sum to {cycles}, not {target * whole}")
-    error_ppm = lm.frequency_error_ppm(out_edges, ref_times[first], ref_times[last],
-                                       float(channel_frequency(channel)))
-    window_error = error[first:last + 1]
-    drift = np.max(np.abs(window_error[period:] - window_error[:-period]))
-    return {
-        "freq_err_ppm": abs(error_ppm),
-        "hold_ps": drift * 1e12,
-        "window_cycles": whole,
-        "repeat_cycles": period,
-        "phase_error_ps": error * 1e12,
-        "window_start_ns": ref_times[first] * 1e9,
-    }
+    # a code on the pins sets the cycle its edge starts; the estimator takes the cycle each edge ends
+    starting = ratios_at_edges(vectors, ref_times + error, vdd)
+    try:
+        ring_error = settle.ring_time_error(error[1:], starting[:-1], *channel, t_ref=T_REF)
+        figures = settle.block_figures(ring_error, T_REF)
+    except settle.SettleError as problem:
+        raise fb.BenchError(str(problem)) from problem
+    return dict(figures, phase_error_ps=error * 1e12,
+                window_start_ns=ref_times[-settle.SPAN] * 1e9)
 
 
 def count_figures(vectors, vdd, setup, start):
@@ -515,8 +489,10 @@ def count_figures(vectors, vdd, setup, start):
     ref_times, error = ref_times[:COUNT_CYCLES], error[:COUNT_CYCLES]
     samples = np.append(ref_times - T_REF / 2, ref_times[-1] + T_REF / 2)
     charges = lm.net_charges(time, charge, samples)
+    # a correction is judged against the locked cycle, where the sink's charge balances the
+    # up pulse of t_off
     resolution = 2e-12
-    decisive, right = lm.sign_check(error, charges, resolution)
+    decisive, right = lm.sign_check(error - setup["t_off"], charges, resolution)
     return {
         "count_ok": count_ok,
         "counts": counts,
@@ -533,7 +509,8 @@ def power_run(folder, header, netlist_text, params, preset):
     reference cycles after the pump's release."""
     setup = dict(corner_setup(folder, header, netlist_text, params, []), **preset)
     span = (POWER_CYCLES + 2) * T_REF
-    vectors, first, _ = run_loop(folder, "power", setup, POWER_CHANNEL, RELEASE_AFTER, [span], False)
+    vectors, first, _ = run_loop(folder, "power", setup, POWER_CHANNEL, RELEASE_AFTER, [span], False,
+                                 shift=-setup["t_off"])
     time = vectors["time"]
     stop = first + span
     window = (time >= stop - POWER_CYCLES * T_REF)
@@ -605,8 +582,9 @@ def main(mode):
         vtune_value, kvco = preset_vtune(band, curve, target)
         currents = pump_currents(curves, vtune_value)
         trim = channels.choose_trim(currents, kvco, float(Fraction(channel[0]) + Fraction(channel[1], channel[2])))
+        # the pump has no offset sink yet, so the loop locks with ref and fb together
         presets[channel] = dict(band=band, vtune=vtune_value, kvco=kvco, trim=trim, curve=curve,
-                                icp=currents[trim])
+                                icp=currents[trim], t_off=0.0)
         print(f"channel {channel[0]} {channel[1]}/{channel[2]}: band {band}, vtune {vtune_value:.4f} V, "
               f"Kvco {kvco / 1e9:.3f} GHz per V, trim {trim}, Icp {currents[trim] * 1e6:.2f} uA", flush=True)
 
@@ -614,12 +592,12 @@ def main(mode):
         fb.figure("total_mw", power_run(folder, header, netlist_text, params, presets[POWER_CHANNEL]))
         return
 
-    settle = presets[SETTLE_CHANNEL]
-    fb.figure("kvco_ghz_per_v", settle["kvco"] / 1e9)
-    fb.figure("preset_vtune_v", settle["vtune"])
-    fb.figure("preset_band", settle["band"])
-    fb.figure("preset_trim", settle["trim"])
-    fb.figure("preset_icp_ua", settle["icp"] * 1e6)
+    preset = presets[SETTLE_CHANNEL]
+    fb.figure("kvco_ghz_per_v", preset["kvco"] / 1e9)
+    fb.figure("preset_vtune_v", preset["vtune"])
+    fb.figure("preset_band", preset["band"])
+    fb.figure("preset_trim", preset["trim"])
+    fb.figure("preset_icp_ua", preset["icp"] * 1e6)
     if mode == "model":
         return
 
@@ -634,18 +612,18 @@ def main(mode):
     with ThreadPoolExecutor(max_workers=1) as pool:
         beside = pool.submit(counting) if all_transistors else None
         step = STEP_TYPICAL_S if corner == "tt" else STEP_CORNER_S
-        figures, length, cpu, vectors = settling_run(folder, header, netlist_text, params, settle,
-                                                     standins, step)
+        figures, held, length, cpu, vectors = settling_run(folder, header, netlist_text, params, preset,
+                                                           standins, step)
         count_ok, sign_ok = beside.result() if beside else counting()
 
-    settled = locked(figures)
+    settled = held and locked(figures)
     composition = ("transistors throughout" if all_transistors else "stand-ins for " + " ".join(standins)
                    + " (a whole-transistor run exceeds 30 CPU minutes here)")
-    print(f"settling run at {corner}: {composition}; reference {step * 1e9:.2f} ns late; "
-          f"{length * 1e9:.0f} ns from the first compared edge; "
-          f"window of {figures['window_cycles']} reference cycles from {figures['window_start_ns']:.1f} ns, "
-          f"whole repetitions of the {figures['repeat_cycles']}-cycle ratio sequence; "
-          f"CPU of the run {cpu:.0f} s", flush=True)
+    print(f"settling run at {corner}: {composition}; fb {step * 1e9:.2f} ns early against the locked "
+          f"phase (ref leading by t_off {preset['t_off'] * 1e9:.3f} ns); "
+          f"{length * 1e9:.0f} ns from the first compared edge; lock {'held over two checks' if held else 'not held'}; "
+          f"figures on {figures['estimator']} of {figures['block']} cycles over the last {figures['span']} "
+          f"from {figures['window_start_ns']:.1f} ns; CPU of the run {cpu:.0f} s", flush=True)
     print("phase error every 10th cycle, ps: " + " ".join(f"{value:.1f}" for value in figures["phase_error_ps"][::10]))
     fb.figure("freq_err_ppm", figures["freq_err_ppm"])
     fb.figure("hold_ps", figures["hold_ps"])
@@ -655,11 +633,11 @@ def main(mode):
     fb.figure("count_ok", int(count_ok))
     fb.figure("sign_ok", int(sign_ok))
     if corner == "tt" and all_transistors:
-        step_response(vectors, netlist_text, params, settle)
+        step_response(vectors, netlist_text, params, preset)
 
 
-def step_response(vectors, netlist_text, params, settle):
-    """Row model_match: the model's response to the tt run's 1 ns step against the transistors'.
+def step_response(vectors, netlist_text, params, preset):
+    """Row model_match: the model's response to the tt run's phase step against the transistors'.
     A record the model can't take leaves the figure out, so the row fails on its own."""
     vdd = params["vdd"]
     time = vectors["time"]
@@ -671,40 +649,54 @@ def step_response(vectors, netlist_text, params, settle):
     caps = element_values(blocks["flam_lf"], "C", params["cscale"])
     ratio = Fraction(SETTLE_CHANNEL[0]) + Fraction(SETTLE_CHANNEL[1], SETTLE_CHANNEL[2])
     try:
-        model_loop = loop_from_presets(ratio, settle["kvco"], settle["icp"], settle["vtune"], resistors, caps)
+        model_loop = loop_from_presets(ratio, preset["kvco"], preset["icp"], preset["vtune"], resistors, caps)
         fb.figure("step_err_pct", step_error_pct(error, ratios, model_loop))
     except ModelError as error_text:
         print(f"model_match: the model could not take this record ({error_text})", flush=True)
 
 
-def settling_run(folder, header, netlist_text, params, settle, standins, step):
-    """The settling run from the presets, the reference `step` late against the first compared
-    edge, until its window shows lock or for SETTLE_NS. Returns its figures, the simulated time
-    from the first compared edge, the run's CPU seconds and its vectors."""
-    setup = corner_setup(folder, header, netlist_text, params, standins, settle["curve"],
-                         settle["icp"] / (8 + settle["trim"]))
-    run_setup = dict(setup, **settle)
+def settling_run(folder, header, netlist_text, params, settle_preset, standins, step):
+    """The settling run from the presets, fb `step` early against the locked phase at the first
+    compared edge, until two checks show lock or for SETTLE_NS. Returns its figures, whether
+    lock was held over two checks, the simulated time from the first compared edge, the run's
+    CPU seconds and its vectors."""
+    setup = corner_setup(folder, header, netlist_text, params, standins, settle_preset["curve"],
+                         settle_preset["icp"] / (8 + settle_preset["trim"]))
+    run_setup = dict(setup, **settle_preset)
     divider_model = "flam_div" in standins
     vdd = params["vdd"]
-    pauses = list(np.arange(CHECK_FROM_NS, SETTLE_NS, CHECK_EVERY_NS) * 1e-9) + [SETTLE_NS * 1e-9]
+    pauses = list(np.arange(CHECK_FROM_NS, SETTLE_NS + 1, CHECK_EVERY_NS) * 1e-9)
+    judge = SettleJudge(SETTLE_CHANNEL, vdd)
+    # the reference placed so that fb comes `step` before the locked phase, where ref leads by t_off
     vectors, first, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL, RELEASE_AFTER, pauses,
-                                 divider_model, settle["curve"], step,
-                                 partial(window_locked, SETTLE_CHANNEL, vdd))
+                                 divider_model, settle_preset["curve"], step - settle_preset["t_off"],
+                                 judge)
     cpu = fb.CPU_SECONDS[str(folder / "settle.sp")]
-    return settle_figures(vectors, SETTLE_CHANNEL, vdd), vectors["time"][-1] - first, cpu, vectors
+    figures = settle_figures(vectors, SETTLE_CHANNEL, vdd)
+    return figures, judge.held, vectors["time"][-1] - first, cpu, vectors
 
 
-def window_locked(channel, vdd, vectors):
-    """Whether the run's last window shows lock; a window that can't be measured yet does not."""
-    now = vectors["time"][-1] * 1e9
-    try:
-        figures = settle_figures(vectors, channel, vdd)
-    except fb.BenchError as error:
-        print(f"check at {now:.0f} ns: no window yet ({error})", flush=True)
-        return False
-    print(f"check at {now:.0f} ns: {figures['freq_err_ppm']:.2f} ppm, hold {figures['hold_ps']:.2f} ps",
-          flush=True)
-    return locked(figures)
+class SettleJudge:
+    """The settling run's stop rule: two successive checks, CHECK_EVERY_NS apart, both under
+    the limits. A check that can't be measured yet counts as one that failed."""
+
+    def __init__(self, channel, vdd):
+        self.channel, self.vdd = channel, vdd
+        self.rule = settle.TwoCheckStop(FREQ_LIMIT_PPM, HOLD_LIMIT_PS, CHECK_EVERY_NS * 1e-9)
+        self.held = False
+
+    def __call__(self, vectors):
+        # pauses fall on a 0.1 ns grid; the run's last point can stop a hair short of it
+        now = round(vectors["time"][-1] * 1e10) / 1e10
+        try:
+            figures = settle_figures(vectors, self.channel, self.vdd)
+        except fb.BenchError as error:
+            print(f"check at {now * 1e9:.0f} ns: no window yet ({error})", flush=True)
+            self.rule.previous = (now, False)
+            return False
+        self.held = self.rule.check(now, figures)
+        print("check at " + self.rule.log_line(now, figures), flush=True)
+        return self.held
 
 
 def locked(figures):
@@ -719,8 +711,9 @@ def count_runs(folder, header, netlist_text, params, presets):
     for channel in COUNT_CHANNELS:
         run_setup = dict(setup, **presets[channel])
         name = f"count_{channel[0]}"
+        # started in lock: ref leads the next divided edge by the pump's t_off
         vectors, first, _ = run_loop(folder, name, run_setup, channel, COUNT_RELEASE_AFTER,
-                                     [(COUNT_CYCLES + 1.5) * T_REF], False)
+                                     [(COUNT_CYCLES + 1.5) * T_REF], False, shift=-run_setup["t_off"])
         figures = count_figures(vectors, vdd, run_setup, first)
         print(f"count run N = {channel[0]}: counts {' '.join(map(str, figures['counts']))}; "
               f"ratios {' '.join(map(str, figures['ratios']))}; "

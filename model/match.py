@@ -5,7 +5,7 @@ import numpy as np
 from . import events
 from .params import F_REF, Filter, Loop, ModelError, Pump, Ring
 
-WINDOW_S = 1e-6
+WINDOW_S = 0.6e-6
 
 
 def loop_from_presets(ratio, kvco, icp, vtune, resistors, caps, reset_pulse=55e-12):
@@ -33,7 +33,8 @@ def step_error_pct(errors, ratios, loop, window=WINDOW_S):
     errors[k] is the transistor run's t_fb - t_ref of reference cycle k in seconds, from the
     first compared edge on; ratios[k] the divider's count of the cycle divided edge k starts.
     The model starts from errors[0] with the filter at the ring's v_lock and is run on the same
-    ratios. The rms difference is divided by the rms of the transistors' error over the window.
+    ratios. The rms difference is divided by the rms of the transistors' error against the
+    locked phase (the model's t_off, where its pump has an offset sink) over the window.
     """
     errors = np.asarray(errors, dtype=float)
     ratios = np.asarray(ratios)
@@ -46,8 +47,9 @@ def step_error_pct(errors, ratios, loop, window=WINDOW_S):
     cycles = int(round(window * loop.f_ref))
     if len(errors) < cycles:
         raise ModelError(f"the record holds {len(errors)} cycles, the window needs {cycles}")
-    if abs(errors[0]) < 0.05 / loop.f_ref:
+    locked = loop.pump.offset_time(loop.ring.v_lock)
+    if abs(errors[0] - locked) < 0.05 / loop.f_ref:
         raise ModelError("the record does not start with a phase step")
     model = step_response(loop, ratios[:cycles], errors[0])
     difference = model - errors[:cycles]
-    return 100 * np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(errors[:cycles] ** 2))
+    return 100 * np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean((errors[:cycles] - locked) ** 2))

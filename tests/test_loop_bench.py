@@ -64,12 +64,6 @@ def test_band_search_measures_as_the_sequencer(monkeypatch, tmp_path):
     assert len(asked) == len(set(asked)) <= 6
 
 
-def test_local_repeat():
-    assert loop.local_repeat([20, 21, 20] * 10) == 3
-    assert loop.local_repeat([20, 21, 20, 20, 21, 20, 21, 19, 21] * 6) == 9
-    assert loop.local_repeat(list(range(40))) is None
-
-
 def synthetic_lock(error_ppm, slip_ps=0.0, cycles=200, points=400001):
     """Reference, divided and output edges of a locked loop at N + 1/3 with a given output
     frequency error, and ratio bits that follow the repeating sequence."""
@@ -84,11 +78,12 @@ def synthetic_lock(error_ppm, slip_ps=0.0, cycles=200, points=400001):
     out_edges = np.arange(int(count[-1]) + 1) * period + 1e-9
     time = np.linspace(0, ref_edges[-1] + 2e-9, points)
 
-    def square(edges, high):
+    def square(edges, high, rise=20e-12):
+        # linear 20 ps edges, so that interpolated crossings are exact at any sampling
         wave = np.zeros_like(time)
         for edge in edges:
-            wave[(time >= edge) & (time < edge + high)] = 0.7
-        return wave
+            wave += np.clip((time - edge) / rise, 0, 1) - np.clip((time - edge - high) / rise, 0, 1)
+        return 0.7 * wave
 
     vectors = {"time": time, "v(ref)": square(ref_edges, 2e-9), "v(clkdiv)": square(fb_edges, 1e-9)}
     phase = (time - 1e-9) / period
@@ -102,14 +97,21 @@ def synthetic_lock(error_ppm, slip_ps=0.0, cycles=200, points=400001):
 @pytest.mark.parametrize("error_ppm", [0.0, 5.0, -8.0])
 def test_settle_figures_known_error(error_ppm):
     figures = loop.settle_figures(synthetic_lock(error_ppm), (20, 1, 3), 0.7)
-    assert figures["repeat_cycles"] == 3
-    assert figures["window_cycles"] == 90
+    assert figures["estimator"] == "block means" and figures["span"] == 90
     assert figures["freq_err_ppm"] == pytest.approx(abs(error_ppm), abs=0.2)
+    assert figures["freq_err_signed_ppm"] == pytest.approx(error_ppm, abs=0.2)
 
 
 def test_settle_figures_catch_a_phase_jump():
+    # the last 20 edges come 30 ps late; the record's last one goes unpaired, so 19 of the last
+    # block's 30 cycles move its mean by 19 ps
     figures = loop.settle_figures(synthetic_lock(0.0, slip_ps=30.0), (20, 1, 3), 0.7)
-    assert figures["hold_ps"] == pytest.approx(30, abs=1)
+    assert figures["hold_ps"] == pytest.approx(19, abs=0.5)
+
+
+def test_settle_figures_refuse_a_short_record():
+    with pytest.raises(BenchError):
+        loop.settle_figures(synthetic_lock(0.0, cycles=60), (20, 1, 3), 0.7)
 
 
 def test_pump_currents_read_each_trim_at_vtune():
@@ -226,12 +228,34 @@ def test_next_divided_edge_refuses_a_wrong_preset():
         loop.next_divided_edge(vectors, 0.7, loop.T_REF / 2 + 0.1e-9)
 
 
-def test_window_locked_judges_the_last_window(capsys):
+def shifted(record, now):
+    """The same record with its time axis moved so that it ends at `now`."""
+    moved = dict(record)
+    moved["time"] = record["time"] + (now - record["time"][-1])
+    return moved
+
+
+def test_judge_stops_only_on_two_checks_in_a_row(capsys):
     # a record fine enough that its edges carry well under the 2 ps hold limit
     fine = 1600001
-    assert loop.window_locked((20, 1, 3), 0.7, synthetic_lock(5.0, points=fine))
-    assert not loop.window_locked((20, 1, 3), 0.7, synthetic_lock(30.0, points=fine))
-    assert not loop.window_locked((20, 1, 3), 0.7, synthetic_lock(0.0, slip_ps=30.0, points=fine))
-    # too short a record has no window yet, and says so
-    assert not loop.window_locked((20, 1, 3), 0.7, synthetic_lock(0.0, cycles=60))
+    good, bad = synthetic_lock(5.0, points=fine), synthetic_lock(30.0, points=fine)
+    judge = loop.SettleJudge((20, 1, 3), 0.7)
+    # an error that dips under the limit once, between two checks above it, must not stop the run
+    assert not judge(shifted(bad, 800e-9))
+    assert not judge(shifted(good, 840e-9))
+    assert not judge(shifted(bad, 880e-9))
+    assert not judge(shifted(good, 920e-9))
+    assert judge(shifted(good, 960e-9)) and judge.held
+    out = capsys.readouterr().out
+    assert "block means of 30 cycles over 90" in out
+
+
+def test_judge_counts_an_unmeasured_check_as_failed(capsys):
+    fine = 1600001
+    judge = loop.SettleJudge((20, 1, 3), 0.7)
+    assert not judge(shifted(synthetic_lock(0.0, points=fine), 800e-9))
+    assert not judge(shifted(synthetic_lock(0.0, cycles=60), 840e-9))
     assert "no window yet" in capsys.readouterr().out
+    assert not judge(shifted(synthetic_lock(0.0, points=fine), 880e-9))
+    assert not judge(shifted(synthetic_lock(0.0, slip_ps=30.0, points=fine), 920e-9))
+
