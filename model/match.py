@@ -8,17 +8,24 @@ from .params import F_REF, Filter, Loop, ModelError, Pump, Ring
 WINDOW_S = 0.6e-6
 
 
-def loop_from_presets(ratio, kvco, icp, vtune, resistors, caps, reset_pulse=55e-12):
+def loop_from_presets(ratio, kvco, icp, vtune, resistors, caps, reset_pulse=55e-12, t_off=0.0,
+                      sink_width=0.0):
     """The loop of a settling run's presets. resistors and caps map R1, R3 and C1 to C3 to
     (node, node, value) at the corner, as the loop bench reads them from flam_lf; the ring
-    starts at the channel's frequency at vtune."""
+    starts at the channel's frequency at vtune. A pump with an offset sink of sink_width takes
+    the current that makes the reference lead by t_off in lock."""
     try:
         lf = Filter(r1=resistors["R1"][2], c1=caps["C1"][2], c2=caps["C2"][2],
                     r3=resistors["R3"][2], c3=caps["C3"][2])
     except KeyError as error:
         raise ModelError(f"the filter has no {error.args[0]}") from error
     f_lock = float(ratio) * F_REF
-    return Loop(float(ratio), Ring(f_lock, vtune, kvco), Pump.flat(icp, reset_pulse=reset_pulse), lf)
+    if t_off > 0 and sink_width <= 0:
+        raise ModelError("an offset of the reference needs the sink's pulse width")
+    sink_current = icp * t_off / sink_width if t_off > 0 else 0.0
+    pump = Pump.flat(icp, reset_pulse=reset_pulse, sink_current=sink_current,
+                     sink_width=sink_width if t_off > 0 else 0.0)
+    return Loop(float(ratio), Ring(f_lock, vtune, kvco), pump, lf)
 
 
 def step_response(loop, ratios, start_error):

@@ -179,6 +179,27 @@ def test_step_error_of_the_model_against_itself_and_a_wrong_gain():
     assert match.step_error_pct(-record.errors, ratios, design_loop()) > 50
 
 
+def test_step_error_against_the_locked_phase_of_a_sink():
+    # a 0.25 ns step, fb early, against a loop that locks with the reference leading by 0.8 ns
+    resistors = {"R1": ("vctrl", "c1_top", 5.5e3), "R3": ("vctrl", "r3_end", 8.8e3)}
+    caps = {"C1": ("c1_top", "vss", 44e-12), "C2": ("vctrl", "vss", 1.25e-12), "C3": ("vtune", "vss", 0.3e-12)}
+    loop = match.loop_from_presets(20 + 1 / 3, 2e9, 48e-6, 0.35, resistors, caps, t_off=0.8e-9,
+                                   sink_width=0.8e-9)
+    assert loop.pump.offset_time(0.35) == pytest.approx(0.8e-9)
+    ratios = mash.sequence(20, 1, 3, 300)
+    record = events.simulate(loop, ratios, 0.55e-9)
+    assert match.step_error_pct(record.errors, ratios, loop) == pytest.approx(0, abs=1e-6)
+    # judged against the 0.25 ns step, not against the 0.8 ns offset: a doubled gain shows
+    wrong = match.loop_from_presets(20 + 1 / 3, 4e9, 48e-6, 0.35, resistors, caps, t_off=0.8e-9,
+                                    sink_width=0.8e-9)
+    assert match.step_error_pct(record.errors, ratios, wrong) > 20
+    # a record that starts at the locked phase has no step to compare
+    with pytest.raises(ModelError):
+        match.step_error_pct(record.errors * 0 + 0.8e-9, ratios, loop)
+    with pytest.raises(ModelError):
+        match.loop_from_presets(20 + 1 / 3, 2e9, 48e-6, 0.35, resistors, caps, t_off=0.8e-9)
+
+
 def test_loop_from_presets_reads_the_filter():
     resistors = {"R1": ("vctrl", "c1_top", 5.5e3), "R3": ("vctrl", "r3_end", 8.8e3)}
     caps = {"C1": ("c1_top", "vss", 44e-12), "C2": ("vctrl", "vss", 1.25e-12), "C3": ("vtune", "vss", 0.3e-12)}
