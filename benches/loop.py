@@ -572,10 +572,10 @@ def main(mode):
     ring_cells = folder / "ring_cells.spice"
     ring_cells.write_text(compose_cells(netlist_text, [], ("flam_bias", "flam_vco", "flam_buf", "flam_cp")))
     presets = {}
-    channels = {"model": [SETTLE_CHANNEL], "loop": [SETTLE_CHANNEL, *COUNT_CHANNELS],
+    wanted = {"model": [SETTLE_CHANNEL], "loop": [SETTLE_CHANNEL, *COUNT_CHANNELS],
                 "power": [POWER_CHANNEL]}[mode]
     curves = pump_curves(folder, header, ring_cells, vdd)
-    for channel in dict.fromkeys(channels):
+    for channel in dict.fromkeys(wanted):
         target = float(channel_frequency(channel))
         band = choose_band(folder, header, ring_cells, vdd, target)
         curve = tuning_curve(folder, header, ring_cells, vdd, band, target)
