@@ -58,16 +58,7 @@ class Rings:
         return self.points[key]
 
     def search(self, vmid, target):
-        """The sequencer's binary search at vmid, then the closer of the two bands."""
-        low, high = 0, 31
-        while low < high:
-            band = (low + high + 1) // 2
-            if self.f(band, vmid) > target:
-                high = band - 1
-            else:
-                low = band
-        candidates = [band for band in (low, low + 1) if band <= 31]
-        return min(candidates, key=lambda band: abs(self.f(band, vmid) - target))
+        return channels.search_band(lambda band: self.f(band, vmid), target)
 
 
 def measure_bands(rings, levels):
