@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 import flam_bench as fb  # noqa: E402
 import loop as loop_bench  # noqa: E402
 import div  # noqa: E402
+import lock_transient  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import vco  # noqa: E402
 from model import channels, noise, spurs  # noqa: E402
@@ -164,6 +165,11 @@ def main():
     fb.figure("bw_nominal_min_mhz", nominal[0]["bandwidth"] / 1e6)
     fb.figure("bw_nominal_max_mhz", nominal[1]["bandwidth"] / 1e6)
     fb.figure("pm_nominal_min_deg", nominal[2]["margin"])
+
+    # lock from enable with the RTL, and the top band pair's step
+    at_mid = {band: f for (band, vtune), f in rings.points.items() if abs(vtune - levels[1]) < 1e-4}
+    lock_transient.model_rows(folder, bands, at_mid, pumps, lf, vdd, DIVIDER_DELAY_S, SEED_ICP_SPREAD,
+                              fb.figure)
 
     # spurs at the worst seed's mismatch, either way round
     fractional = []

@@ -1,0 +1,168 @@
+"""Lock from enable with flam_ctrl in Verilator around the corner's loop model, and the band step
+of the slow corner's top band pair."""
+
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import lock  # noqa: E402
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+HARNESS = ROOT / "benches" / "logic" / "lock_harness.cpp"
+
+# fractional channels near 4, 5 and 6 GHz, and the one with the slowest block-mean floor
+CHANNELS = ((16, 1, 1000), (20, 1, 1000), (23, 999, 1000), (16, 1, 17))
+LIMIT_S = 5e-6
+RUN_S = 8e-6
+# the band step: largest static offset and the pump at its lowest-gain offset seed
+STEP_T_OFF = 1.2e-9
+# The ring's fixed current settles from enable in this time (to 0.5 %), the figure the vco
+# bench prints as fixed_settle_ns; benches share no results, so it is set here.
+FIXED_SETTLE_S = 150e-9
+SINK_WIDTH_S = 0.5e-9
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class HarnessError(lock.LockError):
+    """The Verilator harness could not be built or stopped answering."""
+
+
+def build(folder):
+    """Verilate flam_ctrl with the harness; returns the executable."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "lock_build.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wno-fatal",
+                                 "--x-initial", "unique", "-Mdir", str(folder / "lock_obj"),
+                                 "--top-module", "flam_ctrl", *map(str, RTL), str(HARNESS),
+                                 "-o", "lock_harness"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = "\n".join(log.read_text().splitlines()[-20:])
+        raise HarnessError(f"verilator failed ({result.returncode}):\n{tail}")
+    return folder / "lock_obj" / "lock_harness"
+
+
+class Harness:
+    """flam_ctrl behind a pipe. Every variable starts at all ones, as in the logic bench, so
+    each active-low reset sees a falling edge."""
+
+    def __init__(self, executable):
+        self.process = subprocess.Popen([str(executable), "+verilator+rand+reset+1"],
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        text=True, bufsize=1)
+
+    def command(self, name, value):
+        try:
+            self.process.stdin.write(f"{name} {int(value)}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise HarnessError("the harness stopped") from error
+        line = self.process.stdout.readline()
+        fields = line.split()
+        if len(fields) != len(lock.OUTPUTS) or not all(field.isdigit() for field in fields):
+            raise HarnessError(f"the harness answered {line!r} to {name} {value}")
+        return [int(field) for field in fields]
+
+    def close(self):
+        self.process.stdin.close()
+        code = self.process.wait(timeout=30)
+        if code != 0:
+            raise HarnessError(f"the harness exited with {code}")
+
+
+def lock_channels(executable, corner, channels=CHANNELS, emit=print):
+    """Every channel's LockResult, each from a fresh harness."""
+    results = []
+    for channel in channels:
+        harness = Harness(executable)
+        started = time.process_time()
+        try:
+            result = lock.run_lock(harness, corner, channel, LIMIT_S, RUN_S)
+        finally:
+            harness.close()
+        n, k, m = channel
+        took = "no lock" if result.lock_s is None else f"lock {result.lock_s * 1e6:.3f} us"
+        at_limit = result.at_limit
+        emit(f"lock at {n} + {k}/{m} ({(n + k / m) * 0.25:.5f} GHz): {took}, band {result.band}, "
+             f"trim {result.trim}, loop closed {result.closed_s * 1e6:.3f} us after enable, "
+             f"{result.slips} slips after closing, fastest divided clock "
+             f"{result.divided_hz_max / 1e6:.0f} MHz; at 5 us "
+             + ("no record" if at_limit is None else
+                f"{at_limit['freq_err_ppm']:.2f} ppm, hold {at_limit['hold_ps']:.3f} ps")
+             + f"; {time.process_time() - started:.1f} CPU s")
+        for line in result.log[-3:]:
+            emit(f"  check {line}")
+        results.append(result)
+    return results
+
+
+def worst(results):
+    """lock_us and freq_err_ppm: the latest lock over the channels, and the largest frequency
+    error at lock or 5 us after enable. A channel that never locked gives infinity."""
+    lock_us = max((float("inf") if r.lock_s is None else r.lock_s * 1e6) for r in results)
+    errors = []
+    for result in results:
+        known = [figures["freq_err_ppm"] for figures in (result.figures, result.at_limit) if figures]
+        errors.append(max(known) if known else float("inf"))
+    return lock_us, max(errors)
+
+
+def top_pair_step(corner, pump, faster, emit=print):
+    """The band step of the top band pair: locked in the band that the 6 GHz channel chose, at
+    the low window level, stepped to the band below."""
+    slower = faster - 1
+    # where vmon asks for a slower band: vtune at its low window level
+    at_window = lock.band_frequency(corner.bands[faster], corner.window[0])
+    ratio = at_window / lock.F_REF
+    n = int(ratio)
+    k = min(round((ratio - n) * (1 << 20)), (1 << 20) - 1)
+    channel = (n, k, 1 << 20)
+    icp = pump.icp(corner.levels[1])
+    # a pump without its sink gets one, since the case asks for the largest static offset
+    width = pump.sink_width or SINK_WIDTH_S
+    stepped = replace(pump, sink_width=width, sink_current=STEP_T_OFF * icp / width)
+    slips, lost, largest = lock.band_step(corner, faster, slower, channel, stepped)
+    step = 1 - lock.band_frequency(corner.bands[slower], corner.window[0]) / at_window
+    emit(f"band step {faster} to {slower} at {at_window / 1e9:.4f} GHz ({step * 100:.2f} % slower), "
+         f"t_off {STEP_T_OFF * 1e9:.2f} ns, Icp {icp * 1e6:.2f} uA: {slips} cycles slipped, "
+         f"{lost} edges lost at the phase detector, largest feedback lag {largest * 1e9:.3f} ns")
+    return slips
+
+
+def model_rows(folder, measured_bands, at_mid, pumps, lf, vdd, divider_delay, icp_spread, figure,
+               emit=print):
+    """The model bench's lock rows: lock_us, freq_err_ppm and band_step_slips."""
+    started = cpu_seconds()
+    executable = build(folder)
+    corner = lock.Corner(lock.complete_bands(measured_bands, at_mid), list(pumps), lf, vdd,
+                         divider_delay, FIXED_SETTLE_S)
+    emit(f"lock transient: flam_ctrl in Verilator around the event-driven loop, fixed current "
+         f"settling in {FIXED_SETTLE_S * 1e9:.0f} ns from enable, frequency and hold on block means "
+         f"of {lock.settle.BLOCK} cycles over the last {lock.settle.SPAN}, checked every 40 ns "
+         f"from enable; lock at the second of two checks in a row under 10 ppm and 2 ps")
+    results = lock_channels(executable, corner, emit=emit)
+    lock_us, freq = worst(results)
+    if freq == float("inf"):
+        raise lock.LockError("a channel has no frequency figure at lock or at 5 us")
+    if lock_us == float("inf"):
+        emit(f"a channel did not lock within {RUN_S * 1e6:.0f} us; lock_us is the run's length")
+        lock_us = RUN_S * 1e6
+    figure("lock_us", lock_us)
+    figure("freq_err_ppm", freq)
+
+    top = next(result for result in results if result.channel == CHANNELS[2])
+    pump = pumps[top.trim].scaled(1 - icp_spread)
+    figure("band_step_slips", top_pair_step(corner, pump, top.band, emit))
+    emit(f"lock part: {cpu_seconds() - started:.1f} CPU s with the Verilator build and harnesses")
