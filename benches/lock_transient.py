@@ -101,7 +101,8 @@ def lock_channels(executable, corner, channels=CHANNELS, emit=print):
              f"{result.divided_hz_max / 1e6:.0f} MHz; at 5 us "
              + ("no record" if at_limit is None else
                 f"{at_limit['freq_err_ppm']:.2f} ppm, hold {at_limit['hold_ps']:.3f} ps")
-             + f"; {time.process_time() - started:.1f} CPU s")
+             + f"; ring at the end {(result.ring_hz / ((n + k / m) * lock.F_REF) - 1) * 1e6:+.2f} ppm "
+             f"off the channel; {time.process_time() - started:.1f} CPU s")
         for line in result.log[-3:]:
             emit(f"  check {line}")
         results.append(result)

@@ -3,6 +3,7 @@
 The logic is anything with a command(name, value) method that returns its outputs (en, en_pfd,
 close, t, b, cal_lo, cal_mid, cal_hi, d, prdata), as the Verilator harness of flam_ctrl does."""
 
+import collections
 import heapq
 import math
 from dataclasses import dataclass, field, replace
@@ -28,6 +29,9 @@ BANDS = 32
 FIXED_SHARE = 0.7
 SETTLE_TOLERANCE = 0.005
 VMON_HYSTERESIS = 5e-3
+
+# the ring's mean frequency at the end of a run, over this many reference cycles
+MEAN_CYCLES = 125
 
 CTRL, CHANNEL, K_REG, M_REG, OVERRIDE, APPLY = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
 OUTPUTS = ("en", "en_pfd", "close", "t", "b", "cal_lo", "cal_mid", "cal_hi", "d", "prdata")
@@ -145,7 +149,7 @@ class LoopPlant:
         self.controls = Controls()
         self.x = np.full(3, self.vmid)
         self.time = 0.0
-        self.theta = 0.0
+        self.theta = self.edge_theta = 0.0
         self.next_edge = None
         self.enabled_at = None
         self.up = self.dn = self.sink = False
@@ -243,7 +247,7 @@ class LoopPlant:
                 crossing = self._crossing(h, current)
                 if crossing is not None:
                     self.x, _ = self._step(crossing, current)
-                    self.theta = self.next_edge
+                    self.theta = self.edge_theta = self.next_edge
                     self.time += crossing
                     self.next_edge = None
                     return self.time
@@ -259,7 +263,7 @@ class LoopPlant:
 
     def count_from_edge(self, ratio):
         """The divider counts `ratio` ring cycles from the edge it last gave."""
-        self.next_edge = self.theta + ratio
+        self.next_edge = self.edge_theta + ratio
 
     # phase detector
     def reference_edge(self, time):
@@ -295,7 +299,7 @@ class LoopPlant:
         self.controls = replace(controls)
         if controls.en and not old.en:
             self.enabled_at = self.time
-            self.theta = 0.0
+            self.theta = self.edge_theta = 0.0
             self.count_from_edge(controls.d)
         if not controls.en:
             self.enabled_at = None
@@ -408,7 +412,16 @@ class LockResult:
     slips: int
     closed_s: float
     divided_hz_max: float
+    ring_hz: float = 0.0
     log: list = field(default_factory=list)
+
+
+def mean_frequency(phases):
+    """Ring cycles over seconds between the first and last (time, theta) pairs."""
+    if len(phases) < 2:
+        return 0.0
+    (start, theta_start), (end, theta_end) = phases[0], phases[-1]
+    return (theta_end - theta_start) / (end - start)
 
 
 def _apb(queue, address, data):
@@ -458,6 +471,7 @@ def run_lock(logic, corner, channel, limit_s=5e-6, run_s=8e-6):
     closed_at = None
     fastest = 0.0
     last_edge = None
+    phases = collections.deque(maxlen=MEAN_CYCLES + 1)
     while queue:
         time, key, name, value = heapq.heappop(queue)
         if t_enable is not None and time > t_enable + run_s:
@@ -497,6 +511,7 @@ def run_lock(logic, corner, channel, limit_s=5e-6, run_s=8e-6):
             command("ref", value)
             if value == 1:
                 plant.reference_edge(time)
+                phases.append((time, plant.theta))
                 if plant.compare():
                     command("low", plant.low)
                     command("high", plant.high)
@@ -515,7 +530,7 @@ def run_lock(logic, corner, channel, limit_s=5e-6, run_s=8e-6):
     lock = None if meter.locked_at is None else meter.locked_at - t_enable
     return LockResult(channel, lock, meter.figures, at_limit, plant.controls.b, plant.controls.t,
                       plant.slips, None if closed_at is None else closed_at - t_enable, fastest,
-                      meter.log)
+                      mean_frequency(phases), meter.log)
 
 
 # ---------------------------------------------------------------- band step while locked
