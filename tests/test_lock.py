@@ -229,3 +229,18 @@ def test_lock_from_enable_with_the_rtl(tmp_path):
     expected = min(range(32), key=lambda b: abs(lock.band_frequency(corner.bands[b], 0.35) / 5.0833e9 - 1))
     assert abs(result.band - expected) <= 1
     assert any("block means of 30 cycles over 90" in line for line in lines)
+
+
+@pytest.mark.parametrize("body", ["while read line; do echo 1 0 1; done", "exit 0"])
+def test_a_garbled_or_silent_harness_fails(tmp_path, body):
+    transient = bench_module("lock_transient")
+    script = tmp_path / "harness"
+    script.write_text(f"#!/bin/sh\n{body}\n")
+    script.chmod(0o755)
+    harness = transient.Harness(script)
+    try:
+        with pytest.raises(lock.LockError):
+            lock.run_lock(harness, typical_corner(), (20, 1, 3))
+    finally:
+        harness.process.kill()
+        harness.process.wait()
