@@ -164,6 +164,9 @@ def model_rows(folder, measured_bands, at_mid, pumps, lf, vdd, divider_delay, ic
     figure("freq_err_ppm", freq)
 
     top = next(result for result in results if result.channel == CHANNELS[2])
-    pump = pumps[top.trim].scaled(1 - icp_spread)
-    figure("band_step_slips", top_pair_step(corner, pump, top.band, emit))
+    emit(f"band step at the lowest-gain offset seed (Icp x {1 - icp_spread:.4f}):")
+    slips = top_pair_step(corner, pumps[top.trim].scaled(1 - icp_spread), top.band, emit)
+    emit("the same step at the nominal pump current, for comparison:")
+    top_pair_step(corner, pumps[top.trim], top.band, emit)
+    figure("band_step_slips", slips)
     emit(f"lock part: {cpu_seconds() - started:.1f} CPU s with the Verilator build and harnesses")
