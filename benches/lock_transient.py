@@ -1,6 +1,7 @@
 """Lock from enable with flam_ctrl in Verilator around the corner's loop model, and the band step
 of the slow corner's top band pair."""
 
+import re
 import resource
 import subprocess
 import sys
@@ -120,6 +121,14 @@ def worst(results):
     return lock_us, max(errors)
 
 
+def hop_band(path=ROOT / "rtl" / "flam_ctrl.sv"):
+    """The lowest band whose steps flam_ctrl makes through the calibration drive."""
+    found = re.findall(r"parameter\s+int\s+HOP_BAND\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise HarnessError(f"{path} does not give HOP_BAND once")
+    return int(found[0])
+
+
 def top_pair_step(corner, pump, faster, emit=print):
     """The band step of the top band pair: locked in the band that the 6 GHz channel chose, at
     the low window level, stepped to the band below."""
@@ -164,7 +173,9 @@ def model_rows(folder, measured_bands, at_mid, pumps, lf, vdd, divider_delay, ic
     figure("freq_err_ppm", freq)
 
     top = next(result for result in results if result.channel == CHANNELS[2])
-    emit(f"band step at the lowest-gain offset seed (Icp x {1 - icp_spread:.4f}):")
+    route = "through the calibration drive" if top.band >= hop_band() else "directly"
+    emit(f"the sequencer steps band {top.band} {route}; a direct step at the lowest-gain offset "
+         f"seed (Icp x {1 - icp_spread:.4f}):")
     slips = top_pair_step(corner, pumps[top.trim].scaled(1 - icp_spread), top.band, emit)
     emit("the same step at the nominal pump current, for comparison:")
     top_pair_step(corner, pumps[top.trim], top.band, emit)

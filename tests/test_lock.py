@@ -244,3 +244,12 @@ def test_a_garbled_or_silent_harness_fails(tmp_path, body):
     finally:
         harness.process.kill()
         harness.process.wait()
+
+
+def test_hop_band_is_read_from_the_rtl(tmp_path):
+    transient = bench_module("lock_transient")
+    assert 16 <= transient.hop_band() <= 31
+    garbled = tmp_path / "flam_ctrl.sv"
+    garbled.write_text("module flam_ctrl #(parameter int HOP = 30) ();\nendmodule\n")
+    with pytest.raises(lock.LockError):
+        transient.hop_band(garbled)
