@@ -1,18 +1,21 @@
 """Lock from enable with flam_ctrl in Verilator around the corner's loop model, and the band step
 of the slow corner's top band pair."""
 
+import json
 import re
 import resource
 import subprocess
 import sys
 import time
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import lock  # noqa: E402
+from model.channels import Band  # noqa: E402
+from model.params import Filter, Pump  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS = ROOT / "benches" / "logic" / "lock_harness.cpp"
@@ -95,15 +98,18 @@ def lock_channels(executable, corner, channels=CHANNELS, emit=print):
             harness.close()
         n, k, m = channel
         took = "no lock" if result.lock_s is None else f"lock {result.lock_s * 1e6:.3f} us"
+        closed = ("the loop never closed" if result.closed_s is None else
+                  f"loop closed {result.closed_s * 1e6:.3f} us after enable")
         at_limit = result.at_limit
+        ring = result.ring_hz / ((n + k / m) * lock.F_REF) - 1
         emit(f"lock at {n} + {k}/{m} ({(n + k / m) * 0.25:.5f} GHz): {took}, band {result.band}, "
-             f"trim {result.trim}, loop closed {result.closed_s * 1e6:.3f} us after enable, "
-             f"{result.slips} slips after closing, fastest divided clock "
-             f"{result.divided_hz_max / 1e6:.0f} MHz; at 5 us "
+             f"trim {result.trim}, {closed}, {result.slips} slips after closing, fastest divided "
+             f"clock {result.divided_hz_max / 1e6:.0f} MHz; at 5 us "
              + ("no record" if at_limit is None else
                 f"{at_limit['freq_err_ppm']:.2f} ppm, hold {at_limit['hold_ps']:.3f} ps")
-             + f"; ring at the end {(result.ring_hz / ((n + k / m) * lock.F_REF) - 1) * 1e6:+.2f} ppm "
-             f"off the channel; {time.process_time() - started:.1f} CPU s")
+             + f"; ring at the end {ring * 1e6:+.2f} ppm off the channel; status "
+             + (", ".join(result.flags()) or "none")
+             + f"; {time.process_time() - started:.1f} CPU s")
         for line in result.log[-3:]:
             emit(f"  check {line}")
         results.append(result)
@@ -151,6 +157,24 @@ def top_pair_step(corner, pump, faster, emit=print):
     return slips
 
 
+def save_corner(path, measured_bands, at_mid, pumps, lf, vdd, divider_delay):
+    """What the lock part took from this corner's blocks, to rerun it without the simulator."""
+    data = {"bands": [[band.number, list(band.volts), list(band.hertz)] for band in measured_bands],
+            "at_mid": {str(number): hertz for number, hertz in at_mid.items()},
+            "pumps": [asdict(pump) for pump in pumps], "filter": asdict(lf), "vdd": vdd,
+            "divider_delay": divider_delay}
+    Path(path).write_text(json.dumps(data, indent=1))
+
+
+def load_corner(path):
+    data = json.loads(Path(path).read_text())
+    bands = [Band(number, tuple(volts), tuple(hertz)) for number, volts, hertz in data["bands"]]
+    at_mid = {int(number): hertz for number, hertz in data["at_mid"].items()}
+    pumps = [Pump(**{key: tuple(value) if isinstance(value, list) else value
+                          for key, value in pump.items()}) for pump in data["pumps"]]
+    return bands, at_mid, pumps, Filter(**data["filter"]), data["vdd"], data["divider_delay"]
+
+
 def model_rows(folder, measured_bands, at_mid, pumps, lf, vdd, divider_delay, icp_spread, figure,
                emit=print):
     """The model bench's lock rows: lock_us, freq_err_ppm and band_step_slips."""
@@ -158,6 +182,7 @@ def model_rows(folder, measured_bands, at_mid, pumps, lf, vdd, divider_delay, ic
     executable = build(folder)
     corner = lock.Corner(lock.complete_bands(measured_bands, at_mid), list(pumps), lf, vdd,
                          divider_delay, FIXED_SETTLE_S)
+    save_corner(Path(folder) / "lock_corner.json", measured_bands, at_mid, pumps, lf, vdd, divider_delay)
     emit(f"lock transient: flam_ctrl in Verilator around the event-driven loop, fixed current "
          f"settling in {FIXED_SETTLE_S * 1e9:.0f} ns from enable, frequency and hold on block means "
          f"of {lock.settle.BLOCK} cycles over the last {lock.settle.SPAN}, checked every 40 ns "

@@ -33,7 +33,8 @@ VMON_HYSTERESIS = 5e-3
 # the ring's mean frequency at the end of a run, over this many reference cycles
 MEAN_CYCLES = 125
 
-CTRL, CHANNEL, K_REG, M_REG, OVERRIDE, APPLY = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+CTRL, CHANNEL, K_REG, M_REG, OVERRIDE, APPLY, STATUS = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
+STATUS_BITS = ("calibrated", "locked", "lost lock", "calibration failed", "rejected", "no divided clock")
 OUTPUTS = ("en", "en_pfd", "close", "t", "b", "cal_lo", "cal_mid", "cal_hi", "d", "prdata")
 
 
@@ -413,7 +414,11 @@ class LockResult:
     closed_s: float
     divided_hz_max: float
     ring_hz: float = 0.0
+    status: int = 0
     log: list = field(default_factory=list)
+
+    def flags(self):
+        return [name for bit, name in enumerate(STATUS_BITS) if self.status >> bit & 1]
 
 
 def mean_frequency(phases):
@@ -441,7 +446,9 @@ def run_lock(logic, corner, channel, limit_s=5e-6, run_s=8e-6):
         fields = logic.command(name, value)
         if len(fields) != len(OUTPUTS):
             raise LockError(f"the logic returned {fields!r}")
-        plant.set_controls(Controls(**dict(zip(OUTPUTS, fields))))
+        controls = Controls(**dict(zip(OUTPUTS, fields)))
+        plant.set_controls(controls)
+        return controls
 
     # writes sit on pclk's falling edges, one APB phase each
     writes = []
@@ -527,10 +534,16 @@ def run_lock(logic, corner, channel, limit_s=5e-6, run_s=8e-6):
 
     if meter is None:
         raise LockError("the enable write never took place")
+
+    # status, read combinationally with psel high
+    command("paddr", STATUS)
+    status = command("psel", 1).prdata
+    command("psel", 0)
+
     lock = None if meter.locked_at is None else meter.locked_at - t_enable
     return LockResult(channel, lock, meter.figures, at_limit, plant.controls.b, plant.controls.t,
                       plant.slips, None if closed_at is None else closed_at - t_enable, fastest,
-                      mean_frequency(phases), meter.log)
+                      mean_frequency(phases), status, meter.log)
 
 
 # ---------------------------------------------------------------- band step while locked
