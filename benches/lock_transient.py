@@ -86,14 +86,14 @@ class Harness:
             raise HarnessError(f"the harness exited with {code}")
 
 
-def lock_channels(executable, corner, channels=CHANNELS, emit=print):
+def lock_channels(executable, corner, channels=CHANNELS, emit=print, trim=None):
     """Every channel's LockResult, each from a fresh harness."""
     results = []
     for channel in channels:
         harness = Harness(executable)
         started = time.process_time()
         try:
-            result = lock.run_lock(harness, corner, channel, LIMIT_S, RUN_S)
+            result = lock.run_lock(harness, corner, channel, LIMIT_S, RUN_S, trim)
         finally:
             harness.close()
         n, k, m = channel
@@ -188,14 +188,19 @@ def model_rows(folder, measured_bands, at_mid, pumps, lf, vdd, divider_delay, ic
          f"of {lock.settle.BLOCK} cycles over the last {lock.settle.SPAN}, checked every 40 ns "
          f"from enable; lock at the second of two checks in a row under 10 ppm and 2 ps")
     results = lock_channels(executable, corner, emit=emit)
+    for result in results:
+        if "calibration failed" in result.flags():
+            emit(f"for comparison only, {result.channel} with the trim forced to {result.trim}:")
+            lock_channels(executable, corner, (result.channel,), emit, result.trim)
     lock_us, freq = worst(results)
-    if freq == float("inf"):
-        raise lock.LockError("a channel has no frequency figure at lock or at 5 us")
     if lock_us == float("inf"):
-        emit(f"a channel did not lock within {RUN_S * 1e6:.0f} us; lock_us is the run's length")
+        emit(f"a channel did not lock within {RUN_S * 1e6:.0f} us of enable; lock_us is the run's length")
         lock_us = RUN_S * 1e6
     figure("lock_us", lock_us)
-    figure("freq_err_ppm", freq)
+    if freq == float("inf"):
+        emit("a channel has no frequency record at lock or at 5 us, so freq_err_ppm is not given")
+    else:
+        figure("freq_err_ppm", freq)
 
     top = next(result for result in results if result.channel == CHANNELS[2])
     route = "through the calibration drive" if top.band >= hop_band() else "directly"

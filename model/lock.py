@@ -435,9 +435,10 @@ def _apb(queue, address, data):
                   {"psel": 0, "penable": 0, "pwrite": 0}])
 
 
-def run_lock(logic, corner, channel, limit_s=5e-6, run_s=8e-6):
+def run_lock(logic, corner, channel, limit_s=5e-6, run_s=8e-6, trim=None):
     """Enable flam_ctrl at this channel (fractional mode) and run until the two-check rule shows
-    lock and limit_s has passed since enable, or run_s has passed."""
+    lock and limit_s has passed since enable, or run_s has passed. A trim given is forced
+    through the override register."""
     n, k, m = channel
     target = (n + k / m) * F_REF
     plant = LoopPlant(corner, target)
@@ -452,8 +453,9 @@ def run_lock(logic, corner, channel, limit_s=5e-6, run_s=8e-6):
 
     # writes sit on pclk's falling edges, one APB phase each
     writes = []
-    for address, data in ((CHANNEL, n | 0x100), (K_REG, k), (M_REG, m), (OVERRIDE, 0), (APPLY, 1),
-                          (CTRL, 1)):
+    override = 0 if trim is None else trim << 16 | 1 << 24
+    for address, data in ((CHANNEL, n | 0x100), (K_REG, k), (M_REG, m), (OVERRIDE, override),
+                          (APPLY, 1), (CTRL, 1)):
         _apb(writes, address, data)
     enable_phase = len(writes) - 2
 
