@@ -1,5 +1,5 @@
-"""Lock from enable with flam_ctrl in Verilator around the corner's loop model, and the band step
-of the slow corner's top band pair."""
+"""Lock from enable with flam_ctrl in Verilator around the corner's loop model, and a band step
+in the top band pair."""
 
 import json
 import re
@@ -20,7 +20,7 @@ from model.params import Filter, Pump  # noqa: E402
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS = ROOT / "benches" / "logic" / "lock_harness.cpp"
 
-# fractional channels near 4, 5 and 6 GHz, and the one with the slowest block-mean floor
+# fractional channels near 4, 5 and 6 GHz, and the one with the largest block-mean floor
 CHANNELS = ((16, 1, 1000), (20, 1, 1000), (23, 999, 1000), (16, 1, 17))
 LIMIT_S = 5e-6
 RUN_S = 8e-6
