@@ -73,6 +73,13 @@ def ripple_source(rscale, cscale):
     return RIPPLE_V * float(np.hypot(1.0, pole))
 
 
+def junctions(fins):
+    """Junction areas and perimeters of a device of this many fins, as the blocks give them."""
+    area = fins * 27e-9 * 37e-9
+    perimeter = fins * 27e-9 + 2 * 37e-9
+    return f"adej={area:.4g} asej={area:.4g} pdej={perimeter:.4g} psej={perimeter:.4g}"
+
+
 def deck(header, cells, params, step, raw):
     vdd = params["vdd"]
     points, start, turn, stop = sweep_points(vdd)
@@ -105,11 +112,13 @@ C3 vtune 0 {{{C3_F:g}*cscale}}
 
 Xvmon vmon_vdd 0 en vtune vwl vwh low high flam_vmon
 
-* each output drives a logic input
-Nlow_p low_load low vdd vdd pmos_rvt nfin=2
-Nlow_n low_load low 0 0 nmos_rvt nfin=2
-Nhigh_p high_load high vdd vdd pmos_rvt nfin=2
-Nhigh_n high_load high 0 0 nmos_rvt nfin=2
+* each output drives a logic input, whose own output carries a gate's fan-out
+Nlow_p low_load low vdd vdd pmos_rvt nfin=2 {junctions(2)}
+Nlow_n low_load low 0 0 nmos_rvt nfin=2 {junctions(2)}
+Nhigh_p high_load high vdd vdd pmos_rvt nfin=2 {junctions(2)}
+Nhigh_n high_load high 0 0 nmos_rvt nfin=2 {junctions(2)}
+Clow_load low_load 0 {{10f*cscale}}
+Chigh_load high_load 0 {{10f*cscale}}
 
 {"".join(f"Cw_{net} {net} 0 {{cwire}}{chr(10)}" for net in
          ("en", "vlo", "vmid", "vhi", "vwl", "vwh", "vctrl", "vtune", "low", "high",
