@@ -14,10 +14,10 @@ Nswitch vgnd en_gate vss vss nmos_lvt nfin=4 adej={jarea(4)} asej={jarea(4)} pde
 Cvgnd vgnd vss {10f*cscale}
 
 * low comparator
-* PMOS pair on a resistor tail (1.5 uA at tt) for an input near 0.21 V. Twelve unit devices a
+* PMOS pair on a resistor tail (1.25 uA at tt) for an input near 0.21 V. Twelve unit devices a
 * side average 15 mV offsets to 6.1 mV between the sides. Resistor loads carry no offset;
 * their 0.17 V drop at tt (a gain near 5.5) is the most that keeps the pair saturated at ff_hot.
-Rlow_tail vdd low_tail {160k*rscale}
+Rlow_tail vdd low_tail {190k*rscale}
 Nlow_in1 low_a vtune low_tail vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nlow_in2 low_a vtune low_tail vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nlow_in3 low_a vtune low_tail vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
@@ -42,21 +42,21 @@ Nlow_ref9 low_b low_ref low_tail vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea
 Nlow_ref10 low_b low_ref low_tail vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nlow_ref11 low_b low_ref low_tail vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nlow_ref12 low_b low_ref low_tail vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
-Rlow_a low_a vgnd {220k*rscale}
-Rlow_b low_b vgnd {220k*rscale}
-* 3.3 ns on each side filters the pump's ripple, which otherwise made the outputs chatter
-Clow_a low_a vss {15f*cscale}
-Clow_b low_b vss {15f*cscale}
+Rlow_a low_a vgnd {265k*rscale}
+Rlow_b low_b vgnd {265k*rscale}
+* 3.2 ns on each side filters the pump's ripple, which otherwise made the outputs chatter
+Clow_a low_a vss {12f*cscale}
+Clow_b low_b vss {12f*cscale}
 * second stage
 * Its load sits on the side that conducts while vtune is low, so low_stage rests at vss
 * in the window. Tail and load are sized so that the inverter's threshold is crossed with
 * about half the tail current on the load at every corner.
-Rlow_tail2 vdd low_tail2 {180k*rscale}
+Rlow_tail2 vdd low_tail2 {225k*rscale}
 Nlow_gain1 low_stage low_b low_tail2 vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nlow_gain2 low_stage low_b low_tail2 vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nlow_other1 vgnd low_a low_tail2 vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nlow_other2 vgnd low_a low_tail2 vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
-Rlow_stage low_stage vss {500k*rscale}
+Rlow_stage low_stage vss {625k*rscale}
 Clow_stage low_stage vss {3f*cscale}
 * output
 * low_stage swings only up to the second stage's tail (about 0.5 V), so the first inverter
@@ -79,7 +79,7 @@ Rlow_centre low_ref vss {13.5Meg*rscale}
 
 * high comparator
 * NMOS pair for an input near 0.49 V, sized by the same rules
-Rhigh_tail high_tail vgnd {150k*rscale}
+Rhigh_tail high_tail vgnd {180k*rscale}
 Nhigh_in1 high_a vtune high_tail vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhigh_in2 high_a vtune high_tail vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhigh_in3 high_a vtune high_tail vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
@@ -104,31 +104,37 @@ Nhigh_ref9 high_b high_ref high_tail vss nmos_rvt nfin=1 adej={jarea(1)} asej={j
 Nhigh_ref10 high_b high_ref high_tail vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhigh_ref11 high_b high_ref high_tail vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhigh_ref12 high_b high_ref high_tail vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
-Rhigh_a vdd high_a {240k*rscale}
-Rhigh_b vdd high_b {240k*rscale}
-Chigh_a high_a vss {15f*cscale}
-Chigh_b high_b vss {15f*cscale}
+Rhigh_a vdd high_a {290k*rscale}
+Rhigh_b vdd high_b {290k*rscale}
+Chigh_a high_a vss {12f*cscale}
+Chigh_b high_b vss {12f*cscale}
 * second stage, its load on the side that conducts while vtune is high
-Rhigh_tail2 high_tail2 vgnd {190k*rscale}
+Rhigh_tail2 high_tail2 vgnd {240k*rscale}
 Nhigh_gain1 high_stage high_b high_tail2 vss nmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhigh_gain2 high_stage high_b high_tail2 vss nmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhigh_other1 vdd high_a high_tail2 vss nmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhigh_other2 vdd high_a high_tail2 vss nmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
-Rhigh_stage vdd high_stage {365k*rscale}
+Rhigh_stage vdd high_stage {455k*rscale}
 Chigh_stage high_stage vss {3f*cscale}
 * output
-* high_stage swings down only to the second stage's tail (about 0.25 V), so this inverter's
-* threshold is skewed up to about 0.45 V
-Nhigh_out_p high high_stage vdd vdd pmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
-Nhigh_out_n high high_stage vss vss nmos_sram nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
-Chigh_out high vss {10f*cscale}
-* hysteresis, from the output's complement, through a divider centred on vwh
-Nhigh_back_p high_back high vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
-Nhigh_back_n high_back high vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+* high_stage swings down only to the second stage's tail (about 0.25 V), so the first
+* inverter's threshold is skewed up to about 0.45 V. The port is buffered after the node that
+* drives the hysteresis, so the hysteresis has taken hold before the port switches; with the
+* port itself driving it, the ripple made the port cross twice at ff.
+Nhigh_true_p high_true high_stage vdd vdd pmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nhigh_true_n high_true high_stage vss vss nmos_sram nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Chigh_true high_true vss {10f*cscale}
+* hysteresis, from the complement, through a divider centred on vwh
+Nhigh_back_p high_back high_true vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nhigh_back_n high_back high_true vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Chigh_back high_back vss {10f*cscale}
 Rhigh_series vwh high_ref {100k*rscale}
 Rhigh_hyst high_back high_ref {9.0Meg*rscale}
 Rhigh_centre vdd high_ref {13.5Meg*rscale}
+* port
+Nhigh_out_p high high_back vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nhigh_out_n high high_back vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Chigh_out high vss {10f*cscale}
 
 * wire loads
 Cw_en_gate en_gate vss {cwire}
@@ -147,4 +153,5 @@ Cw_high_ref high_ref vss {cwire}
 Cw_high_tail2 high_tail2 vss {cwire}
 Cw_high_stage high_stage vss {cwire}
 Cw_high_back high_back vss {cwire}
+Cw_high_true high_true vss {cwire}
 .ends flam_vmon
