@@ -75,6 +75,8 @@ def ripple_source(rscale, cscale):
 
 def junctions(fins):
     """Junction areas and perimeters of a device of this many fins, as the blocks give them."""
+    if not isinstance(fins, int) or fins < 1:
+        raise fb.BenchError(f"a device needs a whole number of fins, not {fins!r}")
     area = fins * 27e-9 * 37e-9
     perimeter = fins * 27e-9 + 2 * 37e-9
     return f"adej={area:.4g} asej={area:.4g} pdej={perimeter:.4g} psej={perimeter:.4g}"

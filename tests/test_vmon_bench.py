@@ -165,3 +165,24 @@ def test_ripple_source_through_r3_and_c3():
     # 8.8 kOhm and 0.3 pF: a pole at 60.3 MHz, so 250 MHz is 4.27 times weaker on vtune
     assert vmon.ripple_source(1.0, 1.0) == pytest.approx(3e-3 * 4.266, rel=1e-3)
     assert vmon.ripple_source(1.15, 1.15) > vmon.ripple_source(0.85, 0.85)
+
+
+def test_junctions_follow_the_fins():
+    # 2 fins: 2 * 27 nm * 37 nm of area, 2 * 27 nm + 2 * 37 nm of perimeter
+    text = vmon.junctions(2)
+    assert "adej=1.998e-15" in text and "asej=1.998e-15" in text
+    assert "pdej=1.28e-07" in text and "psej=1.28e-07" in text
+    assert vmon.junctions(1) != text
+    for garbled in (0, -1, 1.5, "2"):
+        with pytest.raises(BenchError):
+            vmon.junctions(garbled)
+
+
+def test_loads_carry_junctions_and_fan_out(tmp_path):
+    params = {"vdd": VDD, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
+    text = vmon.deck(tmp_path / "header.sp", tmp_path / "cells.sp", params, "0.2n", "run.raw")
+    loads = [line for line in text.splitlines() if line.startswith(("Nlow_", "Nhigh_"))]
+    assert len(loads) == 4
+    assert all("adej=" in line and "psej=" in line for line in loads)
+    assert "Clow_load low_load 0 {10f*cscale}" in text
+    assert "Chigh_load high_load 0 {10f*cscale}" in text
