@@ -182,17 +182,27 @@ the pump's offset sink and the bias rebuilt for offsets.
   it; about a third of the offset seeds still stall at 0.2, 0.15 and 0.12 ns steps.
 - **A steering switch with its gate on its own drain conducted in both states**, so seeds latched.
   Complementary switches on the stage node replaced it.
-- **Open: the trips spread too far under offsets.** The single-ended first stage's output reaches
-  the pair's common source, the reference device enters triode, and the trip is then set by a
-  mirror ratio that 15 mV offsets move by about 35 %. The first stage must be redone (rows vmon_*,
-  listed).
-
-- (branch main-next) **The comparators were redone**: resistor-loaded pairs of ten devices a side compare vtune
-  with vwl and vwh, hysteresis comes from a current ratio fed back from the outputs, and a
-  degenerated second stage follows (61 devices). A 44-device cut missed the trip windows at tt
-  and ss_cold. The seed runs' stalls came from the kit's gate-current model on nodes of a
-  fraction of a fF that overshoot a rail; 10 fF on the block's logic nodes and on the bench's
-  load inverters, and two more step rungs, cured them (no stalled seed at any corner).
+- **The comparators were redone** (67 devices): each is a resistor-loaded pair of 12 unit devices
+  a side on a resistor tail, a second stage of two devices with a resistor load on one side, and
+  skewed output inverters; the hysteresis is a resistor divider from the output onto the
+  reference gates. An earlier cut of 10 devices a side (57 devices) left two seeds 25 to 27 mV low
+  at ss_cold.
+- **The first resistor-loaded low pair lost its gain at ff_hot.** With pmos_lvt and 0.32 V
+  across its loads, the vtune side kept 12 mV across it (triode) and the hysteresis read 1 mV.
+  pmos_rvt and a load-to-tail ratio sized at ff_hot fixed it.
+- **The low comparator's hysteresis was half its divider's 9.6 mV** (5.0 mV at tt, 2.8 mV at
+  ff_hot), because with one inverter after a low-gain second stage the feedback set in before
+  the output switched. Two inverters, and the second stage's load moved to the other side, fixed it.
+- **The enable edge and the bench's load inverters stalled the step** at ff_cold and at a trip.
+  1 MOhm and 10 fF on the enable switch's gate, and 10 fF on the load inverters' outputs, cured it.
+- **The high output chattered at ff** (6 and 4 extra crossings): the port drove the hysteresis
+  through an inverter whose threshold sat near half the supply. A third inverter after the
+  hysteresis node fixed it.
+- **11.1 uA at ff_hot** against 10 uA; every current was lowered by about 20 %.
+- **Open: one seed's low trip at the slow corners.** Seed 17 draws the low comparator's input
+  sides 17 mV apart (2.8 sigma for 12 devices a side), so its falling trip reaches the end of the
+  slow sweep: 0.2337 and 0.2375 of VDD at ss_cold and ss_hot against 0.26 (vmon bench, three
+  recorded attempts). Every other vmon row is met at all five corners.
 
 ## Control logic (rtl/)
 
