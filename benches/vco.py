@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Ring range: f(band, vtune) over the whole bank, with the bias and a buffer on every node."""
+"""Ring range: f(band, vtune) over the whole bank, with the bias and a buffer on every node; the
+fixed current's settling from enable and the frequency step when the loop closes."""
 
 import sys
 
@@ -29,7 +30,22 @@ LONGEST_STEP_S = 4e-12
 
 BUFFERS = ("flam_buf", "flam_buf", "flam_buf")
 WIRED = ("iu_cp", "cp_mid", "iu_ring", "vlo", "vmid", "vhi", "vwl", "vwh",
-         "p1", "p2", "p3", "div_clk", "clkout", "dummy")
+         "p1", "p2", "p3", "div_clk", "clkout", "dummy", "en", "close")
+
+# start-up run: enable, band search's band and vtune, then close
+START_BAND = 16
+ENABLE_S = 2e-9
+EDGE_S = 50e-12
+# source impedance of the logic driving en and close
+DRIVE_OHM = 1e3
+CLOSE_S = ENABLE_S + 300e-9
+# fixed current's final value over this window before close, averaged over the ring's ripple
+FINAL_S = 40e-9
+RIPPLE_S = 2e-9
+SETTLE_TOLERANCE = 0.005
+# the ring follows nsum within a few ns; the filter's 2 us time constant keeps a kick for long
+AFTER_CLOSE_S = 20e-9
+COUNT_S = 40e-9
 
 # Ways to the operating point, tried in turn while the operating point itself fails. Source
 # stepping fails on the bias at the cold corners, so plain gmin stepping goes first. A run
@@ -38,13 +54,26 @@ OP_OPTIONS = ("", "rshunt=1e12", "gminsteps=0")
 OP_TROUBLE = ("initial timepoint", "operating point could not", "transient op failed")
 
 
-def ring_deck(header, netlist, band, vtune, stop, step, raw, options="", buffers=BUFFERS):
-    """One transient of the ring from its operating point, with every node buffered."""
+def ring_deck(header, netlist, band, vtune, stop, step, raw, options="", buffers=BUFFERS,
+              start_up=False):
+    """One transient of the ring from its operating point, with every node buffered.
+
+    With start_up the ring and its bias start from en low with the filter empty, and close
+    rises later; otherwise both are steady from the start, close low."""
     bits = "".join(
         f"Vb{bit} b{bit} 0 {{vdd}}\n" if (band >> bit) & 1 else f"Vb{bit} b{bit} 0 0\n"
         for bit in range(5)
     )
     wires = "".join(f"Cw_{net} {net} 0 {{cwire}}\n" for net in WIRED)
+    if start_up:
+        controls = (f"Ven en_drive 0 PWL(0 0 {ENABLE_S:.4g} 0 {ENABLE_S + EDGE_S:.4g} {{vdd}})\n"
+                    f"Ren en_drive en {DRIVE_OHM:g}\n"
+                    f"Vclose close_drive 0 PWL(0 0 {CLOSE_S:.4g} 0 {CLOSE_S + EDGE_S:.4g} {{vdd}})\n"
+                    f"Rclose close_drive close {DRIVE_OHM:g}\n")
+        saves = "v(p1) v(en) v(close) v(xring.fix_src)"
+    else:
+        controls = "Ven en 0 {vdd}\nVclose close 0 0\n"
+        saves = "v(p1) v(p2) v(clkout)"
     guesses = "".join(
         f".nodeset v(xbuf_{load}.bias)={{vdd/2}} v(xbuf_{load}.first)={{vdd/2}}"
         f" v(xbuf_{load}.second)={{vdd/2}} v({out})={{vdd/2}}\n"
@@ -53,10 +82,9 @@ def ring_deck(header, netlist, band, vtune, stop, step, raw, options="", buffers
 .include {header}
 .include {netlist}
 
-* supply, enable, tuning voltage
+* supply, enable, close, tuning voltage
 Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vtune vtune 0 {vtune:.4f}
+{controls}Vtune vtune 0 {vtune:.4f}
 {bits}
 * bias, with a diode input standing for the pump's
 Xbias vdd 0 en iu_cp iu_ring vlo vmid vhi vwl vwh flam_bias
@@ -64,7 +92,7 @@ Ncp_top cp_mid iu_cp vdd vdd pmos_rvt nfin=8
 Ncp_bot iu_cp iu_cp cp_mid vdd pmos_rvt nfin=8
 
 * ring and its three buffers: divider clock, clkout, dummy
-Xring vdd 0 en vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3 flam_vco
+Xring vdd 0 en close vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3 flam_vco
 Xbuf_div vdd 0 p1 div_clk {buffers[0]}
 Xbuf_out vdd 0 p2 clkout {buffers[1]}
 Xbuf_dummy vdd 0 p3 dummy {buffers[2]}
@@ -82,7 +110,7 @@ Cclkout clkout 0 10f
 {guesses}.control
 set filetype=binary
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
-write {raw} v(p1) v(p2) v(clkout)
+write {raw} {saves}
 echo {fb.DONE_MARK}
 .endc
 .end
@@ -160,6 +188,90 @@ def kvco_band(low, high):
     return int(np.argmin(np.abs(middle - KVCO_TARGET_HZ)))
 
 
+def ripple_mean(time, signal, window=RIPPLE_S):
+    """The signal on a uniform grid of its own finest step, averaged over a sliding window
+    centred on each point; the grid's times and the means."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise fb.BenchError("a waveform needs rising times and as many values")
+    step = np.min(np.diff(time))
+    grid = np.arange(time[0], time[-1], step)
+    points = max(1, int(round(window / step)))
+    if points >= len(grid):
+        raise fb.BenchError("the waveform is shorter than its averaging window")
+    values = np.interp(grid, time, signal)
+    sums = np.concatenate(([0.0], np.cumsum(values)))
+    means = (sums[points:] - sums[:-points]) / points
+    return grid[: len(means)] + (points - 1) * step / 2, means
+
+
+def settling_time(time, signal, start, final_from, final_to, tolerance=SETTLE_TOLERANCE,
+                  window=RIPPLE_S):
+    """Time from `start` after which the ripple-averaged signal stays within `tolerance` of its
+    mean over final_from to final_to. A signal not settled before that window raises."""
+    centres, means = ripple_mean(time, signal, window)
+    inside = (centres >= final_from) & (centres <= final_to)
+    if not np.any(inside) or centres[0] > start:
+        raise fb.BenchError("the run does not span the start and the final window")
+    final = float(np.mean(means[inside]))
+    if final == 0:
+        raise fb.BenchError("the final value is zero")
+    away = np.nonzero((np.abs(means / final - 1) > tolerance) & (centres <= final_to))[0]
+    last = centres[away[-1]] if len(away) else start
+    if last >= final_from:
+        raise fb.BenchError("not settled before the final window")
+    return max(last - start, 0.0), final
+
+
+def frequency_between(time, wave, vdd, begin, end):
+    """Mean frequency from the rising mid-supply crossings between two times."""
+    edges = fb.crossings(time, wave, vdd / 2, "rise")
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if len(edges) < 10:
+        raise fb.BenchError(f"{len(edges)} rising edges between {begin * 1e9:.1f} and"
+                            f" {end * 1e9:.1f} ns: too few for a frequency")
+    check_steady(edges, "the ring around close")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def close_step(time, wave, vdd, close_time, before=COUNT_S, after=AFTER_CLOSE_S, count=COUNT_S):
+    """The ring's frequency change in ppm from the window just before close rises to a window
+    that starts `after` past it, and the two frequencies."""
+    earlier = frequency_between(time, wave, vdd, close_time - before, close_time)
+    later = frequency_between(time, wave, vdd, close_time + after, close_time + after + count)
+    return 1e6 * (later / earlier - 1), earlier, later
+
+
+def start_up(folder, header, netlist, vdd):
+    """From en rising with the filter empty and close low to a while after close rises: the
+    fixed current's settling in ns and the ring's step at close in ppm."""
+    frequency = 5e9
+    step = min(1 / (STEPS_PER_CYCLE * frequency), LONGEST_STEP_S)
+    stop = CLOSE_S + AFTER_CLOSE_S + COUNT_S + 1e-9
+    name = "start_up"
+    raw = f"{name}.raw"
+    run_from_op(folder, name,
+                lambda options: ring_deck(header, netlist, START_BAND, VTUNE_MID, stop, step, raw,
+                                          options, start_up=True))
+    vectors = fb.read_raw(folder / raw)
+    (folder / raw).unlink()
+    time = vectors["time"]
+    enable = fb.crossings(time, vectors["v(en)"], vdd / 2, "rise")
+    close = fb.crossings(time, vectors["v(close)"], vdd / 2, "rise")
+    if len(enable) != 1 or len(close) != 1:
+        raise fb.BenchError("en and close must each rise once")
+    # the fixed current is the drop on its source resistor, so R drops out of the ratio
+    drop = vdd - vectors["v(xring.fix_src)"]
+    settle, final = settling_time(time, drop, enable[0], close[0] - FINAL_S, close[0])
+    step_ppm, earlier, later = close_step(time, vectors["v(p1)"], vdd, close[0])
+    print(f"start-up in band {START_BAND} at {VTUNE_MID} V: fixed current within"
+          f" {100 * SETTLE_TOLERANCE:g} % after {settle * 1e9:.1f} ns, {final * 1e3:.2f} mV on its"
+          f" resistor; ring {earlier / 1e9:.5f} GHz before close, {later / 1e9:.5f} GHz from"
+          f" {AFTER_CLOSE_S * 1e9:g} ns after ({step_ppm:+.0f} ppm)", flush=True)
+    return settle, step_ppm
+
+
 def measure(folder, header, netlist, vdd, band, vtune, guess, start_guess):
     """f of one band at one vtune and the time of full swing, re-run longer while it spans
     too few cycles."""
@@ -219,10 +331,14 @@ def main():
           f" {VTUNE_MID + KVCO_STEP:.2f} V: {near[0] / 1e9:.4f} and {near[1] / 1e9:.4f} GHz",
           flush=True)
 
+    settle, step_ppm = start_up(folder, header, netlist, vdd)
+
     fb.figure("f_low_ghz", low[0] / 1e9)
     fb.figure("f_high_ghz", high[BANDS - 1] / 1e9)
     fb.figure("overlap_min_pct", float(np.min(pairs)))
     fb.figure("kvco_mid_ghz_per_v", kvco / 1e9)
+    fb.figure("fixed_settle_ns", settle * 1e9)
+    fb.figure("close_step_ppm", abs(step_ppm))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ Xbias vdd vss en iu_cp iu_ring vlo vmid vhi vwl vwh flam_bias
 Xpfd vdd vss en_pfd ref clkdiv up upb dn dnb flam_pfd
 Xcp vdd vss en up upb dn dnb iu_cp t0 t1 t2 vctrl flam_cp
 Xlf vdd vss vctrl vtune cal_lo cal_mid cal_hi vlo vmid vhi flam_lf
-Xvco vdd vss en vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3 flam_vco
+Xvco vdd vss en en_pfd vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3 flam_vco
 
 * one buffer on each ring node, so the nodes load equally
 Xbuf_div vdd vss p1 div_clk flam_buf

@@ -1,5 +1,5 @@
 * Flam ring oscillator: current-starved three-stage ring with a 5-bit capacitor bank
-.subckt flam_vco vdd vss en vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3
+.subckt flam_vco vdd vss en close vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3
 * junctions: 27 nm fin pitch, 37 nm source and drain diffusion
 .func jarea(fins) {fins*27e-9*37e-9}
 .func jperim(fins) {fins*27e-9+2*37e-9}
@@ -16,11 +16,49 @@ Rin vdd in_src {10k*rscale}
 Nin_top in_mid iu_ring in_src vdd pmos_slvt nfin=8 adej={jarea(8)} asej={jarea(8)} pdej={jperim(8)} psej={jperim(8)}
 Nin_bot iu_ring iu_ring in_mid vdd pmos_slvt nfin=8 adej={jarea(8)} asej={jarea(8)} pdej={jperim(8)} psej={jperim(8)}
 
+* disabled: input and filter driver pulled to vdd, so the filter starts empty at enable
+Nin_off iu_ring en vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Ndrv_off drv en vdd vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+
+* filter driver: the input diode scaled 32 times in current and fins
+* The filter capacitor hangs on this diode while close is low, and its 1/gm (about 0.4 kOhm
+* with the source resistor) charges 22 pF within the bias wait. It stays on while locked, so
+* the mirror gate's DC level is the same in both states and nothing drifts in after close.
+Rsc vdd sc_src {312.5*rscale}
+Nsc_top sc_mid iu_ring sc_src vdd pmos_slvt nfin=256 adej={jarea(256)} asej={jarea(256)} pdej={jperim(256)} psej={jperim(256)}
+Nsc_bot nd iu_ring sc_mid vdd pmos_slvt nfin=256 adej={jarea(256)} asej={jarea(256)} pdej={jperim(256)} psej={jperim(256)}
+* 320 uA, 0.1 V on each 312.5 Ohm; slvt keeps nd near the input pin's level
+Nnd_bot nd nd nd_mid vss nmos_slvt nfin=256 adej={jarea(256)} asej={jarea(256)} pdej={jperim(256)} psej={jperim(256)}
+Nnd_top nd_mid nd nd_src vss nmos_slvt nfin=256 adej={jarea(256)} asej={jarea(256)} pdej={jperim(256)} psej={jperim(256)}
+Rnd nd_src vss {312.5*rscale}
+Nnm_bot drv nd nm_mid vss nmos_slvt nfin=256 adej={jarea(256)} asej={jarea(256)} pdej={jperim(256)} psej={jperim(256)}
+Nnm_top nm_mid nd nm_src vss nmos_slvt nfin=256 adej={jarea(256)} asej={jarea(256)} pdej={jperim(256)} psej={jperim(256)}
+Rnm nm_src vss {312.5*rscale}
+Rdrv vdd drv_src {312.5*rscale}
+Ndrv_top drv_mid drv drv_src vdd pmos_slvt nfin=256 adej={jarea(256)} asej={jarea(256)} pdej={jperim(256)} psej={jperim(256)}
+Ndrv_bot drv drv drv_mid vdd pmos_slvt nfin=256 adej={jarea(256)} asej={jarea(256)} pdej={jperim(256)} psej={jperim(256)}
+
+* filter on the fixed mirror's gate
+* The pole is 72 kHz at nominal RC, 100 kHz at ff (RC x0.72), where a 2.8 MHz loop keeps about
+* 5 % of the white noise's rms. The 36 nV/sqrt(Hz) that gave 24.3 ps is 78 kOhm's thermal
+* noise at 25 C; 100 kOhm at 125 C is 1.5 times that voltage, and 5 % of it is about 1.6 ps,
+* which with the bias's filtered share keeps this path near 2 ps.
+Rfilt drv fix_gate {100k*rscale}
+* 22 pF follows from the pole and R
+Cfilt fix_gate vdd {22p*cscale}
+* bypass while close is low, open while locked
+* 96 fins a side: about 0.1 kOhm, a quarter of the driver's 1/gm. Complementary, so most of
+* their channel charge cancels, and 22 pF makes what is left a few microvolts.
+Nclose_p close_n close vdd vdd pmos_rvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}
+Nclose_n close_n close vss vss nmos_rvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}
+Nbyp_n drv close_n fix_gate vss nmos_slvt nfin=96 adej={jarea(96)} asej={jarea(96)} pdej={jperim(96)} psej={jperim(96)}
+Nbyp_p drv close fix_gate vdd pmos_slvt nfin=96 adej={jarea(96)} asej={jarea(96)} pdej={jperim(96)} psej={jperim(96)}
+
 * fixed current into the summing diode
 * 4 x the input: 40 uA
 Rfix vdd fix_src {2.5k*rscale}
-Nfix_top fix_mid iu_ring fix_src vdd pmos_slvt nfin=32 adej={jarea(32)} asej={jarea(32)} pdej={jperim(32)} psej={jperim(32)}
-Nfix_bot nsum iu_ring fix_mid vdd pmos_slvt nfin=32 adej={jarea(32)} asej={jarea(32)} pdej={jperim(32)} psej={jperim(32)}
+Nfix_top fix_mid fix_gate fix_src vdd pmos_slvt nfin=32 adej={jarea(32)} asej={jarea(32)} pdej={jperim(32)} psej={jperim(32)}
+Nfix_bot nsum fix_gate fix_mid vdd pmos_slvt nfin=32 adej={jarea(32)} asej={jarea(32)} pdej={jperim(32)} psej={jperim(32)}
 
 * tuning current, 7 uA at vtune = 0.35 V
 * slvt so that it conducts over 0.2 to 0.5 V at every corner
@@ -165,6 +203,18 @@ Cw_s3_psrc s3_psrc vss {cwire}
 Cw_s3_nsrc s3_nsrc vss {cwire}
 Cw_in_mid in_mid vss {cwire}
 Cw_fix_mid fix_mid vss {cwire}
+Cw_close_n close_n vss {cwire}
+Cw_sc_src sc_src vss {cwire}
+Cw_sc_mid sc_mid vss {cwire}
+Cw_nd nd vss {cwire}
+Cw_nd_mid nd_mid vss {cwire}
+Cw_nd_src nd_src vss {cwire}
+Cw_nm_mid nm_mid vss {cwire}
+Cw_nm_src nm_src vss {cwire}
+Cw_drv drv vss {cwire}
+Cw_drv_src drv_src vss {cwire}
+Cw_drv_mid drv_mid vss {cwire}
+Cw_fix_gate fix_gate vss {cwire}
 Cw_tune_src tune_src vss {cwire}
 Cw_tune_off tune_off vss {cwire}
 Cw_tune_diode tune_diode vss {cwire}

@@ -265,3 +265,93 @@ def test_bench_without_its_inputs_exits_non_zero(tmp_path, bench):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# fixed current's settling from enable
+
+def settling_wave(tau, start=10e-9, stop=400e-9, step=4e-12, ripple=0.02, final=0.1):
+    """A drop that rises from zero at `start` towards `final` with time constant `tau`, with a
+    5 GHz ripple of `ripple` of its size on top."""
+    time = np.arange(0, stop, step)
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    return time, final * rise * (1 + ripple * np.sin(2 * np.pi * 5e9 * time))
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+def test_settling_known_answer(tau):
+    time, drop = settling_wave(tau)
+    settle, final = vco.settling_time(time, drop, 10e-9, 340e-9, 380e-9)
+    # 0.5 % of a single pole: ln(200) time constants
+    assert settle == pytest.approx(np.log(200) * tau, rel=0.03)
+    assert final == pytest.approx(0.1, rel=1e-3)
+
+
+def test_settling_from_above_and_below_read_alike():
+    time, drop = settling_wave(15e-9)
+    falling = 0.2 - drop
+    rising, _ = vco.settling_time(time, 0.1 + drop, 10e-9, 340e-9, 380e-9)
+    overshoot, final = vco.settling_time(time, falling, 10e-9, 340e-9, 380e-9)
+    assert final == pytest.approx(0.1, rel=1e-3)
+    # a 0.1 step up to 0.2 is within 0.5 % after ln(100) time constants, down to 0.1 after ln(200)
+    assert rising == pytest.approx(np.log(100) * 15e-9, rel=0.03)
+    assert overshoot == pytest.approx(np.log(200) * 15e-9, rel=0.03)
+
+
+def test_settling_ignores_the_ring_ripple_but_not_a_late_kick():
+    time, drop = settling_wave(10e-9, ripple=0.05)
+    settle, _ = vco.settling_time(time, drop, 10e-9, 340e-9, 380e-9)
+    assert settle == pytest.approx(np.log(200) * 10e-9, rel=0.05)
+    kicked = drop * np.where((time > 250e-9) & (time < 260e-9), 1.02, 1.0)
+    late, _ = vco.settling_time(time, kicked, 10e-9, 340e-9, 380e-9)
+    assert late == pytest.approx(250e-9, abs=3e-9)
+
+
+def test_unsettled_or_short_runs_raise():
+    time, drop = settling_wave(100e-9)
+    with pytest.raises(fb.BenchError, match="not settled"):
+        vco.settling_time(time, drop, 10e-9, 340e-9, 380e-9)
+    with pytest.raises(fb.BenchError):
+        vco.settling_time(time, drop, 10e-9, 500e-9, 600e-9)
+    with pytest.raises(fb.BenchError):
+        vco.settling_time(time, np.zeros_like(time), 10e-9, 340e-9, 380e-9)
+    with pytest.raises(fb.BenchError):
+        vco.settling_time(time[:2], drop[:2], 0, 1e-12, 2e-12)
+    with pytest.raises(fb.BenchError):
+        vco.settling_time(time, drop[:-1], 10e-9, 340e-9, 380e-9)
+
+
+# frequency step at close
+
+def stepped_ring(before, after, edge=100e-9, stop=180e-9, step=2e-12):
+    time = np.arange(0, stop, step)
+    phase = np.where(time < edge, before * time, before * edge + after * (time - edge))
+    return time, VDD / 2 + 0.45 * VDD * np.sin(2 * np.pi * phase)
+
+
+@pytest.mark.parametrize("ppm", [1000, -300])
+def test_close_step_known_answer_and_sign(ppm):
+    time, wave = stepped_ring(5e9, 5e9 * (1 + ppm * 1e-6))
+    step, earlier, later = vco.close_step(time, wave, VDD, 100e-9)
+    assert earlier == pytest.approx(5e9, rel=1e-5)
+    assert step == pytest.approx(ppm, abs=20)
+    back, _, _ = vco.close_step(*stepped_ring(5e9 * (1 + ppm * 1e-6), 5e9), VDD, 100e-9)
+    assert back == pytest.approx(-ppm, abs=20)
+
+
+def test_close_step_reads_after_the_kick():
+    # a 2 % kick that dies within 10 ns must not count: the window starts 20 ns after close
+    time = np.arange(0, 180e-9, 2e-12)
+    frequency = 5e9 * (1 + 0.02 * ((time > 100e-9) & (time < 110e-9)))
+    phase = np.cumsum(frequency) * 2e-12
+    wave = VDD / 2 + 0.45 * VDD * np.sin(2 * np.pi * phase)
+    step, _, _ = vco.close_step(time, wave, VDD, 100e-9)
+    assert abs(step) < 20
+
+
+def test_close_step_of_a_stopped_ring_raises():
+    time, wave = stepped_ring(5e9, 5e9)
+    stopped = np.where(time > 100e-9, VDD, wave)
+    with pytest.raises(fb.BenchError, match="too few"):
+        vco.close_step(time, stopped, VDD, 100e-9)
+    with pytest.raises(fb.BenchError):
+        vco.close_step(time, wave, VDD, 170e-9)
