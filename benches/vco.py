@@ -34,7 +34,9 @@ WIRED = ("iu_cp", "cp_mid", "iu_ring", "vlo", "vmid", "vhi", "vwl", "vwh",
 
 # start-up run: enable, band search's band and vtune, then close
 START_BAND = 16
-ENABLE_S = 2e-9
+# the supply ramps first: the operating point of the disabled ring fails at ss_cold
+SUPPLY_RAMP_S = 1e-9
+ENABLE_S = 5e-9
 EDGE_S = 50e-12
 # source impedance of the logic driving en and close
 DRIVE_OHM = 1e3
@@ -60,30 +62,37 @@ def ring_deck(header, netlist, band, vtune, stop, step, raw, options="", buffers
 
     With start_up the ring and its bias start from en low with the filter empty, and close
     rises later; otherwise both are steady from the start, close low."""
+    high = "vdd 0" if start_up else "0 {vdd}"
     bits = "".join(
-        f"Vb{bit} b{bit} 0 {{vdd}}\n" if (band >> bit) & 1 else f"Vb{bit} b{bit} 0 0\n"
+        f"Vb{bit} b{bit} {high}\n" if (band >> bit) & 1 else f"Vb{bit} b{bit} 0 0\n"
         for bit in range(5)
     )
     wires = "".join(f"Cw_{net} {net} 0 {{cwire}}\n" for net in WIRED)
-    if start_up:
-        controls = (f"Ven en_drive 0 PWL(0 0 {ENABLE_S:.4g} 0 {ENABLE_S + EDGE_S:.4g} {{vdd}})\n"
-                    f"Ren en_drive en {DRIVE_OHM:g}\n"
-                    f"Vclose close_drive 0 PWL(0 0 {CLOSE_S:.4g} 0 {CLOSE_S + EDGE_S:.4g} {{vdd}})\n"
-                    f"Rclose close_drive close {DRIVE_OHM:g}\n")
-        saves = "v(p1) v(en) v(close) v(xring.fix_src)"
-    else:
-        controls = "Ven en 0 {vdd}\nVclose close 0 0\n"
-        saves = "v(p1) v(p2) v(clkout)"
     guesses = "".join(
         f".nodeset v(xbuf_{load}.bias)={{vdd/2}} v(xbuf_{load}.first)={{vdd/2}}"
         f" v(xbuf_{load}.second)={{vdd/2}} v({out})={{vdd/2}}\n"
         for load, out in (("div", "div_clk"), ("out", "clkout"), ("dummy", "dummy")))
+    supply = "Vdd vdd 0 {vdd}"
+    if start_up:
+        supply = f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_S:.6e} {{vdd}})"
+        controls = (f"Ven en_drive 0 PWL(0 0 {ENABLE_S:.6e} 0 {ENABLE_S + EDGE_S:.6e} {{vdd}})\n"
+                    f"Ren en_drive en {DRIVE_OHM:g}\n"
+                    f"Vclose close_drive 0 PWL(0 0 {CLOSE_S:.6e} 0 {CLOSE_S + EDGE_S:.6e} {{vdd}})\n"
+                    f"Rclose close_drive close {DRIVE_OHM:g}\n")
+        saves = "v(p1) v(en) v(close) v(xring.fix_src)"
+        ring_guess = guesses = ""
+    else:
+        controls = "Ven en 0 {vdd}\nVclose close 0 0\n"
+        saves = "v(p1) v(p2) v(clkout)"
+        ring_guess = (".nodeset v(p1)={vdd/2} v(p2)={vdd/2} v(p3)={vdd/2}\n"
+                      ".nodeset v(xring.nsum)=0.42 v(xring.psum)=0.27 v(xring.tune_diode)=0.45\n"
+                      ".nodeset v(xring.tune_mid)={vdd-0.03} v(xring.tcopy_mid)={vdd-0.03}\n")
     return f"""Flam ring, band {band}, vtune {vtune:.4f} V
 .include {header}
 .include {netlist}
 
 * supply, enable, close, tuning voltage
-Vdd vdd 0 {{vdd}}
+{supply}
 {controls}Vtune vtune 0 {vtune:.4f}
 {bits}
 * bias, with a diode input standing for the pump's
@@ -104,10 +113,7 @@ Cclkout clkout 0 10f
 {wires}
 .options method=trap {options}
 * guesses for the operating point
-.nodeset v(p1)={{vdd/2}} v(p2)={{vdd/2}} v(p3)={{vdd/2}}
-.nodeset v(xring.nsum)=0.42 v(xring.psum)=0.27 v(xring.tune_diode)=0.45
-.nodeset v(xring.tune_mid)={{vdd-0.03}} v(xring.tcopy_mid)={{vdd-0.03}}
-{guesses}.control
+{ring_guess}{guesses}.control
 set filetype=binary
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 write {raw} {saves}
