@@ -345,6 +345,9 @@ def main():
     fb.figure("kvco_mid_ghz_per_v", kvco / 1e9)
     fb.figure("fixed_settle_ns", settle * 1e9)
     fb.figure("close_step_ppm", abs(step_ppm))
+    start_cpu = fb.CPU_SECONDS.get(str(folder / "start_up.sp"), 0.0)
+    print(f"ngspice CPU {sum(fb.CPU_SECONDS.values()):.0f} s over {len(fb.CPU_SECONDS)} decks,"
+          f" {start_cpu:.0f} s of it in the start-up run", flush=True)
 
 
 if __name__ == "__main__":

@@ -64,17 +64,27 @@ echo {fb.DONE_MARK}
 """
 
 
+def spot_values(frequency, density, spots=SPOTS_HZ):
+    """The spectrum at each spot frequency, interpolated on log scales."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise fb.BenchError("a noise spectrum needs rising frequencies and positive values")
+    if min(spots) < frequency[0] or max(spots) > frequency[-1]:
+        raise fb.BenchError("a spot frequency lies outside the spectrum")
+    return [float(np.exp(np.interp(np.log(f), np.log(frequency), np.log(density))))
+            for f in spots]
+
+
 def spots(folder, name, deck):
     """Noise at SPOTS_HZ in A/sqrt(Hz), and the fixed current in uA."""
     log = fb.run_deck(folder, name, deck)
     fixed = fb.log_values(log).get("fixed_ua")
     if fixed is None:
         raise fb.BenchError(f"{folder}/{name}.log: no fixed current printed")
-    time, (density,) = fb.read_wrdata(folder / "spectrum.txt", 1)
+    frequency, (density,) = fb.read_wrdata(folder / "spectrum.txt", 1)
     (folder / "spectrum.txt").unlink()
-    frequency = time
-    return [float(np.exp(np.interp(np.log(f), np.log(frequency), np.log(density))))
-            for f in SPOTS_HZ], fixed
+    return spot_values(frequency, density), fixed
 
 
 def main():

@@ -41,7 +41,7 @@ Ndrv_bot drv drv drv_mid vdd pmos_slvt nfin=256 adej={jarea(256)} asej={jarea(25
 * filter on the fixed mirror's gate
 * The pole is 72 kHz at nominal RC, 100 kHz at ff (RC x0.72), where a 2.8 MHz loop keeps about
 * 5 % of the white noise's rms. The 36 nV/sqrt(Hz) that gave 24.3 ps is 78 kOhm's thermal
-* noise at 25 C; 100 kOhm at 125 C is 1.5 times that voltage, and 5 % of it is about 1.6 ps,
+* noise at 25 C; 100 kOhm at 125 C is 1.3 times that voltage, and 5 % of it is about 1.6 ps,
 * which with the bias's filtered share keeps this path near 2 ps.
 Rfilt drv fix_gate {100k*rscale}
 * 22 pF follows from the pole and R

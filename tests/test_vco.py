@@ -164,7 +164,7 @@ NETLIST = """* cells
 Na b a vdd vdd pmos_rvt nfin=2
 Rb b vss {1k*rscale}
 .ends flam_bias
-.subckt flam_vco vdd vss en vtune iu b0 b1 b2 b3 b4 p1 p2 p3
+.subckt flam_vco vdd vss en close vtune iu b0 b1 b2 b3 b4 p1 p2 p3
 """ + "".join(f"Nd{k} p1 p2 vss vss nmos_rvt nfin=2\n" for k in range(200)) + """.ends flam_vco
 .subckt flam_buf vdd vss in out
 Nfirst_p first bias vdd vdd pmos_rvt nfin=4
@@ -355,3 +355,54 @@ def test_close_step_of_a_stopped_ring_raises():
         vco.close_step(time, stopped, VDD, 100e-9)
     with pytest.raises(fb.BenchError):
         vco.close_step(time, wave, VDD, 170e-9)
+
+
+# fixed-current path for the noise run
+
+import vco_noise  # noqa: E402
+
+PATH_CELL = """* ring
+.subckt flam_vco vdd vss en close vtune iu_ring p1
+Rin vdd in_src {10k*rscale}
+Nfix_bot nsum fix_gate fix_mid vdd pmos_slvt nfin=32
+Nns_bot nsum nsum nsum_mid vss nmos_slvt nfin=16
+.ends flam_vco
+"""
+
+
+def test_path_cell_brings_out_the_fixed_drain_alone():
+    cell, ports = vco_noise.path_cell(PATH_CELL)
+    assert ports == ["vdd", "vss", "en", "close", "vtune", "iu_ring", "p1"]
+    lines = cell.splitlines()
+    assert lines[0] == ".subckt flam_vco_path vdd vss en close vtune iu_ring p1 fixout"
+    assert "Nfix_bot fixout fix_gate fix_mid vdd pmos_slvt nfin=32" in lines
+    assert "Nns_bot nsum nsum nsum_mid vss nmos_slvt nfin=16" in lines
+    assert lines[-1] == ".ends flam_vco_path"
+
+
+def test_path_cell_refuses_a_missing_or_doubled_mirror():
+    with pytest.raises(fb.BenchError):
+        vco_noise.path_cell(PATH_CELL.replace("Nfix_bot nsum", "Nfix_bot other"))
+    doubled = PATH_CELL.replace(".ends", "Nfix_bot nsum g m vdd pmos_slvt nfin=32\n.ends")
+    with pytest.raises(fb.BenchError):
+        vco_noise.path_cell(doubled)
+    with pytest.raises(fb.BenchError):
+        vco_noise.path_cell(PATH_CELL.replace("flam_vco", "flam_ring"))
+
+
+def test_spot_values_follow_a_flicker_slope():
+    frequency = np.logspace(3, 7, 81)
+    density = 1e-10 / np.sqrt(frequency)
+    values = vco_noise.spot_values(frequency, density, (1e4, 4e6))
+    assert values == pytest.approx([1e-12, 1e-10 / 2000], rel=1e-6)
+
+
+def test_spot_values_refuse_bad_spectra():
+    frequency = np.logspace(3, 7, 81)
+    density = np.full_like(frequency, 1e-12)
+    with pytest.raises(fb.BenchError):
+        vco_noise.spot_values(frequency[::-1], density)
+    with pytest.raises(fb.BenchError):
+        vco_noise.spot_values(frequency, -density)
+    with pytest.raises(fb.BenchError):
+        vco_noise.spot_values(frequency[:40], density[:40], (1e4, 4e6))
