@@ -195,13 +195,14 @@ def kvco_band(low, high):
 
 
 def ripple_mean(time, signal, window=RIPPLE_S):
-    """The signal on a uniform grid of its own finest step, averaged over a sliding window
-    centred on each point; the grid's times and the means."""
+    """The signal on a uniform grid of its median step, averaged over a sliding window centred
+    on each point; the grid's times and the means."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or len(time) < 3 or np.any(np.diff(time) <= 0):
         raise fb.BenchError("a waveform needs rising times and as many values")
-    step = np.min(np.diff(time))
+    # the median, since the steps around a source's breakpoints are far finer
+    step = float(np.median(np.diff(time)))
     grid = np.arange(time[0], time[-1], step)
     points = max(1, int(round(window / step)))
     if points >= len(grid):
