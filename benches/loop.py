@@ -62,13 +62,13 @@ SUPPLY_RAMP_PS = 500
 
 # Each run powers up from zero (uic) with the phase detector held and the reference still,
 # pauses this long after power-up, and then places the reference against the next divided
-# edge and releases the detector half a period before that edge. The settling run starts from
-# a phase error and has 1.6 us to settle, so 60 ns of power-up serve it, and the power run
-# too. The ten-cycle count runs start in lock and need the bias, the pump's replica loop and
-# the filter's vtune node settled: at 60 ns three of the first five cycles at ss_cold still
-# carried up to +4 fC of settling charge, so they release after 120 ns.
-RELEASE_AFTER = 60e-9
-COUNT_RELEASE_AFTER = 120e-9
+# edge and releases the detector half a period before that edge. The release also opens the
+# bypass of the ring's filtered fixed current (close), so it waits, as the sequencer's bias wait
+# does, for that current to settle (vco row vco_fixed_settle, at most 200 ns); by then the
+# bias, the pump's replica loop and the filter's vtune node have settled too (at 60 ns three
+# of the first five count cycles at ss_cold still carried up to +4 fC of settling charge).
+RELEASE_AFTER = 200e-9
+COUNT_RELEASE_AFTER = 200e-9
 D_DELAY_PS = 500
 # a source held still until the bench places it
 IDLE_S = 1.0
@@ -244,7 +244,7 @@ def vco_standin(curve):
     """flam_vco's stand-in for a loop with the transistor divider: the fitted oscillator driving
     the three ring nodes through 500 Ohm, and a diode input like the ring's for the bias."""
     return f"""* Flam ring stand-in, fitted to this corner's ring bench
-.subckt flam_vco vdd vss en vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3
+.subckt flam_vco vdd vss en close vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3
 Nin_top in_mid iu_ring vdd vdd pmos_slvt nfin=8
 Nin_bot iu_ring iu_ring in_mid vdd pmos_slvt nfin=8
 aosc vtune osc vco_model
