@@ -23,7 +23,7 @@ Nload_vwl 0 vwl 0 0 nmos_rvt nfin=4
 Nload_vwh 0 vwh 0 0 nmos_rvt nfin=4
 
 * zero-current state of the beta multiplier and both sinks
-.ic v(xbias.pbias)=0 v(xbias.nbias)=0 v(xbias.cp_gate)=0 v(xbias.ring_gate)=0
+.ic v(xbias.pbias)=0 v(xbias.nbias)=0 v(xbias.sink_gate)=0
 
 .csparam rscale_value={rscale}
 

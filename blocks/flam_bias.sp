@@ -1,96 +1,145 @@
-* Flam bias: reference string, beta multiplier and two vmid/R current sinks
+* Flam bias: reference string, beta multiplier and two vlo/R current sinks
 .subckt flam_bias vdd vss en iu_cp iu_ring vlo vmid vhi vwl vwh
+* junctions: 27 nm fin pitch, 37 nm source and drain diffusion
+.func jarea(fins) {fins*27e-9*37e-9}
+.func jperim(fins) {fins*27e-9+2*37e-9}
 
 * reference string
-* Seventy units of 1 kOhm, 10 uA at 0.7 V, always on. Taps at 10, 20, 21, 35, 49 and 50 units.
+* Seventy units of 1 kOhm, 10 uA at 0.7 V, always on. Taps at 20, 21, 35, 49 and 50 units.
 Rtop vdd vhi {20k*rscale}
 Rhigh vhi vwh {1k*rscale}
 Rupper vwh vmid {14k*rscale}
 Rlower vmid vwl {14k*rscale}
 Rlow vwl vlo {1k*rscale}
-Rseventh vlo seventh {10k*rscale}
-Rbottom seventh vss {10k*rscale}
-* 1 pF: 9 ns with the 8.6 kOhm tap, filters string noise into both sinks
-Cseventh seventh vss {1p*cscale}
-Cw_seventh seventh vss {cwire}
+Rbottom vlo vss {20k*rscale}
 
 * beta multiplier
-* About 2 uA, only for the amplifiers' tails and second stages.
-Npdiode pbias pbias vdd vdd pmos_rvt nfin=2
-Npmirror nbias pbias vdd vdd pmos_rvt nfin=2
-Nndiode nbias nbias vss vss nmos_rvt nfin=1
-* 4 fins: ratio 4 against Nndiode
-Nnwide pbias nbias degen vss nmos_rvt nfin=4
-Rbeta degen vss {24k*rscale}
-* Holds pbias at the supply through a ramp, so the multiplier stays in its zero-current
-* state until the start-up device pulls it out.
+* About 1 uA at tt (0.67 at ss_cold, 1.6 at ff_hot); it biases the amplifier only, so its
+* spread moves no sink current. Ratio 64 leaves 0.14 V on Rbeta, several sigma of the pair's
+* offsets, so no seed can lose the multiplier's gain.
+Rpdiode vdd pdiode_src {100k*rscale}
+Npdiode pbias pbias pdiode_src vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Rpmirror vdd pmirror_src {100k*rscale}
+Npmirror nbias pbias pmirror_src vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nndiode nbias nbias vss vss nmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nnwide pbias nbias beta_src vss nmos_lvt nfin=64 adej={jarea(64)} asej={jarea(64)} pdej={jperim(64)} psej={jperim(64)}
+Rbeta beta_src vss {140k*rscale}
+* Both hold the multiplier in its zero state through the supply ramp, so only the start-up
+* device can bring it up.
 Cpbias vdd pbias {20f*cscale}
+Cnbias nbias vss {50f*cscale}
+Cw_pdiode_src pdiode_src vss {cwire}
+Cw_pmirror_src pmirror_src vss {cwire}
 Cw_pbias pbias vss {cwire}
 Cw_nbias nbias vss {cwire}
-Cw_degen degen vss {cwire}
+Cw_beta_src beta_src vss {cwire}
 
 * start-up
-* start follows en through 1 MOhm until Nsense, carrying the multiplier's current, pulls it
-* to about 20 mV.
-Rstart en start {1Meg*rscale}
-Nsense start nbias vss vss nmos_rvt nfin=1
-* 1 fin: pulls pbias off the supply in a few ns
-Nstart pbias start vss vss nmos_rvt nfin=1
+* The start node follows en through 4 MOhm until the sense device, at twice the diode's size,
+* pulls it to a few mV.
+Rstart en start {4Meg*rscale}
+Nsense start nbias vss vss nmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nstart pbias start vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Cw_start start vss {cwire}
 
 * enable
-Npoff pbias en vdd vdd pmos_rvt nfin=1
-Ninvp enb en vdd vdd pmos_rvt nfin=1
-Ninvn enb en vss vss nmos_rvt nfin=1
+Npoff pbias en vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Ninvp enb en vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Ninvn enb en vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Ngoff sink_gate enb vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Cw_enb enb vss {cwire}
 
-* pump sink
-* The pump's input sits as low as 0.2 V, so vmid cannot stand across R below it. VDD/7 is
-* forced across 2R/7 (25 kOhm) instead, which is the same vmid/R.
-* 2 fins: about 1 uA a side, the pair saturated down to 0.665 V
-Nctail cp_tail pbias vdd vdd pmos_rvt nfin=2
-Ncsense cp_first cp_sense cp_tail vdd pmos_rvt nfin=2
-Ncref cp_out seventh cp_tail vdd pmos_rvt nfin=2
-* slvt loads: keep the pair's drains 0.17 V below its sources
-Ncdiode cp_first cp_first vss vss nmos_slvt nfin=1
-Ncload cp_out cp_first vss vss nmos_slvt nfin=1
-* same current density as the loads, so the first stage has no systematic offset
-Ncgain cp_gate cp_out vss vss nmos_slvt nfin=1
-Ncsource cp_gate pbias vdd vdd pmos_rvt nfin=1
-* 50 fF with 30 kOhm against the right-half-plane zero: 85 deg or more at every corner
-Cccomp cp_out cp_null {50f*cscale}
-Rcnull cp_null cp_gate {30k*rscale}
-* 2 fins: 4 uA with 0.11 V across it at the pump's lowest input
-Ncsink iu_cp cp_gate cp_sense vss nmos_rvt nfin=2
-Rcsense cp_sense vss {25k*rscale}
-Ncoff cp_gate enb vss vss nmos_rvt nfin=1
-Cw_cp_tail cp_tail vss {cwire}
-Cw_cp_first cp_first vss {cwire}
-Cw_cp_out cp_out vss {cwire}
-Cw_cp_null cp_null vss {cwire}
-Cw_cp_gate cp_gate vss {cwire}
-Cw_cp_sense cp_sense vss {cwire}
+* sink amplifier
+* One amplifier holds the mean of both sense nodes at vlo. The pump's and ring's pins sit as
+* low as 0.28 V, so vlo (0.2 V) is the most the sense resistors can take.
+* 2 uA tail, degenerated as the multiplier's diode
+Rtail vdd tail_src {50k*rscale}
+Ntail tail pbias tail_src vdd pmos_rvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}
+* Twelve lvt units a side: 6 mV of offset at one sigma. lvt keeps the tail saturated at
+* ss_cold and the pair's drains clear of triode at ff_hot.
+Nin_fb0 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb1 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb2 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb3 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb4 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb5 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb6 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb7 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb8 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb9 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb10 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_fb11 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref0 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref1 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref2 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref3 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref4 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref5 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref6 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref7 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref8 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref9 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref10 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nin_ref11 first_out vlo tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+* Load mirror of four slvt units a side on 80 mV of degeneration, which divides their offset
+* by about 3.4. Two fins a unit keep the drains low enough at ff_hot.
+Nld_ref0 first_ref first_ref ld_ref_src vss nmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nld_ref1 first_ref first_ref ld_ref_src vss nmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nld_ref2 first_ref first_ref ld_ref_src vss nmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nld_ref3 first_ref first_ref ld_ref_src vss nmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Rld_ref ld_ref_src vss {80k*rscale}
+Nld_out0 first_out first_ref ld_out_src vss nmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nld_out1 first_out first_ref ld_out_src vss nmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nld_out2 first_out first_ref ld_out_src vss nmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nld_out3 first_out first_ref ld_out_src vss nmos_slvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Rld_out ld_out_src vss {80k*rscale}
+* Second stage at the load's density and degeneration, so the first stage balances with no
+* systematic offset: 1 uA in 8 fins on 80 kOhm.
+Ngain sink_gate first_out gain_src vss nmos_slvt nfin=8 adej={jarea(8)} asej={jarea(8)} pdej={jperim(8)} psej={jperim(8)}
+Rgain gain_src vss {80k*rscale}
+* Bypassed above 2 MHz: the degeneration would cut the stage's gm by 3.4 and bring its
+* right-half-plane zero down to 30 MHz.
+Cgain gain_src vss {1p*cscale}
+Rsource vdd source_src {100k*rscale}
+Nsource sink_gate pbias source_src vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+* Miller capacitor with a nulling resistor of three times 1/gm of the second stage
+Ccomp first_out comp_null {150f*cscale}
+Rnull comp_null sink_gate {100k*rscale}
+Cw_tail_src tail_src vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_sense_mean sense_mean vss {cwire}
+Cw_first_ref first_ref vss {cwire}
+Cw_first_out first_out vss {cwire}
+Cw_ld_ref_src ld_ref_src vss {cwire}
+Cw_ld_out_src ld_out_src vss {cwire}
+Cw_gain_src gain_src vss {cwire}
+Cw_source_src source_src vss {cwire}
+Cw_comp_null comp_null vss {cwire}
+Cw_sink_gate sink_gate vss {cwire}
 
-* ring sink
-* VDD/7 across 2R'/7 (10 kOhm), the same as the pump sink but for 10 uA
-Nrtail ring_tail pbias vdd vdd pmos_rvt nfin=2
-Nrsense ring_first ring_sense ring_tail vdd pmos_rvt nfin=2
-Nrref ring_out seventh ring_tail vdd pmos_rvt nfin=2
-Nrdiode ring_first ring_first vss vss nmos_slvt nfin=1
-Nrload ring_out ring_first vss vss nmos_slvt nfin=1
-Nrgain ring_gate ring_out vss vss nmos_slvt nfin=1
-Nrsource ring_gate pbias vdd vdd pmos_rvt nfin=1
-Crcomp ring_out ring_null {50f*cscale}
-Rrnull ring_null ring_gate {30k*rscale}
-* 4 fins: 12 uA at ff with 0.1 V across it at the ring's lowest input
-Nrsink iu_ring ring_gate ring_sense vss nmos_rvt nfin=4
-Rrsense ring_sense vss {10k*rscale}
-Nroff ring_gate enb vss vss nmos_rvt nfin=1
-Cw_ring_tail ring_tail vss {cwire}
-Cw_ring_first ring_first vss {cwire}
-Cw_ring_out ring_out vss {cwire}
-Cw_ring_null ring_null vss {cwire}
-Cw_ring_gate ring_gate vss {cwire}
+* sinks
+* Both sinks share the gate at 0.33 uA a fin. Six lvt units each: a sink strays from the
+* mean by half the difference of the two groups' offsets, 4.3 mV at one sigma.
+Ncp0 iu_cp sink_gate cp_sense vss nmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Ncp1 iu_cp sink_gate cp_sense vss nmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Ncp2 iu_cp sink_gate cp_sense vss nmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Ncp3 iu_cp sink_gate cp_sense vss nmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Ncp4 iu_cp sink_gate cp_sense vss nmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Ncp5 iu_cp sink_gate cp_sense vss nmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+* 50 kOhm is 4R/7 of the pump's 87.5 kOhm, so vlo across it gives vmid/R
+Rcp_sense cp_sense vss {50k*rscale}
+Nring0 iu_ring sink_gate ring_sense vss nmos_lvt nfin=5 adej={jarea(5)} asej={jarea(5)} pdej={jperim(5)} psej={jperim(5)}
+Nring1 iu_ring sink_gate ring_sense vss nmos_lvt nfin=5 adej={jarea(5)} asej={jarea(5)} pdej={jperim(5)} psej={jperim(5)}
+Nring2 iu_ring sink_gate ring_sense vss nmos_lvt nfin=5 adej={jarea(5)} asej={jarea(5)} pdej={jperim(5)} psej={jperim(5)}
+Nring3 iu_ring sink_gate ring_sense vss nmos_lvt nfin=5 adej={jarea(5)} asej={jarea(5)} pdej={jperim(5)} psej={jperim(5)}
+Nring4 iu_ring sink_gate ring_sense vss nmos_lvt nfin=5 adej={jarea(5)} asej={jarea(5)} pdej={jperim(5)} psej={jperim(5)}
+Nring5 iu_ring sink_gate ring_sense vss nmos_lvt nfin=5 adej={jarea(5)} asej={jarea(5)} pdej={jperim(5)} psej={jperim(5)}
+* 4R/7 of the ring's 35 kOhm
+Rring_sense ring_sense vss {20k*rscale}
+* The amplifier sees the mean of both sense nodes through equal resistors.
+Rmean_cp cp_sense sense_mean {200k*rscale}
+Rmean_ring ring_sense sense_mean {200k*rscale}
+Cw_cp_sense cp_sense vss {cwire}
 Cw_ring_sense ring_sense vss {cwire}
 
 .ends flam_bias
