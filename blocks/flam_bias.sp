@@ -14,15 +14,15 @@ Rlow vwl vlo {1k*rscale}
 Rbottom vlo vss {20k*rscale}
 
 * beta multiplier
-* About 1 uA at tt (0.67 at ss_cold, 1.6 at ff_hot); it biases the amplifier only, so its
+* rvt for low leakage. About 1 uA at tt; it biases the amplifier only, so its
 * spread moves no sink current. Ratio 64 leaves 0.14 V on Rbeta, several sigma of the pair's
 * offsets, so no seed can lose the multiplier's gain.
 Rpdiode vdd pdiode_src {100k*rscale}
 Npdiode pbias pbias pdiode_src vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
 Rpmirror vdd pmirror_src {100k*rscale}
 Npmirror nbias pbias pmirror_src vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
-Nndiode nbias nbias vss vss nmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
-Nnwide pbias nbias beta_src vss nmos_lvt nfin=64 adej={jarea(64)} asej={jarea(64)} pdej={jperim(64)} psej={jperim(64)}
+Nndiode nbias nbias vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Nnwide pbias nbias beta_src vss nmos_rvt nfin=64 adej={jarea(64)} asej={jarea(64)} pdej={jperim(64)} psej={jperim(64)}
 Rbeta beta_src vss {140k*rscale}
 * Both hold the multiplier in its zero state through the supply ramp, so only the start-up
 * device can bring it up.
@@ -38,9 +38,15 @@ Cw_beta_src beta_src vss {cwire}
 * The start node follows en through 4 MOhm until the sense device, at twice the diode's size,
 * pulls it to a few mV.
 Rstart en start {4Meg*rscale}
-Nsense start nbias vss vss nmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nsense start nbias vss vss nmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
 Nstart pbias start vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+* While start is high, 200 kOhm on nbias keeps the multiplier's loop gain below one at
+* leakage currents, so it can't start by itself at the hot corners. The start-up device's
+* kick of 4 uA overrides it.
+Nbleed nbias start bleed vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+Rbleed bleed vss {200k*rscale}
 Cw_start start vss {cwire}
+Cw_bleed bleed vss {cwire}
 
 * enable
 Npoff pbias en vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
