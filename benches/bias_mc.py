@@ -11,13 +11,18 @@ SEEDS = range(1, 21)
 SIGMA_V = 0.015
 
 STOP_S = 600e-9
-STEP_S = 0.5e-9
+# At the cold corners the kit's gate-current model can stall the step on en during the enable
+# edge, and with enable low the amplifier's idle nodes are held by femtoamps only, so the
+# operating point can fail. A stalled run is repeated with a finer step limit, then with a
+# 1 pS shunt on every node; the log names each such run.
+RUNGS = ((0.5e-9, ""), (0.1e-9, ""), (0.5e-9, "rshunt=1e12"), (0.05e-9, "rshunt=1e12"))
+TROUBLE = ("timestep too small", "op failed", "could not be simulated")
 # the last third of the record must hold each current within 1 % peak to peak
 WINDOW_S = 200e-9
 SETTLED_TOLERANCE = 0.01
 
 
-def deck(header, cells, data, stop, step):
+def deck(header, cells, data, stop, step, options):
     """Enable steps up from the off state; each sink works into a copy of its real input."""
     return f"""* bias sinks from enable
 .include {header}
@@ -25,7 +30,7 @@ def deck(header, cells, data, stop, step):
 .func jarea(fins) {{fins*27e-9*37e-9}}
 .func jperim(fins) {{fins*27e-9+2*37e-9}}
 Vsupply vdd 0 {{vdd}}
-Venable enable_source 0 pwl(0 0 5n 0 5.5n {{vdd}})
+Venable enable_source 0 pwl(0 0 5n 0 7n {{vdd}})
 Renable enable_source en 1k
 Cw_en en 0 {{cwire}}
 Xbias vdd 0 en iu_cp iu_ring vlo vmid vhi vwl vwh flam_bias
@@ -46,7 +51,7 @@ Cw_ring_src ring_src 0 {{cwire}}
 Cw_ring_mid ring_mid 0 {{cwire}}
 Cw_iu_ring iu_ring 0 {{cwire}}
 
-.options method=trap
+.options method=trap chgtol=1e-18 {options}
 .control
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 wrdata {data} i(vpump) i(vring)
@@ -93,7 +98,13 @@ def run_sample(folder, header, cells_text, name):
     data = folder / f"{name}.dat"
     if data.exists():
         data.unlink()
-    fb.run_deck(folder, name, deck(header, cells.name, data.name, STOP_S, STEP_S))
+    rungs = [lambda step=step, options=options: deck(header, cells.name, data.name, STOP_S,
+                                                     step, options)
+             for step, options in RUNGS]
+    fb.run_rungs(folder, name, rungs, TROUBLE,
+                 stalled=lambda index, error: print(
+                     f"{name}: stalled with a {RUNGS[index][0]:.3g} s step limit"
+                     f" {RUNGS[index][1] or 'and no shunt'}, run again", flush=True))
     time, (pump, ring) = fb.read_wrdata(data, 2)
     data.unlink()
     if time[-1] < 0.999 * STOP_S:

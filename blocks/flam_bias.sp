@@ -14,16 +14,18 @@ Rlow vwl vlo {1k*rscale}
 Rbottom vlo vss {20k*rscale}
 
 * beta multiplier
-* rvt for low leakage. About 1 uA at tt; it biases the amplifier only, so its
-* spread moves no sink current. Ratio 64 leaves 0.14 V on Rbeta, several sigma of the pair's
-* offsets, so no seed can lose the multiplier's gain.
-Rpdiode vdd pdiode_src {100k*rscale}
-Npdiode pbias pbias pdiode_src vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
-Rpmirror vdd pmirror_src {100k*rscale}
-Npmirror nbias pbias pmirror_src vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+* rvt NMOS for low leakage. About 1 uA at tt, 0.7 at ss_cold and 1.6 at ff_hot; it biases the
+* amplifier only, so its spread moves no sink current. Ratio 128 leaves 0.13 to 0.22 V on
+* Rbeta, and 0.1 to 0.16 V on each PMOS's degeneration cuts the PMOS pair's offset into the
+* ratio about five times: at ratio 64 on 20 mV, one seed at ss_cold ran at a fifth of its
+* current.
+Rpdiode vdd pdiode_src {120k*rscale}
+Npdiode pbias pbias pdiode_src vdd pmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Rpmirror vdd pmirror_src {120k*rscale}
+Npmirror nbias pbias pmirror_src vdd pmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
 Nndiode nbias nbias vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
-Nnwide pbias nbias beta_src vss nmos_rvt nfin=64 adej={jarea(64)} asej={jarea(64)} pdej={jperim(64)} psej={jperim(64)}
-Rbeta beta_src vss {140k*rscale}
+Nnwide pbias nbias beta_src vss nmos_rvt nfin=128 adej={jarea(128)} asej={jarea(128)} pdej={jperim(128)} psej={jperim(128)}
+Rbeta beta_src vss {160k*rscale}
 * Both hold the multiplier in its zero state through the supply ramp, so only the start-up
 * device can bring it up.
 Cpbias vdd pbias {20f*cscale}
@@ -35,10 +37,11 @@ Cw_nbias nbias vss {cwire}
 Cw_beta_src beta_src vss {cwire}
 
 * start-up
-* The start node follows en through 4 MOhm until the sense device, at twice the diode's size,
-* pulls it to a few mV.
+* The start node follows en through 4 MOhm until the sense device pulls it to a few mV.
+* 8 rvt fins: 2 fins left start at 0.3 V for a weak multiplier at ss_cold, with the start-up
+* device and the bleeder partly on, and lvt leaked enough at ff_hot to start it unasked.
 Rstart en start {4Meg*rscale}
-Nsense start nbias vss vss nmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Nsense start nbias vss vss nmos_rvt nfin=8 adej={jarea(8)} asej={jarea(8)} pdej={jperim(8)} psej={jperim(8)}
 Nstart pbias start vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 * While start is high, 200 kOhm on nbias keeps the multiplier's loop gain below one at
 * leakage currents, so it can't start by itself at the hot corners. The start-up device's
@@ -59,8 +62,8 @@ Cw_enb enb vss {cwire}
 * One amplifier holds the mean of both sense nodes at vlo. The pump's and ring's pins sit as
 * low as 0.28 V, so vlo (0.2 V) is the most the sense resistors can take.
 * 2 uA tail, degenerated as the multiplier's diode
-Rtail vdd tail_src {50k*rscale}
-Ntail tail pbias tail_src vdd pmos_rvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}
+Rtail vdd tail_src {60k*rscale}
+Ntail tail pbias tail_src vdd pmos_lvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}
 * Twelve lvt units a side: 6 mV of offset at one sigma. lvt keeps the tail saturated at
 * ss_cold and the pair's drains clear of triode at ff_hot.
 Nin_fb0 first_ref sense_mean tail vdd pmos_lvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
@@ -106,8 +109,8 @@ Rgain gain_src vss {80k*rscale}
 * Bypassed above 2 MHz: the degeneration would cut the stage's gm by 3.4 and bring its
 * right-half-plane zero down to 30 MHz.
 Cgain gain_src vss {1p*cscale}
-Rsource vdd source_src {100k*rscale}
-Nsource sink_gate pbias source_src vdd pmos_rvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
+Rsource vdd source_src {120k*rscale}
+Nsource sink_gate pbias source_src vdd pmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
 * Miller capacitor with a nulling resistor of three times 1/gm of the second stage
 Ccomp first_out comp_null {150f*cscale}
 Rnull comp_null sink_gate {100k*rscale}
