@@ -31,8 +31,7 @@ Ewl vwl vss vdd vss 0.3
 Ewh vwh vss vdd vss 0.7
 Rp pbias vss 1k
 Rn nbias vss 1k
-Rc cp_gate vss 1k
-Rr ring_gate vss 1k
+Rs sink_gate vss 1k
 .ends flam_bias
 """
 
