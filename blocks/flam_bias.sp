@@ -17,8 +17,8 @@ Rbottom vlo vss {20k*rscale}
 * rvt NMOS for low leakage. About 1 uA at tt, 0.7 at ss_cold and 1.6 at ff_hot; it biases the
 * amplifier only, so its spread moves no sink current. Ratio 128 leaves 0.13 to 0.22 V on
 * Rbeta, and 0.1 to 0.16 V on each PMOS's degeneration cuts the PMOS pair's offset into the
-* ratio about five times: at ratio 64 on 20 mV, one seed at ss_cold ran at a fifth of its
-* current.
+* ratio about four times. With ratio 64 and rvt PMOS on 100 kOhm, one seed at ss_cold ran at
+* a third of its current, the mirror's side at an eighth of the diode's.
 Rpdiode vdd pdiode_src {120k*rscale}
 Npdiode pbias pbias pdiode_src vdd pmos_lvt nfin=2 adej={jarea(2)} asej={jarea(2)} pdej={jperim(2)} psej={jperim(2)}
 Rpmirror vdd pmirror_src {120k*rscale}
@@ -45,7 +45,7 @@ Nsense start nbias vss vss nmos_rvt nfin=8 adej={jarea(8)} asej={jarea(8)} pdej=
 Nstart pbias start vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 * While start is high, 200 kOhm on nbias keeps the multiplier's loop gain below one at
 * leakage currents, so it can't start by itself at the hot corners. The start-up device's
-* kick of 4 uA overrides it.
+* kick of about 3 uA overrides it.
 Nbleed nbias start bleed vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Rbleed bleed vss {200k*rscale}
 Cw_start start vss {cwire}
