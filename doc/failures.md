@@ -23,39 +23,32 @@ the pump's offset sink and the bias rebuilt for offsets.
   resistor brings it to 82 degrees or more at every corner.
 - **A pull-up disable drew 29 to 62 uA with en low**, backwards through the input pair. Replaced by
   an inverter with NMOS pull-downs.
-- **Open: the ring sink moves the ring's frequency by 17.8 % (one sigma) under 15 mV device
-  offsets**, because only 0.1 V stands across its resistor, and with some draws the ring sink
-  oscillates with a period of about 175 ns. Three of 20 mismatch seeds at ss_cold and ss_hot then
-  can't reach 6 GHz, and one at ss_cold and ff_cold never settles, so the duty-cycle bench counts
-  16 to 19 samples (row duty_samples, listed in signoff/pending).
+- **The ring sink moved the ring's frequency by 17.8 % (one sigma) under 15 mV device
+  offsets**, because only 0.1 V stood across its resistor, and with some draws the ring sink
+  oscillated with a period of about 175 ns; the duty-cycle bench counted 16 to 19 samples. The
+  rebuild below replaced that bias.
 
-- **Branch h-bias, the rebuild for offsets.** Split into unit devices, the multiplier left the
-  start-up sense device a quarter of its current, so the start node sat at 0.24 V at tt and the
-  start-up device stayed partly on. Two 8-fin sense devices and 4 MOhm fixed it. With 4 devices a
-  side, one seed at ss_cold halved the multiplier's current and the ring amplifier's second stage
-  slewed for 130 ns (157 ns start-up, 17 % overshoot); 8 devices a side and 2 uA second stages
-  fixed it. The wide devices then started the multiplier through gate-drain coupling during the
-  ramp, which would hide the start-up fault; 50 fF on nbias holds it off. A 16/4-device version
-  spread 12.3 % at ss_hot, so the 24/8 version stays, at 186 devices, which makes a ring deck
-  with the bias 2.6 times slower. That cost keeps it out of the blocks for now.
-
-- (branch int) **The bias rebuilt for offsets made every deck 2.6 times slower** (186 devices). Matrix load
-  took 450 of 510 seconds of a loop-deck run, so the cost is the device count, about 1.1 CPU
-  seconds of the 200 ns probe a device. The bias now has 54 devices: one two-stage amplifier
-  holds the mean of both sinks' sense nodes at vlo (0.2 V) through 200 kOhm, the pump's and
-  the ring's sinks share one gate on degenerated lvt units, and the input pair has 11 units a
-  side. It holds both currents within 9.34 % over 20 seeds at every corner (bias_mc). It is on
-  branch int with the offset sink and not yet in the blocks.
-- (branch int) **The beta multiplier stuck low at ratio 8** for offset seed 11 at ss_cold (Iu 75 % low): the
-  ratio is now 64. An lvt pair on 160 kOhm loads went into triode at ss_hot; the pair is rvt on
-  100 kOhm.
-- (branch int) **The filter bench's stand-in deck stalled** at the 300 ns cal_hi edge with the new bias
-  ("timestep too small" at the cal driver's bare gate node). On branch int the cal drivers'
-  nodes carry wire capacitance, as the kit's gate-current model needs on nodes of a fraction of
-  a fF.
-- (branch int) **With the new bias and the sink's DC sweeps, the pump finds no operating point at ss_cold**
-  in any rung (source stepping with gmin stepping off, then two node shunts): the loop bench
-  failed there in a dev run of branch int. Open.
+- **The bias was rebuilt for offsets** (58 devices): one two-stage amplifier holds the mean of
+  both sinks' sense nodes at vlo (0.2 V) through 200 kOhm, the pump's and the ring's sinks share
+  one gate on degenerated lvt units, and the input pair has 12 units a side. Over 20 seeds of
+  15 mV it holds the pump's current within 10.66 % and the ring's within 8.27 % at every corner
+  (bias_mc bench, worst at ss_cold), where the first cut moved them by up to 65 %. An earlier
+  version of 186 devices made every deck about 2.6 times slower, so the device count was kept low.
+- **The sink amplifier oscillated at tt** (sink gate swinging 0.30 to 0.54 V). The second stage's
+  degeneration cut its gm about 3.4 times, so a 30 kOhm nulling resistor left a right-half-plane
+  zero near 30 MHz. 1 pF across the degeneration, so the full gm acts above 2 MHz, and 150 fF
+  with 100 kOhm fixed it.
+- **The multiplier started by itself through leakage**, which hid the start-up fault: without the
+  start-up device it started in 159 ns at ss_hot. A 200 kOhm bleeder on nbias, switched by the
+  start node, holds it off.
+- **The start node stuck at 0.3 V for a weak-multiplier seed at ss_cold** with a 2-fin sense
+  device; an 8-fin lvt one leaked enough at ff_hot to start the multiplier alone. The sense device
+  is 8 rvt fins.
+- **At ratio 64 with rvt PMOS on 100 kOhm one seed at ss_cold ran the multiplier at about a third
+  of its current**, and the sink gate slewed for about 500 ns. Ratio 128 with lvt PMOS on
+  120 kOhm fixed it.
+- **The offset bench stalled on the enable edge at the cold corners.** It uses chgtol 1e-18 and a
+  2 ns edge, then reruns with a finer step and then a 1 pS node shunt, and logs each rerun.
 
 ## Phase detector and pump (flam_pfd, flam_cp)
 
