@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import flam_bench as fb  # noqa: E402
 import loop as loop_bench  # noqa: E402
+import device_noise  # noqa: E402
 import div  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import vco  # noqa: E402
@@ -187,31 +188,48 @@ def main():
     fb.figure("ref_spur_dbc", max(reference)[0])
     fb.figure("spur_dbc", max(worst[0], max(reference)[0]))
 
-    # Jitter, a partial estimate: the modulator's quantization noise and the filter's resistors
-    # only. The ring's and the pump's device noise are not in, so it is printed under its own
-    # name and the jitter row stays without a figure.
-    worst = None
+    # random jitter, an estimate from sensitivities and device noise
+    ring_case = nominal[0]
+    noise_cpu = sum(fb.CPU_SECONDS.values())
+    noise_f, ring_sources, kick_summary = device_noise.ring_sources(
+        folder, header, cells, netlist_text, vdd, ring_case["band"], ring_case["vtune"], ring_case["target"])
+    pump_noise = device_noise.pump_densities(folder, header, cells, netlist_text,
+                                             pump_bench.cells_in(cells.read_text()), ring_case["vtune"])
+    noise_cpu = sum(fb.CPU_SECONDS.values()) - noise_cpu
+    print(f"ring kicks at band {ring_case['band']}, vtune {ring_case['vtune']:.3f} V "
+          f"({ring_case['target'] / 1e9:.3f} GHz): " + ", ".join(kick_summary)
+          + f"; kick and .noise runs {noise_cpu:.0f} CPU s", flush=True)
     frequencies = noise.frequencies()
     temperature = 273.15 + header_temperature(header.read_text())
+    ring_density = {name: noise.on_grid(frequencies, noise_f, value) for name, value in ring_sources.items()}
+    pump_density = {trim: noise.on_grid(frequencies, *pump_noise[trim]) for trim in pump_noise}
+    cases = []
     for target in channels.channel_grid():
         for band, trim, v_lock, loop in channels.channel_loops(target, bands, levels[1], pumps, lf, 0.0,
                                                                DIVIDER_DELAY_S, (0,), (0,)):
-            sources = {"modulator": noise.modulator(loop, frequencies),
-                       "filter resistors": noise.resistors(loop, frequencies, temperature)}
+            on_time = loop.pump.offset_time(v_lock) + loop.pump.reset_pulse
+            share = trim / 7
+            density = (1 - share) * pump_density[0] + share * pump_density[7]
+            sources = {"ring": noise.oscillator(loop, frequencies, ring_density["ring"]),
+                       "bias": noise.oscillator(loop, frequencies, ring_density["bias"]),
+                       "pump": noise.pump(loop, frequencies, noise.switched(density, on_time * loop.f_ref)),
+                       "filter": noise.resistors(loop, frequencies, temperature),
+                       "modulator": noise.modulator(loop, frequencies)}
+            # the modulator's noise folded by the pump's mismatch joins the sources here
             total = sum(sources.values())
-            jitter = noise.jitter(frequencies, total, target)
-            if worst is None or jitter > worst[0]:
-                worst = (jitter, target, sources)
-    jitter, target, sources = worst
+            cases.append((noise.jitter(frequencies, total, target), target, sources, on_time))
+    jitter, target, sources, on_time = noise.worst(cases)
     table = np.column_stack([frequencies] + list(sources.values()))
     np.savetxt(folder / "phase_noise.txt", table, header=f"{corner} {target:.6e} Hz: frequency, "
                + ", ".join(sources), fmt="%.6e")
-    print(f"jitter, partial estimate from the modulator's quantization noise and the filter's resistor "
-          f"noise through the linear loop, 10 kHz to 125 MHz, worst channel {target / 1e9:.3f} GHz: "
-          + ", ".join(f"{name} {noise.jitter(frequencies, value, target) * 1e12:.2f} ps"
-                      for name, value in sources.items())
-          + "; the ring's and the pump's device noise are not in", flush=True)
-    fb.figure("jitter_partial_ps", jitter * 1e12)
+    print(f"jitter, an estimate from sensitivities and device noise through the linear loop, 10 kHz to "
+          f"125 MHz, worst channel {target / 1e9:.3f} GHz: " + ", ".join(
+              f"{name} {noise.jitter(frequencies, value, target) * 1e12:.2f} ps" for name, value in sources.items())
+          + f"; pump noise on {on_time * 1e12:.0f} ps a cycle; not in: the modulator's noise folded by "
+          "the pump's mismatch, the PFD, divider and buffers; the reference is taken as ideal", flush=True)
+    fb.figure("jitter_ps", jitter * 1e12)
+    for name, value in sources.items():
+        fb.figure(f"jitter_{name}_ps", noise.jitter(frequencies, value, target) * 1e12)
 
     # divider's reach over the fastest band, on transistors
     fb.figure("div_headroom_pct", div.headroom(folder, header, netlist_text, vdd))

@@ -1,4 +1,7 @@
-"""Phase noise at the output by source, through the linear loop, and its jitter integral."""
+"""Phase noise at the output by source, through the linear loop, and its jitter integral.
+
+Device noise comes from .noise runs and the ring's impulse sensitivity, so every figure here is
+an estimate from sensitivities and device noise, never a noiseless run's jitter."""
 
 import numpy as np
 
@@ -13,6 +16,34 @@ POINTS = 600
 
 def frequencies():
     return np.logspace(np.log10(F_START), np.log10(F_STOP), POINTS)
+
+
+def on_grid(f, f_measured, density):
+    """A measured density carried onto f, log-log between its points and held flat beyond."""
+    f_measured, density = np.asarray(f_measured, dtype=float), np.asarray(density, dtype=float)
+    if f_measured.shape != density.shape or len(f_measured) < 2 or np.any(np.diff(f_measured) <= 0):
+        raise ModelError("a measured density needs one value for each of a rising list of frequencies")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ModelError("a measured density is zero, negative or not a number")
+    return np.exp(np.interp(np.log(f), np.log(f_measured), np.log(density)))
+
+
+def switched(density, duty, white_index=-1):
+    """The cycle's average of a noise current that flows only a share `duty` of each reference
+    cycle. Its white part (the value at white_index) keeps `duty` of its density, because the
+    gate's harmonics fold the whole floor down; the slow part above it only duty squared."""
+    density = np.asarray(density, dtype=float)
+    if not 0 <= duty <= 1:
+        raise ModelError(f"a duty of {duty} is not a share of the cycle")
+    white = density[white_index]
+    return duty * white + duty ** 2 * np.clip(density - white, 0, None)
+
+
+def oscillator(loop, f, time_density):
+    """The ring's free-running time error (s^2/Hz) at the output, in rad^2/Hz, passed high by
+    the closed loop."""
+    g = linear.open_loop(loop, f)
+    return (2 * np.pi * loop.ring.f_lock) ** 2 * np.asarray(time_density) * np.abs(1 / (1 + g)) ** 2
 
 
 def modulator(loop, f, order=3):
@@ -59,6 +90,16 @@ def pump(loop, f, density):
     gain = np.array([abs(np.linalg.solve(admittance(lf, 2j * np.pi * frequency),
                                          np.array([1.0, 0, 0], dtype=complex))[2]) for frequency in f])
     return density * gain ** 2 * np.abs(vtune_to_output(loop, f)) ** 2
+
+
+def worst(cases):
+    """The case of largest total jitter from (jitter, ...) tuples; ties keep the first."""
+    cases = list(cases)
+    if not cases:
+        raise ModelError("no channel to pick the worst from")
+    if not all(np.isfinite(case[0]) for case in cases):
+        raise ModelError("a channel's jitter is not a number")
+    return max(cases, key=lambda case: case[0])
 
 
 def jitter(f, phase_noise, f_out):

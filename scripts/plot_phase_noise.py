@@ -30,8 +30,8 @@ def main(source, target):
     axes.semilogx(data[:, 0], 10 * np.log10(data[:, 1:].sum(axis=1) / 2), "k", label="sum of these")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"model estimate, {corner}, {float(carrier.split()[0]) / 1e9:.3f} GHz; ring and pump not in",
-                   fontsize=9)
+    axes.set_title(f"estimate from sensitivities and device noise (model), {corner}, "
+                   f"{float(carrier.split()[0]) / 1e9:.3f} GHz", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
