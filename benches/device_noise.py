@@ -287,10 +287,15 @@ echo {fb.DONE_MARK}
 
 # ---------------------------------------------------------------- runs
 
-def run_with_guides(folder, name, deck):
+def run_with_guides(folder, name, deck, check=None):
+    """Run deck(options) with each of the ring bench's ways to the operating point until one
+    gives a clean log that check(log) accepts."""
     for options in vco.OP_OPTIONS:
         try:
-            return fb.run_deck(folder, name, deck(options))
+            log = fb.run_deck(folder, name, deck(options))
+            if check:
+                check(log)
+            return log
         except fb.BenchError as error:
             if not any(word in str(error).lower() for word in vco.OP_TROUBLE + ("beyond the rails",)):
                 raise
@@ -320,7 +325,9 @@ def plan_kicks(first_edge, period):
 def ring_sources(folder, header, cells, netlist_text, vdd, band, vtune, f_guess):
     """The ring's free-running time-error density (s^2/Hz) on its own devices and on the bias's
     current, with the kicks' figures for the log."""
-    circuit = lambda options: ring_circuit(header, cells, netlist_text, band, vtune, options)
+    def circuit(options):
+        return ring_circuit(header, cells, netlist_text, band, vtune, options)
+
     step = min(1 / (STEPS_PER_CYCLE * f_guess), LONGEST_STEP_S)
     nodes = internal_nodes(netlist_text, "flam_vco")
     for node in BIAS_NODES:
@@ -383,29 +390,32 @@ def ring_sources(folder, header, cells, netlist_text, vdd, band, vtune, f_guess)
         def deck(options):
             return noise_deck(circuit(options), held, guesses, outputs, op_file)
 
-        name = f"noise_{index}"
-        for options in vco.OP_OPTIONS:
-            try:
-                fb.run_deck(folder, name, deck(options))
-                check_rails(*read_ascii_raw(folder / op_file), vdd, f"{folder}/{name}")
-                break
-            except fb.BenchError as error:
-                if options == vco.OP_OPTIONS[-1] or not any(
-                        word in str(error).lower() for word in vco.OP_TROUBLE + ("beyond the rails",)):
-                    raise
+        def check(log):
+            check_rails(*read_ascii_raw(folder / op_file), vdd, f"{folder}/noise_{index}")
+
+        run_with_guides(folder, f"noise_{index}", deck, check)
         for node, output in zip(held_nodes, outputs):
             f, devices = device_currents(*read_ascii_raw(folder / output))
             (folder / output).unlink()
             frequencies = f if frequencies is None else frequencies
+            if len(f) != len(frequencies) or np.any(f != frequencies):
+                raise fb.BenchError(f"{output}: its frequencies differ from the first run's")
             names = sorted(devices)
             currents[node]["ring"].append([devices[d] for d in names if d not in fixed and not d.startswith("xbias.")])
             currents[node]["bias"].append([devices[d] for d in names if d in fixed or d.startswith("xbias.")])
 
     sources = {"ring": np.zeros(len(frequencies)), "bias": np.zeros(len(frequencies))}
+    shares = []
     for node in held_nodes:
+        own = np.zeros(len(frequencies))
         for group in sources:
             if len(currents[node][group][0]):
-                sources[group] += ring.time_noise(frequencies, sensitivity[node], currents[node][group])
+                part = ring.time_noise(frequencies, sensitivity[node], currents[node][group])
+                sources[group] += part
+                own += part
+        level = np.interp(np.log(1e6), np.log(frequencies), np.log(own))
+        shares.append(f"{node} {10 * np.log10((2 * np.pi / period) ** 2 * np.exp(level) / 2):.1f}")
+    summary.append("free-running L(1 MHz) by node, dBc/Hz: " + ", ".join(shares))
     return frequencies, sources, summary
 
 

@@ -197,7 +197,8 @@ def main():
                                              pump_bench.cells_in(cells.read_text()), ring_case["vtune"])
     noise_cpu = sum(fb.CPU_SECONDS.values()) - noise_cpu
     print(f"ring kicks at band {ring_case['band']}, vtune {ring_case['vtune']:.3f} V "
-          f"({ring_case['target'] / 1e9:.3f} GHz): " + ", ".join(kick_summary)
+          f"({ring_case['target'] / 1e9:.3f} GHz, the least nominal bandwidth's channel, whose ring "
+          "time-error density every channel takes): " + ", ".join(kick_summary)
           + f"; kick and .noise runs {noise_cpu:.0f} CPU s", flush=True)
     frequencies = noise.frequencies()
     temperature = 273.15 + header_temperature(header.read_text())

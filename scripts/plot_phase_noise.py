@@ -27,7 +27,9 @@ def main(source, target):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for index, name in enumerate(names, 1):
         axes.semilogx(data[:, 0], 10 * np.log10(data[:, index] / 2), label=name)
-    axes.semilogx(data[:, 0], 10 * np.log10(data[:, 1:].sum(axis=1) / 2), "k", label="sum of these")
+    axes.semilogx(data[:, 0], 10 * np.log10(data[:, 1:].sum(axis=1) / 2), "k--", linewidth=1, label="sum of these")
+    # the modulator falls far below the others near the carrier
+    axes.set_ylim(bottom=max(axes.get_ylim()[0], -170))
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"estimate from sensitivities and device noise (model), {corner}, "
