@@ -311,15 +311,15 @@ def check_rails(names, table, vdd, where):
 
 def plan_kicks(first_edge, period):
     """Kick times and signs for every node, spread over the cycle, alternating in sign so the
-    phase returns, each group after the last."""
-    kicks, time = {}, first_edge + 2 * period
+    phase returns, each group after the last. Phases count from first_edge in whole periods."""
+    kicks, cycle = {}, 2
     for index, node in enumerate(STAGE_NODES + BIAS_NODES):
         count, spacing = (STAGE_KICKS, STAGE_SPACING) if node in STAGE_NODES else (BIAS_KICKS, BIAS_SPACING)
-        offset = index / (len(STAGE_NODES) * count)
-        times = [time + (j * spacing + (j + offset) / count) * period for j in range(count)]
+        offset = index / len(STAGE_NODES)
+        times = [first_edge + (cycle + j * spacing + (j + offset) / count) * period for j in range(count)]
         kicks[node] = (times, [(-1) ** j for j in range(count)])
-        time = times[-1] + spacing * period
-    return kicks, time + 2 * period
+        cycle += count * spacing + 1
+    return kicks, first_edge + (cycle + 2) * period
 
 
 def ring_sources(folder, header, cells, netlist_text, vdd, band, vtune, f_guess):

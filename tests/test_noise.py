@@ -242,3 +242,21 @@ def test_a_node_beyond_the_rails_voids_the_run():
         device_noise.check_rails(["v(xring.s1_ntop)"], np.array([[-8.9e3]]), 0.7, "case")
     with pytest.raises(fb.BenchError):
         device_noise.check_rails(["v(xring.s1_ptop)"], np.array([[0.8]]), 0.7, "case")
+
+
+def test_kicks_cover_the_cycle_and_leave_room_for_the_fit():
+    period = 200e-12
+    kicks, stop = device_noise.plan_kicks(1e-9, period)
+    assert list(kicks) == list(device_noise.STAGE_NODES + device_noise.BIAS_NODES)
+    stage = np.concatenate([kicks[node][0] for node in device_noise.STAGE_NODES])
+    phases = np.sort(((stage - 1e-9) / period) % 1)
+    assert len(np.unique(np.round(phases, 6))) == 3 * device_noise.STAGE_KICKS
+    assert np.max(np.diff(phases)) < 1.5 / (3 * device_noise.STAGE_KICKS)
+    times = np.concatenate([kicks[node][0] for node in kicks])
+    skips = np.where(np.arange(len(times)) < 3 * device_noise.STAGE_KICKS, device_noise.STAGE_SKIP,
+                     device_noise.BIAS_SKIP)
+    # each kick leaves two or more fitted edges before the next
+    assert np.all(np.diff(times) / period > skips[:-1] + 2)
+    assert stop > times[-1] + 2 * period
+    for node in kicks:
+        assert sum(kicks[node][1]) == 0
