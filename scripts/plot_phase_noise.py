@@ -27,11 +27,13 @@ def main(source, target):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for index, name in enumerate(names, 1):
         axes.semilogx(data[:, 0], 10 * np.log10(data[:, index] / 2), label=name)
-    axes.semilogx(data[:, 0], 10 * np.log10(data[:, 1:].sum(axis=1) / 2), "k", label="sum of these")
+    axes.semilogx(data[:, 0], 10 * np.log10(data[:, 1:].sum(axis=1) / 2), "k--", linewidth=1, label="sum of these")
+    # the modulator falls far below the others near the carrier
+    axes.set_ylim(bottom=max(axes.get_ylim()[0], -170))
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"model estimate, {corner}, {float(carrier.split()[0]) / 1e9:.3f} GHz; ring and pump not in",
-                   fontsize=9)
+    axes.set_title(f"estimate from sensitivities and device noise (model), {corner}, "
+                   f"{float(carrier.split()[0]) / 1e9:.3f} GHz", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
