@@ -1,14 +1,10 @@
 # Design failures
 
 Each entry is a failure met while building the loop, with its cause and the fix that went in.
-Figures are schematic-level transistor runs in ngspice unless the entry says otherwise. Work on
-the branches h-bias and h-pump is not in the blocks yet (signoff/pending, bias_offsets and
-pump_offset_sink); its failures are listed here too, marked with the branch.
-
-Notes marked with a branch describe work that is not on main yet. Branch main-next holds the
-comparators redone and wired into flam_pll, the model's jitter estimate and lock transient with
-the RTL, the band step in the model and the benches' savings; branch int holds main-next with
-the pump's offset sink and the bias rebuilt for offsets.
+Figures are schematic-level transistor runs in ngspice unless the entry says otherwise. Entries
+marked "earlier branch" were met on side branches that never landed; their designs were rebuilt
+on main afterwards, as the unmarked entries describe, and the marked ones are kept for what they
+taught.
 
 ## Bias (flam_bias)
 
@@ -74,7 +70,7 @@ the pump's offset sink and the bias rebuilt for offsets.
   t_off reaches 1.125 ns at ss_hot and 0.49 V, close to its 1.2 ns limit. DC sweeps in the
   mismatch bench spent minutes in gmin and source stepping on one seed, so it keeps its ramps.
 
-- (branch int) **The first offset sink made the loop deck 41 % slower** (278 pump and 82 PFD devices, a
+- (earlier branch) **The first offset sink made the loop deck 41 % slower** (278 pump and 82 PFD devices, a
   mirror of copied up units into an nmos diode). A cost probe of 200 ns of the tt settling deck
   showed that junction areas alone on the old PFD and pump already take 593 of the 590 CPU
   seconds we allowed. The sink is now a current copier: four two-unit copies of the up units and
@@ -83,12 +79,12 @@ the pump's offset sink and the bias rebuilt for offsets.
   offsets (a single-stack mirror had spread the sink ratio from 0.53 to 2.11 over ten seeds).
   The pulse comes from an RC slow node and a NAND, 9 devices, 844 ps at tt. This sink is on
   branch int and not yet in the blocks.
-- (branch int) **t_off moved with the trim and vctrl at ss_hot**: at 0.2 V it fell 20 % from trim 0 to 7.
+- (earlier branch) **t_off moved with the trim and vctrl at ss_hot**: at 0.2 V it fell 20 % from trim 0 to 7.
   The copy's fixed units now have the up array's base switch and a 16-fin feed. The copy's
   drain does not follow vctrl, so at 0.49 V t_off still runs 1.37 times its 0.2 V value there.
-- (branch int) **Operating points at the cold corners**: every pump DC run without a node shunt fails there
+- (earlier branch) **Operating points at the cold corners**: every pump DC run without a node shunt fails there
   after about 140 CPU seconds. A failed operating point now moves straight to the next shunt.
-- (branch int) **The sign test fails at tt with the sink**: t_off from one cycle with the reference and the
+- (earlier branch) **The sign test fails at tt with the sink**: t_off from one cycle with the reference and the
   divided edge together comes out about 23 ps (0.9 fC) short, so a cycle a few ps past it reads
   as the wrong sign. Measuring again with the divided edge delayed by the first estimate would
   mend it; not done yet.
@@ -125,14 +121,30 @@ the pump's offset sink and the bias rebuilt for offsets.
   the 3.7 to 6.5 GHz plan. The divider counts every ratio at 1.25 times the fastest band, so this
   costs simulation time and power, not function.
 
-- (branches main-next and int) **A buffer-bench seed crashed the bench at ff_cold** with the new bias ("no full-swing run of
-  12 cycles in 3 tries"). There such a sample is counted as unmeasured, which fails duty_samples,
-  and the bench goes on.
-- (branch main-next) **The ring's bias lines set the jitter**: in the model's estimate 1 fC on the ring's starved
-  sum node moves the phase by about 12 ps, and the bias's noise current reaches it through the
-  fixed current, which flam_vco copies four times from iu_ring (24.3 of 24.4 ps at tt with the
-  old bias; 17.56 ps at ss_hot with the bias of branch int). A filter on that current is not
-  built yet.
+- (earlier branch) **A buffer-bench seed crashed the bench at ff_cold** with a rebuilt bias ("no
+  full-swing run of 12 cycles in 3 tries"). On main such a seed still stops the bench.
+- **The ring's bias lines set the jitter.** In the model's estimate (model bench before the
+  filter went in) 24.7 of 25.2 ps at tt and 24.9 of 25.4 ps at ff_hot came from flam_bias's noise
+  reaching nsum through the fixed current, which flam_vco copies four times from iu_ring, and
+  1 fC on nsum moves the phase by about 11 ps. The fixed current's mirror gate is now filtered by
+  100 kOhm and 22 pF (72 kHz nominal, 100 kHz at ff); in a dev run of the estimate at tt with the
+  design loop that source fell to 2.64 ps, the filter resistor's own noise included.
+- **A driver scaled 16 times settled the filtered fixed current in 172 ns at tt**, too near the
+  200 ns bias wait for ss_cold. Scaled 32 times it settles in 94 ns at tt, 133 ns at ss_cold and
+  66 ns at ff_hot (vco bench, row vco_fixed_settle).
+- **A boost sink used only while close is low would leave the mirror gate at another level in
+  lock**, by the sink's own offset, and that error would drift into the locked loop over the
+  filter's 2 us. The scaled driver therefore stays on; the fixed current moves by 5 to 31 ppm
+  when close rises.
+- **The disabled ring's operating point failed at ss_cold** once the start-up run began with en
+  low: the stacked nodes between off devices have no DC path at -40 C. The start-up run ramps the
+  supply from zero with en low, then raises en.
+- **A close edge printed with four significant digits became a step** (ngspice warned of
+  non-increasing PWL times) and the ring read a -122 ppm kick at close; with the times printed in
+  full and a 50 ps edge through 1 kOhm it reads +2 ppm.
+- **Open: the filter's copy chain moves the fixed current** by +3.0 % at ff_hot and -1.5 % at
+  ss_cold against the earlier direct mirror, from the different drain voltages in the chain. The
+  range rows still hold (6.586 GHz at ss_cold, 3.630 GHz at ff_hot).
 
 ## Divider (flam_div)
 
@@ -223,18 +235,24 @@ the pump's offset sink and the bias rebuilt for offsets.
 - **The model bench took 873 CPU seconds at ff_cold**, where the pump's DC runs stall and retry. It
   now measures trims 0 and 7 and three ring levels a band.
 
-- (branch main-next) **The ring's impulse sensitivity fit took start-up edges** and gave a flat -0.38 rad/fC with a
-  25 ps residual; only edges after 5 ns are used now. Kicks of 5 fC on the bias lines, 8 cycles
-  apart, moved the frequency by 6 %; they are 1 fC and 16 cycles apart now.
-- (branch main-next) **A false operating point at ss_cold** (-8.9 kV on a stage's inner node) gave a gate-current
-  noise of 9e4 A^2/Hz; the stage's inner nodes now guide the operating point, and a node beyond
-  the rails voids the run.
-- (branch main-next) **A windowed frequency in fractional mode** carries the modulator's own phase wander, 15 to
-  30 ppm on 64 cycles, so the lock transient subtracts the share that the same ratios give from
-  a loop started in lock.
-- (branch int) **One failed band-step case voided the lock figures** at ss_hot on branch int (the lowest-gain seed did
-  not lock within 16 us at 6 GHz). On branches main-next and int a failed band step voids the
-  band-step figures only.
+- **The ring's impulse sensitivity fit took start-up edges** and gave a flat -0.38 rad/fC with a
+  25 ps residual; only edges after 5 ns are used. Kicks of 5 fC on the bias lines, 8 cycles
+  apart, moved the frequency by 6 %, so they are 1 fC and 16 cycles apart.
+- **Kicks on the three stage nodes shared their phases**: an offset divided by the count twice,
+  and groups timed from the previous group's last kick. Groups are placed in whole periods from
+  one edge, and a unit test checks that the kicks cover 36 phases.
+- **ngspice's .noise needed care**: the input source needs an ac value or the run aborts; after
+  each run the current plot is the integrated one, so the density is read from the plot before
+  it; the OSDI BSIM-CMG devices list some components twice, so only each device's total is
+  summed, checked against onoise_spectrum within 2 %.
+- **Every lock run landed at 5.0 GHz**: the register writes were issued before reset was
+  released, so the channel stayed at its reset value. The writes start 100 ns after reset.
+- **The model's ring ran about 0.8 % off while the divided edges locked**: the divider's next
+  count started from the logic's clock edge, 32 ps after the ring's crossing. It counts from the
+  crossing, and the Verilator test checks the ring's mean frequency within 30 ppm.
+- **A channel that never closed crashed the model bench** at ss_hot and voided every figure of
+  that run. The bench prints lock_us as the run's length with the reason in the log, and leaves
+  out freq_err_ppm.
 
 ## Loop decks
 
@@ -301,15 +319,15 @@ the pump's offset sink and the bias rebuilt for offsets.
   with a time constant of about 240 ns. The other corners keep the fitted stand-ins and start
   0.2 ns off; at ss_hot that run stopped after 900 ns and 791 CPU seconds.
 
-- (branch int) **With the offset sink the tt settling run took a 1.9 ns step** (a dev run of branch h-sink):
+- (earlier branch) **With the offset sink the tt settling run took a 1.9 ns step** (a dev run):
   the reference was placed 1 ns late against the first compared edge, while the loop locks with
-  the reference leading by t_off (0.82 ns). On branch int the step is taken against the locked
-  phase, and model_match compares the model and the transistors against the record's locked
-  phase.
-- (branch main-next) **Shorter count-run releases failed**: at 48 ns the first cycle carried +2.6 fC, and at 84 ns
+  the reference leading by t_off (0.82 ns). The loop bench now takes its step against the
+  locked phase, and model_match compares the model and the transistors against it.
+- (earlier branch) **Shorter count-run releases failed**: at 48 ns the first cycle carried +2.6 fC, and at 84 ns
   two cycles delivered 36 and 45 % less charge than at 120 ns (ss_cold, N = 20); starting from an
   operating point moved the modulator by two cycles at ss_hot and failed at ss_cold. The count
-  runs keep 120 ns.
+  runs kept 120 ns; they now release at 200 ns with the settling run, once the ring's filtered
+  fixed current has settled.
 
 ## Sign-off runs
 
