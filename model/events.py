@@ -1,6 +1,7 @@
 """The loop one event at a time: tri-state detector, pump pulses and offset sink, exact filter
 and ring between events, the divider counting the modulator's ratios."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -13,50 +14,60 @@ SERIES_LIMIT = 1e-4
 
 class Plant:
     """Filter and ring in the filter's modal coordinates, stepped exactly under a constant
-    pump current. theta counts ring cycles."""
+    pump current. theta counts ring cycles.
+
+    The state is a tuple of three modal values, stepped in scalar arithmetic: numpy's call
+    overhead on three-element arrays made up most of a long run's time."""
 
     def __init__(self, loop):
         a, b = loop.filter.state_space()
         values, vectors = np.linalg.eig(a)
         if np.max(np.abs(values.imag)) > 1e-6 * np.max(np.abs(values)):
             raise ModelError("the filter's modes are not real")
-        self.values = values.real
-        self.vectors = vectors.real
-        self.inverse = np.linalg.inv(self.vectors)
-        self.beta = self.inverse @ b
-        self.vtune_row = self.vectors[2]
-        self.vctrl_row = self.vectors[0]
+        vectors = vectors.real
+        self.values = tuple(float(value) for value in values.real)
+        self.inverse = np.linalg.inv(vectors)
+        self.beta = tuple(float(value) for value in self.inverse @ b)
+        self.vtune_row = tuple(float(value) for value in vectors[2])
+        self.vctrl_row = tuple(float(value) for value in vectors[0])
         ring = loop.ring
         self.kvco = ring.kvco
         self.f_offset = ring.f_lock - ring.kvco * ring.v_lock
 
     def modal(self, x):
-        return self.inverse @ np.asarray(x, dtype=float)
+        return tuple(float(value) for value in self.inverse @ np.asarray(x, dtype=float))
 
     def _integrals(self, h):
-        z = self.values * h
-        small = np.abs(z) < SERIES_LIMIT
-        safe = np.where(small, 1.0, self.values)
-        first = np.where(small, h * (1 + z / 2 + z * z / 6), np.expm1(z) / safe)
-        second = np.where(small, h * h * (0.5 + z / 6 + z * z / 24), (np.expm1(z) - z) / safe ** 2)
-        return np.exp(z), first, second
+        """exp(lambda h) and the first and second integrals of exp(lambda t) over h, each mode."""
+        terms = []
+        for value in self.values:
+            z = value * h
+            if abs(z) < SERIES_LIMIT:
+                terms.append((math.exp(z), h * (1 + z / 2 + z * z / 6),
+                              h * h * (0.5 + z / 6 + z * z / 24)))
+            else:
+                growth = math.expm1(z)
+                terms.append((growth + 1, growth / value, (growth - z) / (value * value)))
+        return terms
 
     def advance(self, q, theta, current, h):
         """State and ring cycles after h seconds at a constant current."""
-        growth, first, second = self._integrals(h)
-        q_next = growth * q + self.beta * current * first
-        area = q * first + self.beta * current * second
-        theta_next = theta + self.f_offset * h + self.kvco * float(self.vtune_row @ area)
-        return q_next, theta_next
+        q_next = []
+        area = 0.0
+        for value, beta, row, (growth, first, second) in zip(q, self.beta, self.vtune_row,
+                                                             self._integrals(h)):
+            q_next.append(growth * value + beta * current * first)
+            area += row * (value * first + beta * current * second)
+        return tuple(q_next), theta + self.f_offset * h + self.kvco * area
 
     def frequency(self, q):
-        return self.f_offset + self.kvco * float(self.vtune_row @ q)
+        return self.f_offset + self.kvco * self.vtune(q)
 
     def vctrl(self, q):
-        return float(self.vctrl_row @ q)
+        return self.vctrl_row[0] * q[0] + self.vctrl_row[1] * q[1] + self.vctrl_row[2] * q[2]
 
     def vtune(self, q):
-        return float(self.vtune_row @ q)
+        return self.vtune_row[0] * q[0] + self.vtune_row[1] * q[1] + self.vtune_row[2] * q[2]
 
     def time_to(self, q, theta, current, target, limit):
         """Time within `limit` at which theta reaches target, or None. Newton on a rising
@@ -113,24 +124,26 @@ def simulate(loop, ratios, start_error, x0=None, theta_drift=0.0):
     time = min(0.0, ref_first)
     # ring cycles at the first divided edge are zero; before it the ring runs free
     theta = -(0.0 - time) * plant.frequency(q) if time < 0 else 0.0
-    targets = np.concatenate([[0.0], np.cumsum(ratios)])
+    targets = np.concatenate([[0.0], np.cumsum(ratios)]).tolist()
     next_fb = 0
     next_ref = 0
     up = dn = sink = False
-    reset_at = sink_end = np.inf
+    reset_at = sink_end = math.inf
 
     fb_times = np.full(count, np.nan)
     ref_times = ref_first + period * np.arange(count)
+    ref_list = ref_times.tolist()
+    sink_current, sink_width, leakage = pump.sink_current, pump.sink_width, pump.leakage
     theta_at_ref = np.full(count, np.nan)
     vtune_at_ref = np.full(count, np.nan)
 
     while next_ref < count or next_fb < count:
-        ref_at = ref_times[next_ref] if next_ref < count else np.inf
+        ref_at = ref_list[next_ref] if next_ref < count else math.inf
         stop = min(ref_at, reset_at, sink_end)
-        if not np.isfinite(stop):
+        if stop == math.inf:
             stop = time + period
         up_current, dn_current = pump.currents(plant.vctrl(q))
-        current = (up * up_current - dn * dn_current - sink * pump.sink_current + pump.leakage)
+        current = up * up_current - dn * dn_current - sink * sink_current + leakage
         span = stop - time
         fb_at = None
         if next_fb < count and span > 0:
@@ -143,31 +156,31 @@ def simulate(loop, ratios, start_error, x0=None, theta_drift=0.0):
             theta = targets[next_fb]
             fb_times[next_fb] = time
             next_fb += 1
-            if reset_at == np.inf:
+            if reset_at == math.inf:
                 dn = True
-            if up and dn and reset_at == np.inf:
+            if up and dn and reset_at == math.inf:
                 reset_at = time + pump.reset_pulse
             continue
         q, theta = plant.advance(q, theta, current, span)
         time = stop
         if time == reset_at:
             up = dn = False
-            reset_at = np.inf
+            reset_at = math.inf
         if time == sink_end:
             sink = False
-            sink_end = np.inf
+            sink_end = math.inf
         if next_ref < count and time == ref_at:
             theta_at_ref[next_ref] = theta
             vtune_at_ref[next_ref] = plant.vtune(q)
             next_ref += 1
-            if reset_at == np.inf:
+            if reset_at == math.inf:
                 up = True
-            if pump.sink_width > 0:
+            if sink_width > 0:
                 sink = True
-                sink_end = time + pump.sink_width
-            if up and dn and reset_at == np.inf:
+                sink_end = time + sink_width
+            if up and dn and reset_at == math.inf:
                 reset_at = time + pump.reset_pulse
-        if next_ref >= count and time > ref_times[-1] + 3 * period:
+        if next_ref >= count and time > ref_list[-1] + 3 * period:
             break
 
     if np.any(np.isnan(fb_times)):

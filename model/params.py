@@ -1,5 +1,6 @@
 """Loop parameters of one corner, as the model takes them from the block runs."""
 
+import bisect
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -78,8 +79,16 @@ class Pump:
         return cls(grid=(0.0, 1.0), up=(up, up), dn=(dn, dn), **kwargs)
 
     def currents(self, vctrl):
-        return (float(np.interp(vctrl, self.grid, self.up)),
-                float(np.interp(vctrl, self.grid, self.dn)))
+        """Up and down currents at vctrl, linear between grid points and held beyond the ends."""
+        grid = self.grid
+        if vctrl <= grid[0]:
+            return float(self.up[0]), float(self.dn[0])
+        if vctrl >= grid[-1]:
+            return float(self.up[-1]), float(self.dn[-1])
+        index = bisect.bisect_right(grid, vctrl) - 1
+        share = (vctrl - grid[index]) / (grid[index + 1] - grid[index])
+        return (float(self.up[index] + share * (self.up[index + 1] - self.up[index])),
+                float(self.dn[index] + share * (self.dn[index + 1] - self.dn[index])))
 
     def icp(self, vctrl):
         up, dn = self.currents(vctrl)
