@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -33,11 +34,14 @@ SEED_ICP_SPREAD = 0.6467
 DIVIDER_DELAY_S = 32e-12
 # The pump's leakage taken at its row's limit, 10 nA.
 LEAKAGE_A = 10e-9
-# The sink's pulse width sets only the reference spur's shape; its charge is measured.
+# The pump's offset sink as the spur runs take it: t_off and pulse width are set here, not
+# measured, until flam_cp carries the sink and the pump bench gives its figures.
+SINK_T_OFF_S = 0.8e-9
 SINK_WIDTH_S = 0.5e-9
 
+# small, large and prime moduli, and channels near an integer
 SPUR_CHANNELS = ((20, 1, 3), (16, 1000, 1001), (23, 999, 1000), (20, 4, 13), (17, 1, 7),
-                 (18, 1, 2 ** 20), (21, 262144, 524309))
+                 (18, 1, 2 ** 20), (21, 262144, 524309), (19, 1, 64))
 START_S = 2e-9
 
 
@@ -125,6 +129,63 @@ def header_temperature(text):
     return float(match.group(1))
 
 
+def offset_sink(pump, v_lock):
+    """The pump with its offset sink: a pulse of SINK_WIDTH_S after each reference edge whose
+    charge is SINK_T_OFF_S times the mean pump current at the lock point."""
+    return replace(pump, sink_current=SINK_T_OFF_S * pump.icp(v_lock) / SINK_WIDTH_S,
+                   sink_width=SINK_WIDTH_S)
+
+
+def print_floor(run, title):
+    """Print a run's floor at a few offsets and return its highest single-sideband density."""
+    offsets = np.array([1e5, 1e6, 4e6, 1e7, 4e7])
+    density = 10 * np.log10(spurs.floor_psd(run.spectrum, offsets) / 2)
+    dense = np.logspace(np.log10(spurs.F_LOW), np.log10(F_REF / 2), 400)
+    peak = float(np.max(10 * np.log10(spurs.floor_psd(run.spectrum, dense) / 2)))
+    print(f"{title} {run.name()}: " + ", ".join(f"{value:.1f} dBc/Hz at {offset / 1e6:g} MHz"
+                                                 for offset, value in zip(offsets, density))
+          + f", highest {peak:.1f} dBc/Hz; {np.sqrt(run.floor_variance()) * 1e3:.2f} mrad rms from 10 kHz "
+          f"to 125 MHz", flush=True)
+    return peak
+
+
+def report_spurs(runs):
+    """Print the worst channel's lines and floor and what lies below each record's reach, and
+    return the spur figures."""
+    worst_run, worst = spurs.worst_line(runs)
+    reference = max(runs, key=lambda run: run.reference)
+    floor_run = spurs.worst_floor(runs)
+    shown = worst_run or floor_run
+    print(f"spurs: {len(runs)} runs of {len(SPUR_CHANNELS)} channels at the worst seed's up/dn mismatch "
+          f"either way, offset sink with t_off {SINK_T_OFF_S * 1e9:.2f} ns and a {SINK_WIDTH_S * 1e9:.2f} ns "
+          f"pulse (set in the bench, not measured); a line holds within {spurs.HOLD_DB} dB from half "
+          f"the record to the whole and clears the floor by {spurs.CLEARANCE_DB:.0f} dB", flush=True)
+    lines = sorted(shown.spectrum.lines, key=lambda line: -line.level)
+    print(f"worst channel {shown.name()}, {shown.spectrum.cycles} cycles: "
+          + (", ".join(f"{line.level:.1f} dBc at {line.frequency / 1e6:.4f} MHz" for line in lines[:8])
+             if lines else "no line"), flush=True)
+    peak = print_floor(shown, "floor of")
+    if floor_run is not shown:
+        peak = max(peak, print_floor(floor_run, "most phase variance in the floor,"))
+    for run in runs:
+        below = spurs.unresolved(run)
+        if below and run.mismatch > 0:
+            print(f"{run.channel[0]} + {run.channel[1]}/{run.channel[2]}: harmonics "
+                  + ", ".join(f"{harmonic} at {offset / 1e3:.2f} kHz" for harmonic, offset in below)
+                  + f" of the fractional offset lie below the record's reach of {run.spectrum.reach / 1e3:.1f} kHz",
+                  flush=True)
+    print(f"reference line {reference.reference:.1f} dBc at {reference.name()}; with the scaled modulus "
+          f"the modulator's own lines sit f_ref/M' apart, finer than the records' bins, and are read as floor",
+          flush=True)
+    figures = {"ref_spur_dbc": reference.reference,
+               "spur_lines": sum(len(run.spectrum.lines) for run in runs),
+               "spur_floor_dbchz": peak}
+    if worst is not None:
+        figures["frac_spur_dbc"] = worst.level
+    figures["spur_dbc"] = max(reference.reference, worst.level if worst is not None else -np.inf)
+    return figures
+
+
 def main():
     header, netlist = fb.corner_files()
     params = fb.corner_params(header.read_text())
@@ -141,10 +202,7 @@ def main():
     rings = Rings(folder, header, cells, vdd)
     bands = measure_bands(rings, levels)
     curves, reset_pulse, lock_charge = measure_pumps(folder, header, cells, vdd)
-    sink_charge = max(0.0, -lock_charge)
-    pumps = [Pump(grid, up, dn, reset_pulse=reset_pulse, leakage=LEAKAGE_A,
-                  sink_current=sink_charge / SINK_WIDTH_S, sink_width=SINK_WIDTH_S if sink_charge else 0.0)
-             for grid, up, dn in curves]
+    pumps = [Pump(grid, up, dn, reset_pulse=reset_pulse, leakage=LEAKAGE_A) for grid, up, dn in curves]
     lf = filter_values(netlist_text, params)
     print(f"model at {corner}: {len(rings.points)} ring runs, bands {bands[0].number} to "
           f"{bands[-1].number}; PFD reset pulse {reset_pulse * 1e12:.1f} ps; net charge of a cycle "
@@ -165,27 +223,22 @@ def main():
     fb.figure("bw_nominal_max_mhz", nominal[1]["bandwidth"] / 1e6)
     fb.figure("pm_nominal_min_deg", nominal[2]["margin"])
 
-    # spurs at the worst seed's mismatch, either way round
-    fractional = []
-    reference = []
+    # spurs at the worst seed's mismatch, either way round, with the offset sink
+    runs = []
     for channel in SPUR_CHANNELS:
         target = (channel[0] + channel[1] / channel[2]) * F_REF
         for band, trim, v_lock, loop in channels.channel_loops(target, bands, levels[1], pumps, lf, 0.0,
                                                                DIVIDER_DELAY_S, (0,), (0,)):
             for sign in (1, -1):
-                seeded = Loop(loop.ratio, loop.ring, loop.pump.with_mismatch(sign * SEED_MISMATCH),
-                              lf, DIVIDER_DELAY_S)
-                level, offset = spurs.fractional_spur(seeded, channel)
-                fractional.append((level, offset, channel, sign))
-                reference.append((spurs.reference_spur(seeded), channel, sign))
-    worst = max(fractional)
-    print(f"largest fractional line {worst[0]:.1f} dBc at {worst[1] / 1e6:.3f} MHz, channel "
-          f"{worst[2][0]} + {worst[2][1]}/{worst[2][2]}, up/dn mismatch {worst[3] * SEED_MISMATCH * 100:+.2f} %; "
-          f"offset sink {'on, t_off ' + format(spurs.lock_error(seeded) * 1e12, '.0f') + ' ps' if sink_charge else 'absent or off in lock'}",
-          flush=True)
-    fb.figure("frac_spur_dbc", worst[0])
-    fb.figure("ref_spur_dbc", max(reference)[0])
-    fb.figure("spur_dbc", max(worst[0], max(reference)[0]))
+                pump = offset_sink(loop.pump.with_mismatch(sign * SEED_MISMATCH), v_lock)
+                seeded = Loop(loop.ratio, loop.ring, pump, lf, DIVIDER_DELAY_S)
+                spectrum, errors = spurs.fractional_spur(seeded, channel)
+                runs.append(spurs.ChannelRun(channel, sign * SEED_MISMATCH, spectrum,
+                                             spurs.reference_spur(seeded, errors)))
+    for name, value in report_spurs(runs).items():
+        fb.figure(name, value)
+    # the folded modulator noise of this channel goes into the jitter sum through spurs.floor_psd
+    spur_floor = spurs.worst_floor(runs)
 
     # Jitter, a partial estimate: the modulator's quantization noise and the filter's resistors
     # only. The ring's and the pump's device noise are not in, so it is printed under its own

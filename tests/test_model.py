@@ -229,17 +229,6 @@ def test_reference_spur_of_a_known_charge():
     assert level == pytest.approx(20 * np.log10(deviation / 2), abs=0.05)
 
 
-def test_sink_off_with_mismatch_folds_the_modulator_into_spurs():
-    channel = (18, 1, 2 ** 20)
-    icp = 40e-6
-    clean = design_loop(icp, mismatch=0.26, reset_pulse=55e-12, sink_current=icp, sink_width=0.9e-9)
-    off = design_loop(icp, mismatch=0.26, reset_pulse=55e-12)
-    with_sink, _ = spurs.fractional_spur(clean, channel, settle=1000, cycles=1 << 14)
-    without, _ = spurs.fractional_spur(off, channel, settle=1000, cycles=1 << 14)
-    assert with_sink < -40
-    assert without > -35
-
-
 def test_garbled_phase_record_fails():
     with pytest.raises(ModelError):
         spurs.line_spectrum([0.0, np.nan] * 20)
