@@ -223,3 +223,37 @@ def test_reference_line_over_cycles_equals_the_static_one_for_a_steady_error():
         spurs.reference_spur(loop, np.array([error, np.nan]))
     with pytest.raises(ModelError):
         spurs.reference_spur(loop, np.array([]))
+
+
+# ---------------------------------------------------------------- the model bench's spur part
+
+def bench_module():
+    import importlib.util
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("model_bench_for_spurs", ROOT / "benches" / "model_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_offset_sink_sets_t_off_at_every_trim():
+    model_bench = bench_module()
+    for icp in (32e-6, 60e-6):
+        pump = model_bench.offset_sink(Pump.flat(icp, reset_pulse=55e-12), 0.35)
+        assert pump.offset_time(0.35) == pytest.approx(model_bench.SINK_T_OFF_S, rel=1e-9)
+        assert pump.sink_width == model_bench.SINK_WIDTH_S
+
+
+def test_spur_figures_take_the_larger_of_line_and_reference(capsys):
+    model_bench = bench_module()
+    loud = synthetic_run((17, 1, 7), -44, 1e-5, 14, reference=-60.0)
+    quiet = synthetic_run((20, 1, 3), None, 1e-4, 13, reference=-52.0)
+    for runs in ([loud, quiet], [quiet, loud]):
+        figures = model_bench.report_spurs(runs)
+        assert figures["frac_spur_dbc"] == pytest.approx(-44, abs=0.5)
+        assert figures["ref_spur_dbc"] == -52.0
+        assert figures["spur_dbc"] == figures["frac_spur_dbc"]
+    figures = model_bench.report_spurs([quiet])
+    assert "frac_spur_dbc" not in figures
+    assert figures["spur_dbc"] == -52.0
+    assert "worst channel 17 + 1/7" in capsys.readouterr().out
