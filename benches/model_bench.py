@@ -224,6 +224,7 @@ def main():
     fb.figure("pm_nominal_min_deg", nominal[2]["margin"])
 
     # spurs at the worst seed's mismatch, either way round, with the offset sink
+    spur_start = resource.getrusage(resource.RUSAGE_SELF)
     runs = []
     for channel in SPUR_CHANNELS:
         target = (channel[0] + channel[1] / channel[2]) * F_REF
@@ -237,6 +238,9 @@ def main():
                                              spurs.reference_spur(seeded, errors)))
     for name, value in report_spurs(runs).items():
         fb.figure(name, value)
+    spur_end = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"spur runs: {spur_end.ru_utime + spur_end.ru_stime - spur_start.ru_utime - spur_start.ru_stime:.0f} "
+          f"CPU seconds", flush=True)
     # the folded modulator noise of this channel goes into the jitter sum through spurs.floor_psd
     spur_floor = spurs.worst_floor(runs)
 
