@@ -30,9 +30,10 @@ class Plant:
         self.beta = tuple(float(value) for value in self.inverse @ b)
         self.vtune_row = tuple(float(value) for value in vectors[2])
         self.vctrl_row = tuple(float(value) for value in vectors[0])
+        # plain floats: numpy scalars would make every step about twice as slow
         ring = loop.ring
-        self.kvco = ring.kvco
-        self.f_offset = ring.f_lock - ring.kvco * ring.v_lock
+        self.kvco = float(ring.kvco)
+        self.f_offset = float(ring.f_lock - ring.kvco * ring.v_lock)
 
     def modal(self, x):
         return tuple(float(value) for value in self.inverse @ np.asarray(x, dtype=float))
@@ -133,7 +134,9 @@ def simulate(loop, ratios, start_error, x0=None, theta_drift=0.0):
     fb_times = np.full(count, np.nan)
     ref_times = ref_first + period * np.arange(count)
     ref_list = ref_times.tolist()
-    sink_current, sink_width, leakage = pump.sink_current, pump.sink_width, pump.leakage
+    sink_current, sink_width, leakage = float(pump.sink_current), float(pump.sink_width), float(pump.leakage)
+    reset_pulse = float(pump.reset_pulse)
+    period = float(period)
     theta_at_ref = np.full(count, np.nan)
     vtune_at_ref = np.full(count, np.nan)
 
@@ -159,7 +162,7 @@ def simulate(loop, ratios, start_error, x0=None, theta_drift=0.0):
             if reset_at == math.inf:
                 dn = True
             if up and dn and reset_at == math.inf:
-                reset_at = time + pump.reset_pulse
+                reset_at = time + reset_pulse
             continue
         q, theta = plant.advance(q, theta, current, span)
         time = stop
@@ -179,7 +182,7 @@ def simulate(loop, ratios, start_error, x0=None, theta_drift=0.0):
                 sink = True
                 sink_end = time + sink_width
             if up and dn and reset_at == math.inf:
-                reset_at = time + pump.reset_pulse
+                reset_at = time + reset_pulse
         if next_ref >= count and time > ref_list[-1] + 3 * period:
             break
 

@@ -71,6 +71,9 @@ class Pump:
             raise ModelError("a pump current is zero, negative or not a number")
         if self.reset_pulse < 0 or self.sink_width < 0 or self.sink_current < 0:
             raise ModelError("reset pulse and sink must not be negative")
+        # plain floats for the event run's interpolation
+        object.__setattr__(self, "_table", tuple(tuple(float(value) for value in values)
+                                                 for values in (grid, up, dn)))
 
     @classmethod
     def flat(cls, icp, mismatch=0.0, **kwargs):
@@ -80,15 +83,15 @@ class Pump:
 
     def currents(self, vctrl):
         """Up and down currents at vctrl, linear between grid points and held beyond the ends."""
-        grid = self.grid
+        grid, up, dn = self._table
         if vctrl <= grid[0]:
-            return float(self.up[0]), float(self.dn[0])
+            return up[0], dn[0]
         if vctrl >= grid[-1]:
-            return float(self.up[-1]), float(self.dn[-1])
+            return up[-1], dn[-1]
         index = bisect.bisect_right(grid, vctrl) - 1
         share = (vctrl - grid[index]) / (grid[index + 1] - grid[index])
-        return (float(self.up[index] + share * (self.up[index + 1] - self.up[index])),
-                float(self.dn[index] + share * (self.dn[index + 1] - self.dn[index])))
+        return (up[index] + share * (up[index + 1] - up[index]),
+                dn[index] + share * (dn[index + 1] - dn[index]))
 
     def icp(self, vctrl):
         up, dn = self.currents(vctrl)
