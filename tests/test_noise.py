@@ -213,25 +213,16 @@ VCO = (ROOT / "blocks" / "flam_vco.sp").read_text()
 def test_fixed_current_network_of_the_ring():
     members = device_noise.fixed_current_network(VCO)
     assert {"nfix_top", "nfix_bot", "rfix", "nin_top", "nin_bot", "rin"} <= members
+    # the filter on the fixed current's mirror gate, its bypass and its driver belong to it
+    assert {"rfilt", "cfilt", "nbyp_n", "nbyp_p", "ndrv_top"} <= members
     assert not members & {"nns_bot", "nns_top", "rns", "nps_top", "ntc_bot", "ns1_n1", "noff_n"}
-
-
-def test_a_filter_on_the_fixed_current_joins_its_network():
-    filtered = VCO.replace(".subckt flam_vco vdd vss en vtune", ".subckt flam_vco vdd vss en close vtune")
-    filtered = filtered.replace("Nfix_top fix_mid iu_ring", "Nfix_top fix_mid fix_gate")
-    filtered = filtered.replace("Nfix_bot nsum iu_ring", "Nfix_bot nsum fix_gate")
-    filtered = filtered.replace("* fixed current into the summing diode\n",
-                                "* fixed current into the summing diode\nRfilter iu_ring fix_gate {300k*rscale}\n"
-                                "Cfilter fix_gate vdd {20p*cscale}\nNbypass fix_gate close iu_ring vss nmos_rvt nfin=1\n")
-    members = device_noise.fixed_current_network(filtered)
-    assert {"rfilter", "cfilter", "nbypass", "nfix_top"} <= members
-    assert "nns_bot" not in members
-    line = device_noise.instance("Xring", "flam_vco", filtered, device_noise.LOCKED_PORTS)
+    line = device_noise.instance("Xring", "flam_vco", VCO, device_noise.LOCKED_PORTS)
     assert line.split()[1:6] == ["vdd", "0", "en", "vdd", "vtune"]
 
 
 def test_an_unknown_port_fails():
-    odd = VCO.replace(".subckt flam_vco vdd vss en vtune", ".subckt flam_vco vdd vss en trim vtune")
+    odd = VCO.replace(".subckt flam_vco vdd vss en close vtune", ".subckt flam_vco vdd vss en trim vtune")
+    assert odd != VCO
     with pytest.raises(fb.BenchError):
         device_noise.instance("Xring", "flam_vco", odd, device_noise.LOCKED_PORTS)
 
