@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""PFD least pulse, pump currents, up/dn mismatch and leakage; `mismatch` runs fixed seeds."""
+"""PFD least pulse, pump currents, up/dn mismatch, leakage and the offset sink; `mismatch` runs
+fixed seeds."""
 
 import re
 import sys
 from functools import partial
+from pathlib import Path
 
 import numpy as np
 
@@ -38,6 +40,21 @@ REF_SOURCE_OHM = 200
 FIRST_EDGE_S = 2e-9
 CYCLES = 10
 SETTLE_CYCLES = 4
+
+# Offset sink: the PFD's own pulse from ref with its reset cells off and fb held low, so the
+# current into vctrl is the sink's alone. The trim steps 0 to 7 in one run, a little before a
+# reference edge, and each trim's last two cycles are read.
+SINK_LEVELS_V = (0.2, 0.49)
+SINK_LEAD_CYCLES = 2
+SINK_CYCLES_PER_TRIM = 3
+SINK_READ_CYCLES = 2
+TRIM_CHANGE_BEFORE_S = 0.8e-9
+TRIM_EDGE_S = 20e-12
+SINK_STEPS = ("5p", "2p", "1p")
+
+# The seeds' ramps take 0.25 us: at tt the mid-trim currents and mismatch differ from the 1 us
+# ramp's by under 0.05 %.
+MISMATCH_RAMP = (50e-9, 300e-9)
 
 # The OSDI devices stall the step at some switch edges on one step sequence and not on a
 # neighbouring one. At the cold corners the idle switches' source nodes sit between two
@@ -88,10 +105,10 @@ def with_offsets(netlist, draw):
     return "\n".join(out[:-1]) + "\n", offsets
 
 
-def ramp_currents(time, vctrl, current, sign=1.0):
+def ramp_currents(time, vctrl, current, sign=1.0, start=RAMP_START_S):
     """Current on GRID_V from a vctrl ramp, taken from the ramp's start onward."""
     time = np.asarray(time, dtype=float)
-    keep = time >= RAMP_START_S
+    keep = time >= start
     level = np.asarray(vctrl, dtype=float)[keep]
     value = sign * np.asarray(current, dtype=float)[keep]
     if len(level) < 2 or np.any(np.diff(level) < 0):
@@ -180,10 +197,10 @@ def bias_lines(cells):
     return "Riu iu 0 {82.5k*rscale}\n"
 
 
-def dc_deck(header, netlist, cells, trim, vdd, step, options):
+def dc_deck(header, netlist, cells, trim, vdd, step, options, timing=(RAMP_START_S, RAMP_STOP_S)):
     """Up then dn held on, vctrl ramped by a source, each run from its own operating point."""
-    ramp = (f"PWL(0 {RAMP_LOW_V} {RAMP_START_S:.4e} {RAMP_LOW_V} "
-            f"{RAMP_STOP_S:.4e} {RAMP_HIGH_V})")
+    start, stop = timing
+    ramp = f"PWL(0 {RAMP_LOW_V} {start:.4e} {RAMP_LOW_V} {stop:.4e} {RAMP_HIGH_V})"
     return f"""* pump currents against vctrl, trim {trim}
 .include {header}
 .include {netlist}
@@ -195,17 +212,20 @@ Vupb upb 0 0
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
 Vhold vctrl 0 {ramp}
-Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vclose close 0 0
+Vsink sink 0 0
+Vsinkb sinkb 0 {{vdd}}
+Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
 .options method=trap {options}
 .control
-tran 5n {RAMP_STOP_S:.4e} 0 {step}
+tran 5n {stop:.4e} 0 {step}
 wrdata pump_up.txt v(vctrl) i(vhold)
 alter Vup dc=0
 alter Vupb dc={vdd}
 alter Vdn dc={vdd}
 alter Vdnb dc=0
-tran 5n {RAMP_STOP_S:.4e} 0 {step}
+tran 5n {stop:.4e} 0 {step}
 wrdata pump_dn.txt v(vctrl) i(vhold)
 echo {fb.DONE_MARK}
 .endc
@@ -228,7 +248,10 @@ Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
 Vhold vctrl 0 {level}
-Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vclose close 0 0
+Vsink sink 0 0
+Vsinkb sinkb 0 {{vdd}}
+Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
 .options method=trap {options}
 .control
@@ -242,7 +265,7 @@ echo {fb.DONE_MARK}
 
 def pulse_deck(header, netlist, cells, vdd, step, options):
     """Reference and feedback edges together, each through the pad's source resistance; the
-    pump at mid trim loads the PFD, and vctrl is held."""
+    pump at mid trim loads the PFD, vctrl is held, and close is low so the sink stays off."""
     stop = FIRST_EDGE_S + CYCLES * PERIOD_S
     high = PERIOD_S / 2 - REF_EDGE_S
     clock = f"PULSE(0 {{vdd}} {FIRST_EDGE_S:.4e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} {high:.4e} {PERIOD_S:.4e})"
@@ -256,8 +279,9 @@ Ven en 0 {{vdd}}
 Vfb fb_source 0 {clock}
 Rref ref_source ref {REF_SOURCE_OHM}
 Rfb fb_source fb {REF_SOURCE_OHM}
-Xpfd vdd 0 en ref fb up upb dn dnb flam_pfd
-Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Xpfd vdd 0 en ref fb up upb dn dnb sink sinkb flam_pfd
+Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vclose close 0 0
 Vhold vctrl 0 {ICP_AT_V}
 Cw_iu iu 0 {{cwire}}
 Cw_ref ref 0 {{cwire}}
@@ -266,6 +290,8 @@ Cw_up up 0 {{cwire}}
 Cw_upb upb 0 {{cwire}}
 Cw_dn dn 0 {{cwire}}
 Cw_dnb dnb 0 {{cwire}}
+Cw_sink sink 0 {{cwire}}
+Cw_sinkb sinkb 0 {{cwire}}
 * the cells start idle: with both clocks low their outputs hold either state
 .ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.arm_ref)={vdd} v(xpfd.arm_fb)={vdd}
 .options method=trap {options}
@@ -276,6 +302,126 @@ echo {fb.DONE_MARK}
 .endc
 .end
 """
+
+
+def sink_edges(trims):
+    """Reference edge times of the sink run, and the cycles read for each trim in turn."""
+    count = SINK_LEAD_CYCLES + SINK_CYCLES_PER_TRIM * len(trims)
+    edges = FIRST_EDGE_S + PERIOD_S * np.arange(count)
+    read = []
+    for index in range(len(trims)):
+        last = SINK_LEAD_CYCLES + SINK_CYCLES_PER_TRIM * (index + 1)
+        read.append(list(range(last - SINK_READ_CYCLES, last)))
+    return edges, read
+
+
+def trim_waves(trims, vdd):
+    """PWL trim bits that hold each trim for its cycles, changing just before a reference edge."""
+    edges, _ = sink_edges(trims)
+    sources = []
+    for bit in range(3):
+        level = [vdd * ((trim >> bit) & 1) for trim in trims]
+        points = [(0.0, level[0])]
+        for index in range(1, len(trims)):
+            if level[index] != level[index - 1]:
+                moment = edges[SINK_LEAD_CYCLES + SINK_CYCLES_PER_TRIM * index] - TRIM_CHANGE_BEFORE_S
+                points += [(moment, level[index - 1]), (moment + TRIM_EDGE_S, level[index])]
+        text = " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
+        sources.append(f"Vt{bit} t{bit} 0 PWL({text})\n")
+    return "".join(sources)
+
+
+def sink_deck(header, netlist, cells, level, trims, vdd, step, options):
+    """The sink's pulses alone: the PFD's reset cells are off and fb is held low, close is high,
+    and vctrl is held at `level`; the trim steps through `trims`."""
+    edges, _ = sink_edges(trims)
+    stop = edges[-1] + PERIOD_S
+    high = PERIOD_S / 2 - REF_EDGE_S
+    clock = f"PULSE(0 {{vdd}} {FIRST_EDGE_S:.4e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} {high:.4e} {PERIOD_S:.4e})"
+    return f"""* offset sink's charge at {level} V, trims {' '.join(map(str, trims))}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 {{vdd}}
+Ven en 0 {{vdd}}
+Ven_pfd en_pfd 0 0
+Vclose close 0 {{vdd}}
+{bias_lines(cells)}{trim_waves(trims, vdd)}Vref ref_source 0 {clock}
+Rref ref_source ref {REF_SOURCE_OHM}
+Rfb fb 0 {REF_SOURCE_OHM}
+Xpfd vdd 0 en_pfd ref fb up upb dn dnb sink sinkb flam_pfd
+Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vhold vctrl 0 {level}
+Cw_iu iu 0 {{cwire}}
+Cw_ref ref 0 {{cwire}}
+Cw_fb fb 0 {{cwire}}
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+Cw_sink sink 0 {{cwire}}
+Cw_sinkb sinkb 0 {{cwire}}
+.ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.arm_ref)=0 v(xpfd.arm_fb)=0
+.options method=trap {options}
+.control
+tran 10p {stop:.4e} 0 {step}
+wrdata pump_sink.txt v(sink) i(vhold)
+echo {fb.DONE_MARK}
+.endc
+.end
+"""
+
+
+def sink_charges(folder, header, netlist, cells, level, trims, vdd, name):
+    """Charge the sink takes from vctrl in one cycle (positive), and its pulse width, by trim."""
+    deck = partial(sink_deck, header, netlist, cells, level, tuple(trims), vdd)
+    run_steps(folder, name, deck, SINK_STEPS, ("pump_sink.txt",))
+    time, (sink, current) = fb.read_wrdata(folder / "pump_sink.txt", 2)
+    return sink_readings(time, sink, current, trims, vdd)
+
+
+def sink_readings(time, sink, current, trims, vdd):
+    edges, read = sink_edges(trims)
+    charges = []
+    widths = []
+    for cycles in read:
+        start = edges[cycles[0]] - PERIOD_S / 4
+        charge = cycle_charges(time, current, start, PERIOD_S, len(cycles))
+        charges.append(-float(np.mean(charge)))
+        width = pulse_widths(time, sink, vdd / 2, start)[:len(cycles)]
+        if len(width) < len(cycles):
+            raise fb.BenchError("the sink gave fewer pulses than the cycles read")
+        widths.append(float(np.mean(width)))
+    charges = np.array(charges)
+    if np.any(charges <= 0):
+        raise fb.BenchError("the sink takes no charge from vctrl in some trim")
+    return charges, np.array(widths)
+
+
+def t_off(charges, up_currents):
+    """Lead of the reference in lock, the sink's charge over the up current, by trim."""
+    charges = np.asarray(charges, dtype=float)
+    up_currents = np.asarray(up_currents, dtype=float)
+    if np.any(up_currents <= 0) or np.any(charges <= 0):
+        raise fb.BenchError("a sink charge or up current is zero or of the wrong sign")
+    return charges / up_currents
+
+
+def up_at(up, level):
+    """Up current at `level` from a curve on GRID_V."""
+    if not GRID_V[0] - 1e-9 <= level <= GRID_V[-1] + 1e-9:
+        raise fb.BenchError(f"{level} V lies outside the measured grid")
+    return float(np.interp(level, GRID_V, up))
+
+
+def measure_sink(folder, header, netlist, vdd, level=ICP_AT_V, trims=NOMINAL_TRIMS):
+    """Sink charge per cycle (C), pulse width (s) and mean current in the pulse (A) for each
+    trim at one vctrl level, for the model's t_off."""
+    cells = cells_in(Path(netlist).read_text())
+    charges, widths = sink_charges(folder, header, netlist, cells, level, list(trims), vdd,
+                                   f"pump_sink_{level}")
+    return {trim: (float(charge), float(width), float(charge / width))
+            for trim, charge, width in zip(trims, charges, widths)}
 
 
 def run_steps(folder, name, deck, steps, outputs):
@@ -295,13 +441,13 @@ def run_steps(folder, name, deck, steps, outputs):
         print(f"note: {name} ran at a {step} step limit{label} after {attempt} stalled runs")
 
 
-def dc_currents(folder, header, netlist, cells, trim, vdd, name):
-    deck = partial(dc_deck, header, netlist, cells, trim, vdd)
+def dc_currents(folder, header, netlist, cells, trim, vdd, name, timing=(RAMP_START_S, RAMP_STOP_S)):
+    deck = partial(dc_deck, header, netlist, cells, trim, vdd, timing=timing)
     run_steps(folder, name, deck, DC_STEPS, ("pump_up.txt", "pump_dn.txt"))
     time, (vctrl, current) = fb.read_wrdata(folder / "pump_up.txt", 2)
-    up = ramp_currents(time, vctrl, current, 1.0)
+    up = ramp_currents(time, vctrl, current, 1.0, timing[0])
     time, (vctrl, current) = fb.read_wrdata(folder / "pump_dn.txt", 2)
-    dn = ramp_currents(time, vctrl, current, -1.0)
+    dn = ramp_currents(time, vctrl, current, -1.0, timing[0])
     return up, dn
 
 
@@ -342,8 +488,10 @@ def nominal(folder, header, netlist, cells, vdd):
     edge = at_level(EDGE_V)
     worst_band = []
     worst_edge = []
+    up_curves = []
     for trim in NOMINAL_TRIMS:
         up, dn = dc_currents(folder, header, netlist, cells, trim, vdd, f"pump_dc_t{trim}")
+        up_curves.append(up)
         split = mismatch_pct(up, dn)
         worst_band.append(worst(split[band]))
         worst_edge.append(split[edge])
@@ -360,6 +508,21 @@ def nominal(folder, header, netlist, cells, vdd):
     fb.figure("mismatch_max_pct", abs(worst(worst_band)))
     fb.figure("mismatch_0v5_pct", abs(worst(worst_edge)))
 
+    leads = []
+    charges = []
+    widths = []
+    for level in SINK_LEVELS_V:
+        charge, width = sink_charges(folder, header, netlist, cells, level, list(NOMINAL_TRIMS),
+                                     vdd, f"pump_sink_{level}")
+        leads += list(t_off(charge, [up_at(up, level) for up in up_curves]))
+        charges += list(charge)
+        widths += list(width)
+    fb.figure("sink_charge_min_fc", 1e15 * min(charges))
+    fb.figure("sink_charge_max_fc", 1e15 * max(charges))
+    fb.figure("sink_width_ps", 1e12 * float(np.mean(widths)))
+    fb.figure("t_off_min_ns", 1e9 * min(leads))
+    fb.figure("t_off_max_ns", 1e9 * max(leads))
+
     leaks = leakage(folder, header, netlist, cells)
     half = len(LEAK_LEVELS_V)
     fb.figure("leak_idle_na", 1e9 * abs(worst(leaks[:half])))
@@ -368,17 +531,18 @@ def nominal(folder, header, netlist, cells, vdd):
 
 
 def mismatch(folder, header, netlist_text, cells, vdd):
-    """Worst up/dn mismatch of each seed over the band and the trims, and the mid-trim current
-    against the run without offsets."""
+    """Worst up/dn mismatch of each seed over the band and the trims, the mid-trim current
+    against the run without offsets, and t_off over the trims and both levels."""
     band = in_band()
     mid = at_level(ICP_AT_V)
     clean = folder / "pump_cells.sp"
     clean.write_text(netlist_text)
-    up, dn = dc_currents(folder, header, clean, cells, MID_TRIM, vdd, "pump_dc_clean")
+    up, dn = dc_currents(folder, header, clean, cells, MID_TRIM, vdd, "pump_dc_clean", MISMATCH_RAMP)
     reference = (up[mid] + dn[mid]) / 2
     drawn = []
     worst_split = []
     current_error = []
+    leads = []
     for seed in SEEDS:
         generator = np.random.default_rng(seed)
         text, offsets = with_offsets(netlist_text, lambda: float(generator.normal(0.0, SIGMA_V)))
@@ -386,16 +550,24 @@ def mismatch(folder, header, netlist_text, cells, vdd):
         sample = folder / f"pump_cells_{seed}.sp"
         sample.write_text(text)
         splits = []
+        up_curves = []
         for trim in MISMATCH_TRIMS:
             up, dn = dc_currents(folder, header, sample, cells, trim, vdd,
-                                  f"pump_dc_s{seed}_t{trim}")
+                                  f"pump_dc_s{seed}_t{trim}", MISMATCH_RAMP)
             splits.append(worst(mismatch_pct(up, dn)[band]))
+            up_curves.append(up)
             if trim == MID_TRIM:
                 current_error.append((up[mid] + dn[mid]) / (2 * reference) - 1)
         worst_split.append(worst(splits))
+        for level in SINK_LEVELS_V:
+            charges, _ = sink_charges(folder, header, sample, cells, level, list(MISMATCH_TRIMS),
+                                      vdd, f"pump_sink_s{seed}_{level}")
+            leads += list(t_off(charges, [up_at(up, level) for up in up_curves]))
     fb.figure("mismatch_worst_pct", abs(worst(worst_split)))
     fb.figure("mismatch_rms_pct", float(np.sqrt(np.mean(np.square(worst_split)))))
     fb.figure("icp_spread_pct", 100 * abs(worst(current_error)))
+    fb.figure("t_off_min_ns", 1e9 * min(leads))
+    fb.figure("t_off_max_ns", 1e9 * max(leads))
     fb.figure("mismatch_samples", len(worst_split))
     fb.figure("vt_sigma_mv", 1e3 * float(np.std(drawn)))
 

@@ -4,8 +4,8 @@
 
 Xbias vdd vss en iu_cp iu_ring vlo vmid vhi vwl vwh flam_bias
 * the pump starts with the bias; the sequencer enables the phase detector as it closes the loop
-Xpfd vdd vss en_pfd ref clkdiv up upb dn dnb flam_pfd
-Xcp vdd vss en up upb dn dnb iu_cp t0 t1 t2 vctrl flam_cp
+Xpfd vdd vss en_pfd ref clkdiv up upb dn dnb sink sinkb flam_pfd
+Xcp vdd vss en en_pfd sink sinkb up upb dn dnb iu_cp t0 t1 t2 vctrl flam_cp
 Xlf vdd vss vctrl vtune cal_lo cal_mid cal_hi vlo vmid vhi flam_lf
 Xvco vdd vss en vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3 flam_vco
 
@@ -18,6 +18,8 @@ Xdiv vdd vss div_clk d0 d1 d2 d3 d4 clkdiv flam_div
 
 * vwl and vwh wait for the window comparators
 Cw_iu_cp iu_cp vss {cwire}
+Cw_sink sink vss {cwire}
+Cw_sinkb sinkb vss {cwire}
 Cw_iu_ring iu_ring vss {cwire}
 Cw_vlo vlo vss {cwire}
 Cw_vmid vmid vss {cwire}

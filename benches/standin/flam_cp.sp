@@ -1,5 +1,5 @@
 * Flam charge pump stand-in: switched currents fitted to the pump's measured unit currents
-.subckt flam_cp vdd vss en up upb dn dnb iu t0 t1 t2 vctrl
+.subckt flam_cp vdd vss en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl
 * diode-like load for the bias's sink current
 Riu vdd iu 87.5k
 Btrim trim vss V = 8 + (v(t0) > {vdd/2}) + 2*(v(t1) > {vdd/2}) + 4*(v(t2) > {vdd/2})

@@ -1,5 +1,5 @@
 * Flam PFD stand-in: two XSPICE flip-flops, reset through a 50 ps AND
-.subckt flam_pfd vdd vss en ref fb up upb dn dnb
+.subckt flam_pfd vdd vss en ref fb up upb dn dnb sink sinkb
 ain [ref fb en] [ref_d fb_d en_d] pfd_in
 aone one pfd_one
 aup one ref_d null clear up_d upb_d pfd_flop
