@@ -45,9 +45,8 @@ SETTLE_CYCLES = 4
 # current into vctrl is the sink's alone. The trim steps 0 to 7 in one run, a little before a
 # reference edge, and each trim's last two cycles are read.
 SINK_LEVELS_V = (0.2, 0.49)
-SINK_LEAD_CYCLES = 2
-SINK_CYCLES_PER_TRIM = 3
-SINK_READ_CYCLES = 2
+# cycles before the first trim, cycles of each trim, and how many of its last ones are read
+SINK_PLAN = (2, 3, 2)
 TRIM_CHANGE_BEFORE_S = 0.8e-9
 TRIM_EDGE_S = 20e-12
 SINK_STEPS = ("5p", "2p", "1p")
@@ -304,37 +303,40 @@ echo {fb.DONE_MARK}
 """
 
 
-def sink_edges(trims):
+def sink_edges(trims, plan=SINK_PLAN):
     """Reference edge times of the sink run, and the cycles read for each trim in turn."""
-    count = SINK_LEAD_CYCLES + SINK_CYCLES_PER_TRIM * len(trims)
-    edges = FIRST_EDGE_S + PERIOD_S * np.arange(count)
+    lead, per_trim, count = plan
+    if not 0 < count <= per_trim:
+        raise fb.BenchError(f"the sink run cannot read {count} of {per_trim} cycles")
+    edges = FIRST_EDGE_S + PERIOD_S * np.arange(lead + per_trim * len(trims))
     read = []
     for index in range(len(trims)):
-        last = SINK_LEAD_CYCLES + SINK_CYCLES_PER_TRIM * (index + 1)
-        read.append(list(range(last - SINK_READ_CYCLES, last)))
+        last = lead + per_trim * (index + 1)
+        read.append(list(range(last - count, last)))
     return edges, read
 
 
-def trim_waves(trims, vdd):
+def trim_waves(trims, vdd, plan=SINK_PLAN):
     """PWL trim bits that hold each trim for its cycles, changing just before a reference edge."""
-    edges, _ = sink_edges(trims)
+    edges, _ = sink_edges(trims, plan)
+    lead, per_trim, _ = plan
     sources = []
     for bit in range(3):
         level = [vdd * ((trim >> bit) & 1) for trim in trims]
         points = [(0.0, level[0])]
         for index in range(1, len(trims)):
             if level[index] != level[index - 1]:
-                moment = edges[SINK_LEAD_CYCLES + SINK_CYCLES_PER_TRIM * index] - TRIM_CHANGE_BEFORE_S
+                moment = edges[lead + per_trim * index] - TRIM_CHANGE_BEFORE_S
                 points += [(moment, level[index - 1]), (moment + TRIM_EDGE_S, level[index])]
         text = " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
         sources.append(f"Vt{bit} t{bit} 0 PWL({text})\n")
     return "".join(sources)
 
 
-def sink_deck(header, netlist, cells, level, trims, vdd, step, options):
+def sink_deck(header, netlist, cells, level, trims, vdd, plan, step, options):
     """The sink's pulses alone: the PFD's reset cells are off and fb is held low, close is high,
     and vctrl is held at `level`; the trim steps through `trims`."""
-    edges, _ = sink_edges(trims)
+    edges, _ = sink_edges(trims, plan)
     stop = edges[-1] + PERIOD_S
     high = PERIOD_S / 2 - REF_EDGE_S
     clock = f"PULSE(0 {{vdd}} {FIRST_EDGE_S:.4e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} {high:.4e} {PERIOD_S:.4e})"
@@ -346,7 +348,7 @@ Ven_bias en_bias 0 {{vdd}}
 Ven en 0 {{vdd}}
 Ven_pfd en_pfd 0 0
 Vclose close 0 {{vdd}}
-{bias_lines(cells)}{trim_waves(trims, vdd)}Vref ref_source 0 {clock}
+{bias_lines(cells)}{trim_waves(trims, vdd, plan)}Vref ref_source 0 {clock}
 Rref ref_source ref {REF_SOURCE_OHM}
 Rfb fb 0 {REF_SOURCE_OHM}
 Xpfd vdd 0 en_pfd ref fb up upb dn dnb sink sinkb flam_pfd
@@ -372,16 +374,16 @@ echo {fb.DONE_MARK}
 """
 
 
-def sink_charges(folder, header, netlist, cells, level, trims, vdd, name):
+def sink_charges(folder, header, netlist, cells, level, trims, vdd, name, plan=SINK_PLAN):
     """Charge the sink takes from vctrl in one cycle (positive), and its pulse width, by trim."""
-    deck = partial(sink_deck, header, netlist, cells, level, tuple(trims), vdd)
+    deck = partial(sink_deck, header, netlist, cells, level, tuple(trims), vdd, plan)
     run_steps(folder, name, deck, SINK_STEPS, ("pump_sink.txt",))
     time, (sink, current) = fb.read_wrdata(folder / "pump_sink.txt", 2)
-    return sink_readings(time, sink, current, trims, vdd)
+    return sink_readings(time, sink, current, trims, vdd, plan)
 
 
-def sink_readings(time, sink, current, trims, vdd):
-    edges, read = sink_edges(trims)
+def sink_readings(time, sink, current, trims, vdd, plan=SINK_PLAN):
+    edges, read = sink_edges(trims, plan)
     charges = []
     widths = []
     for cycles in read:

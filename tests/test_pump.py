@@ -232,3 +232,99 @@ def test_script_fails_without_a_corner_or_without_its_cells(tmp_path):
     result = subprocess.run(script + ["sideways"], cwd=ROOT, env=env, capture_output=True,
                             text=True)
     assert result.returncode != 0
+
+
+# offset sink
+
+def sink_run(trims, currents, widths, step=1e-12, edge=10e-12):
+    """The sink run's waveforms: one pulse a cycle, its current and width set by the trim."""
+    edges, _ = pump.sink_edges(trims)
+    time = np.arange(0, edges[-1] + pump.PERIOD_S, step)
+    sink = np.zeros_like(time)
+    current = np.zeros_like(time)
+    lead, per_trim, _ = pump.SINK_PLAN
+    for index, trim in enumerate(trims):
+        first = lead + per_trim * index
+        cycles = range(0 if index == 0 else first, first + per_trim)
+        for cycle in cycles:
+            rise = edges[cycle] + 50e-12
+            up = np.clip((time - (rise - edge / 2)) / edge, 0, 1)
+            down = np.clip((time - (rise + widths[index] - edge / 2)) / edge, 0, 1)
+            shape = up - down
+            sink = np.maximum(sink, VDD * shape)
+            current -= currents[index] * shape
+    return time, sink, current
+
+
+def test_sink_edges_read_the_last_cycles_of_each_trim():
+    edges, read = pump.sink_edges([0, 4, 7], (2, 3, 2))
+    assert len(edges) == 11
+    assert edges[0] == pytest.approx(pump.FIRST_EDGE_S)
+    assert np.diff(edges) == pytest.approx([pump.PERIOD_S] * 10)
+    assert read == [[3, 4], [6, 7], [9, 10]]
+    _, read = pump.sink_edges([0, 7], (1, 2, 1))
+    assert read == [[2], [4]]
+    with pytest.raises(fb.BenchError):
+        pump.sink_edges([0, 7], (1, 2, 3))
+    with pytest.raises(fb.BenchError):
+        pump.sink_edges([0, 7], (1, 2, 0))
+
+
+def test_trim_waves_step_each_bit_before_its_trims_first_edge():
+    text = pump.trim_waves([0, 4, 7], VDD)
+    lines = text.splitlines()
+    assert [line.split()[0] for line in lines] == ["Vt0", "Vt1", "Vt2"]
+    edges, _ = pump.sink_edges([0, 4, 7])
+    lead, per_trim, _ = pump.SINK_PLAN
+    second = edges[lead + per_trim] - pump.TRIM_CHANGE_BEFORE_S
+    third = edges[lead + 2 * per_trim] - pump.TRIM_CHANGE_BEFORE_S
+
+    def level(line, moment):
+        values = [float(v) for v in line[line.index("(") + 1:line.index(")")].split()]
+        return np.interp(moment, values[0::2], values[1::2])
+
+    # bit 2 rises for trim 4, bits 0 and 1 for trim 7; never the other way round
+    assert level(lines[2], second - 1e-12) == 0 and level(lines[2], second + 1e-10) == VDD
+    assert level(lines[0], second + 1e-10) == 0 and level(lines[0], third + 1e-10) == VDD
+    assert level(lines[1], third - 1e-12) == 0 and level(lines[1], third + 1e-10) == VDD
+    assert level(lines[2], third + 1e-10) == VDD
+
+
+def test_sink_readings_known_charge_and_width_by_trim():
+    trims = [0, 7]
+    time, sink, current = sink_run(trims, [30e-6, 56e-6], [0.8e-9, 0.7e-9])
+    charges, widths = pump.sink_readings(time, sink, current, trims, VDD)
+    assert charges == pytest.approx([24e-15, 39.2e-15], rel=2e-3)
+    assert widths == pytest.approx([0.8e-9, 0.7e-9], abs=1e-12)
+    # trims in the other order keep their own readings
+    time, sink, current = sink_run(trims, [56e-6, 30e-6], [0.7e-9, 0.8e-9])
+    charges, widths = pump.sink_readings(time, sink, current, trims, VDD)
+    assert charges == pytest.approx([39.2e-15, 24e-15], rel=2e-3)
+
+
+def test_sink_readings_refuse_a_sink_that_sources_or_stops():
+    trims = [0, 7]
+    time, sink, current = sink_run(trims, [30e-6, 56e-6], [0.8e-9, 0.8e-9])
+    with pytest.raises(fb.BenchError):
+        pump.sink_readings(time, sink, -current, trims, VDD)
+    edges, _ = pump.sink_edges(trims)
+    quiet = time > edges[-1] - 0.1e-9
+    with pytest.raises(fb.BenchError):
+        pump.sink_readings(time, np.where(quiet, 0, sink), current, trims, VDD)
+
+
+def test_t_off_known_answer_and_refusals():
+    assert pump.t_off([24e-15, 48e-15], [30e-6, 60e-6]) == pytest.approx([0.8e-9, 0.8e-9])
+    assert pump.t_off([24e-15], [60e-6]) == pytest.approx([0.4e-9])
+    with pytest.raises(fb.BenchError):
+        pump.t_off([24e-15], [0.0])
+    with pytest.raises(fb.BenchError):
+        pump.t_off([-24e-15], [30e-6])
+
+
+def test_up_at_interpolates_and_refuses_levels_off_the_grid():
+    up = 30e-6 + 10e-6 * pump.GRID_V
+    assert pump.up_at(up, 0.49) == pytest.approx(30e-6 + 4.9e-6)
+    assert pump.up_at(up, 0.2) == pytest.approx(32e-6)
+    with pytest.raises(fb.BenchError):
+        pump.up_at(up, 0.6)
