@@ -17,7 +17,8 @@ MISMATCH_TRIMS = (0, 4, 7)
 NOMINAL_TRIMS = range(8)
 MID_TRIM = 4
 
-# vctrl is ramped 0.4 V in 1 us: the output's few fF then carry under 10 pA
+# vctrl is ramped 0.4 V in 1 us: the output's 14 fF then carry about 5 nA, 0.02 % of the
+# least current
 RAMP_START_S = 0.2e-6
 RAMP_STOP_S = 1.2e-6
 RAMP_LOW_V = 0.15
@@ -51,17 +52,29 @@ TRIM_CHANGE_BEFORE_S = 0.8e-9
 TRIM_EDGE_S = 20e-12
 SINK_STEPS = ("5p", "2p", "1p")
 
-# The seeds' ramps take 0.25 us: at tt the mid-trim currents and mismatch differ from the 1 us
-# ramp's by under 0.05 %.
-MISMATCH_RAMP = (50e-9, 300e-9)
+# A seed's currents come from one deck and one operating point: for each trim an up ramp as
+# in the nominal runs, a pause while up hands over to dn, and a falling dn ramp (dn does not
+# wait for the replica loop, so its direction does not matter). Steps of up to 5 ns: at tt
+# the up currents agree with the nominal runs' to 0.01 %, and since the output's capacitance
+# now takes the same current from both readings the mismatch comes out 0.03 % nearer to zero.
+# The seeds' sink runs skip the lead cycle and read one cycle of two per trim at steps of up
+# to 10 ps, which at tt gives charges within 0.25 % of the nominal plan's, at trims 0 and 7.
+SEED_SETTLE_S = 150e-9
+SEED_PAUSE_S = 50e-9
+SEED_RAMP_S = RAMP_STOP_S - RAMP_START_S
+SEED_STEPS = ("5n", "1n", "200p")
+SEED_SINK_PLAN = (0, 2, 1)
+SEED_SINK_STEPS = ("10p", "5p", "2p")
+SEED_SINK_TRIMS = (0, 7)
 
 # The OSDI devices stall the step at some switch edges on one step sequence and not on a
 # neighbouring one. At the cold corners the idle switches' source nodes sit between two
 # devices that are off, and the operating point then needs a shunt on every node: 10 pS,
 # else 100 pS. Each node tied to vctrl then draws about vctrl times that conductance, which
 # a leakage reading includes; the log names the shunt wherever one was used. The rungs
-# are tried in turn, every step without a shunt first.
-DC_STEPS = ("200p", "100p", "50p")
+# are tried in turn, every step without a shunt first. At tt the DC runs' currents at 1 ns and
+# 200 ps steps agree to 0.001 %.
+DC_STEPS = ("1n", "200p", "100p", "50p")
 LEAK_STEPS = ("200p", "100p", "50p", "20p")
 PULSE_STEPS = ("1p", "0.8p", "1.5p", "0.6p")
 OP_OPTIONS = ("", "rshunt=1e11", "rshunt=1e10")
@@ -104,10 +117,10 @@ def with_offsets(netlist, draw):
     return "\n".join(out[:-1]) + "\n", offsets
 
 
-def ramp_currents(time, vctrl, current, sign=1.0, start=RAMP_START_S):
+def ramp_currents(time, vctrl, current, sign=1.0):
     """Current on GRID_V from a vctrl ramp, taken from the ramp's start onward."""
     time = np.asarray(time, dtype=float)
-    keep = time >= start
+    keep = time >= RAMP_START_S
     level = np.asarray(vctrl, dtype=float)[keep]
     value = sign * np.asarray(current, dtype=float)[keep]
     if len(level) < 2 or np.any(np.diff(level) < 0):
@@ -196,10 +209,10 @@ def bias_lines(cells):
     return "Riu iu 0 {82.5k*rscale}\n"
 
 
-def dc_deck(header, netlist, cells, trim, vdd, step, options, timing=(RAMP_START_S, RAMP_STOP_S)):
+def dc_deck(header, netlist, cells, trim, vdd, step, options):
     """Up then dn held on, vctrl ramped by a source, each run from its own operating point."""
-    start, stop = timing
-    ramp = f"PWL(0 {RAMP_LOW_V} {start:.4e} {RAMP_LOW_V} {stop:.4e} {RAMP_HIGH_V})"
+    ramp = (f"PWL(0 {RAMP_LOW_V} {RAMP_START_S:.4e} {RAMP_LOW_V} "
+            f"{RAMP_STOP_S:.4e} {RAMP_HIGH_V})")
     return f"""* pump currents against vctrl, trim {trim}
 .include {header}
 .include {netlist}
@@ -218,13 +231,13 @@ Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
 .options method=trap {options}
 .control
-tran 5n {stop:.4e} 0 {step}
+tran 5n {RAMP_STOP_S:.4e} 0 {step}
 wrdata pump_up.txt v(vctrl) i(vhold)
 alter Vup dc=0
 alter Vupb dc={vdd}
 alter Vdn dc={vdd}
 alter Vdnb dc=0
-tran 5n {stop:.4e} 0 {step}
+tran 5n {RAMP_STOP_S:.4e} 0 {step}
 wrdata pump_dn.txt v(vctrl) i(vhold)
 echo {fb.DONE_MARK}
 .endc
@@ -374,10 +387,11 @@ echo {fb.DONE_MARK}
 """
 
 
-def sink_charges(folder, header, netlist, cells, level, trims, vdd, name, plan=SINK_PLAN):
+def sink_charges(folder, header, netlist, cells, level, trims, vdd, name, plan=SINK_PLAN,
+                 steps=SINK_STEPS):
     """Charge the sink takes from vctrl in one cycle (positive), and its pulse width, by trim."""
     deck = partial(sink_deck, header, netlist, cells, level, tuple(trims), vdd, plan)
-    run_steps(folder, name, deck, SINK_STEPS, ("pump_sink.txt",))
+    run_steps(folder, name, deck, steps, ("pump_sink.txt",))
     time, (sink, current) = fb.read_wrdata(folder / "pump_sink.txt", 2)
     return sink_readings(time, sink, current, trims, vdd, plan)
 
@@ -443,13 +457,13 @@ def run_steps(folder, name, deck, steps, outputs):
         print(f"note: {name} ran at a {step} step limit{label} after {attempt} stalled runs")
 
 
-def dc_currents(folder, header, netlist, cells, trim, vdd, name, timing=(RAMP_START_S, RAMP_STOP_S)):
-    deck = partial(dc_deck, header, netlist, cells, trim, vdd, timing=timing)
+def dc_currents(folder, header, netlist, cells, trim, vdd, name):
+    deck = partial(dc_deck, header, netlist, cells, trim, vdd)
     run_steps(folder, name, deck, DC_STEPS, ("pump_up.txt", "pump_dn.txt"))
     time, (vctrl, current) = fb.read_wrdata(folder / "pump_up.txt", 2)
-    up = ramp_currents(time, vctrl, current, 1.0, timing[0])
+    up = ramp_currents(time, vctrl, current, 1.0)
     time, (vctrl, current) = fb.read_wrdata(folder / "pump_dn.txt", 2)
-    dn = ramp_currents(time, vctrl, current, -1.0, timing[0])
+    dn = ramp_currents(time, vctrl, current, -1.0)
     return up, dn
 
 
@@ -532,14 +546,109 @@ def nominal(folder, header, netlist, cells, vdd):
     fb.figure("leak_na", 1e9 * abs(worst(leaks)))
 
 
+def seed_plan(trims):
+    """Segment times of a seed's DC deck: for each trim the up ramp's start and end and the dn
+    ramp's start and end, and the deck's end."""
+    plan = []
+    moment = SEED_SETTLE_S
+    for _ in trims:
+        up = (moment, moment + SEED_RAMP_S)
+        dn = (up[1] + SEED_PAUSE_S, up[1] + SEED_PAUSE_S + SEED_RAMP_S)
+        plan.append((up, dn))
+        moment = dn[1] + SEED_PAUSE_S
+    return plan, moment
+
+
+def seed_waves(trims, vdd):
+    """PWL sources of a seed's DC deck: vctrl, the up and dn inputs and the trim bits."""
+    plan, stop = seed_plan(trims)
+    edge = TRIM_EDGE_S
+    vctrl = [(0.0, RAMP_LOW_V)]
+    up = [(0.0, 1.0)]
+    bits = [[(0.0, (trims[0] >> bit) & 1)] for bit in range(3)]
+    for index, (rise, fall) in enumerate(plan):
+        vctrl += [(rise[0], RAMP_LOW_V), (rise[1], RAMP_HIGH_V), (fall[0], RAMP_HIGH_V),
+                  (fall[1], RAMP_LOW_V)]
+        handover = rise[1] + SEED_PAUSE_S / 10
+        back = fall[1] + SEED_PAUSE_S / 10
+        up += [(handover, 1.0), (handover + edge, 0.0)]
+        if index + 1 < len(trims):
+            up += [(back, 0.0), (back + edge, 1.0)]
+            for bit in range(3):
+                old, new = (trims[index] >> bit) & 1, (trims[index + 1] >> bit) & 1
+                if old != new:
+                    bits[bit] += [(back, old), (back + edge, new)]
+    vctrl.append((stop, RAMP_LOW_V))
+
+    def pwl(points, scale):
+        return "PWL(" + " ".join(f"{time:.6e} {value * scale:.4g}" for time, value in points) + ")"
+
+    low = [(time, 1.0 - value) for time, value in up]
+    lines = [f"Vhold vctrl 0 {pwl(vctrl, 1.0)}",
+             f"Vup up 0 {pwl(up, vdd)}", f"Vupb upb 0 {pwl(low, vdd)}",
+             f"Vdn dn 0 {pwl(low, vdd)}", f"Vdnb dnb 0 {pwl(up, vdd)}"]
+    lines += [f"Vt{bit} t{bit} 0 {pwl(points, vdd)}" for bit, points in enumerate(bits)]
+    return "\n".join(lines) + "\n", stop
+
+
+def seed_deck(header, netlist, cells, trims, vdd, step, options):
+    """Up and dn currents over vctrl for each trim in one run: an up ramp as in the nominal
+    runs, a pause while up hands over to dn, and a falling dn ramp."""
+    waves, stop = seed_waves(trims, vdd)
+    return f"""* pump currents, trims {' '.join(map(str, trims))}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vclose close 0 0
+Vsink sink 0 0
+Vsinkb sinkb 0 {{vdd}}
+{bias_lines(cells)}{waves}Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Cw_iu iu 0 {{cwire}}
+.options method=trap {options}
+.control
+tran 5n {stop:.4e} 0 {step}
+wrdata pump_seed.txt v(vctrl) i(vhold)
+echo {fb.DONE_MARK}
+.endc
+.end
+"""
+
+
+def segment_currents(time, vctrl, current, span, sign):
+    """Current on GRID_V over one ramp segment, rising or falling."""
+    time = np.asarray(time, dtype=float)
+    keep = (time >= span[0]) & (time <= span[1])
+    level = np.asarray(vctrl, dtype=float)[keep]
+    value = sign * np.asarray(current, dtype=float)[keep]
+    if len(level) < 2:
+        raise fb.BenchError("a ramp segment holds no points")
+    order = np.argsort(level, kind="stable")
+    level, value = level[order], value[order]
+    if level[0] > GRID_V[0] or level[-1] < GRID_V[-1]:
+        raise fb.BenchError(f"the segment spans {level[0]:.3f} to {level[-1]:.3f} V only")
+    return np.interp(GRID_V, level, value)
+
+
+def seed_currents(folder, header, netlist, cells, trims, vdd, name):
+    """Up and dn curves on GRID_V for each trim, from one run."""
+    deck = partial(seed_deck, header, netlist, cells, tuple(trims), vdd)
+    run_steps(folder, name, deck, SEED_STEPS, ("pump_seed.txt",))
+    time, (vctrl, current) = fb.read_wrdata(folder / "pump_seed.txt", 2)
+    plan, _ = seed_plan(trims)
+    return [(segment_currents(time, vctrl, current, rise, 1.0),
+             segment_currents(time, vctrl, current, fall, -1.0)) for rise, fall in plan]
+
+
 def mismatch(folder, header, netlist_text, cells, vdd):
     """Worst up/dn mismatch of each seed over the band and the trims, the mid-trim current
-    against the run without offsets, and t_off over the trims and both levels."""
+    against the run without offsets, and t_off at the end trims and both levels."""
     band = in_band()
     mid = at_level(ICP_AT_V)
     clean = folder / "pump_cells.sp"
     clean.write_text(netlist_text)
-    up, dn = dc_currents(folder, header, clean, cells, MID_TRIM, vdd, "pump_dc_clean", MISMATCH_RAMP)
+    up, dn = seed_currents(folder, header, clean, cells, [MID_TRIM], vdd, "pump_seed_clean")[0]
     reference = (up[mid] + dn[mid]) / 2
     drawn = []
     worst_split = []
@@ -551,20 +660,15 @@ def mismatch(folder, header, netlist_text, cells, vdd):
         drawn += offsets
         sample = folder / f"pump_cells_{seed}.sp"
         sample.write_text(text)
-        splits = []
-        up_curves = []
-        for trim in MISMATCH_TRIMS:
-            up, dn = dc_currents(folder, header, sample, cells, trim, vdd,
-                                  f"pump_dc_s{seed}_t{trim}", MISMATCH_RAMP)
-            splits.append(worst(mismatch_pct(up, dn)[band]))
-            up_curves.append(up)
-            if trim == MID_TRIM:
-                current_error.append((up[mid] + dn[mid]) / (2 * reference) - 1)
-        worst_split.append(worst(splits))
+        curves = seed_currents(folder, header, sample, cells, MISMATCH_TRIMS, vdd, f"pump_seed_{seed}")
+        worst_split.append(worst([worst(mismatch_pct(up, dn)[band]) for up, dn in curves]))
+        up, dn = curves[MISMATCH_TRIMS.index(MID_TRIM)]
+        current_error.append((up[mid] + dn[mid]) / (2 * reference) - 1)
         for level in SINK_LEVELS_V:
-            charges, _ = sink_charges(folder, header, sample, cells, level, list(MISMATCH_TRIMS),
-                                      vdd, f"pump_sink_s{seed}_{level}")
-            leads += list(t_off(charges, [up_at(up, level) for up in up_curves]))
+            charges, _ = sink_charges(folder, header, sample, cells, level, SEED_SINK_TRIMS, vdd,
+                                      f"pump_sink_s{seed}_{level}", SEED_SINK_PLAN, SEED_SINK_STEPS)
+            ups = [up_at(curves[MISMATCH_TRIMS.index(trim)][0], level) for trim in SEED_SINK_TRIMS]
+            leads += list(t_off(charges, ups))
     fb.figure("mismatch_worst_pct", abs(worst(worst_split)))
     fb.figure("mismatch_rms_pct", float(np.sqrt(np.mean(np.square(worst_split)))))
     fb.figure("icp_spread_pct", 100 * abs(worst(current_error)))

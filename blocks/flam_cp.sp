@@ -223,14 +223,17 @@ Ncpy_t4_sw cpy_src4 t2_n vdd vdd pmos_sram nfin=12 adej={jarea(12)} asej={jarea(
 Ncpy_t4_s cpy_t4 vbp cpy_src4 vdd pmos_lvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}
 Ncpy_t4_d cpy_out vbp cpy_t4 vdd pmos_lvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}
 * The copy reaches the device through a switch equal to the one that later joins it to vctrl,
-* so the device's drain sits one equal drop below vctrl in both phases.
-Ncpy_pass_n cpy_out sinkb sink_drain vss nmos_lvt nfin=6 adej={jarea(6)} asej={jarea(6)} pdej={jperim(6)} psej={jperim(6)}
-Ncpy_pass_p cpy_out sink sink_drain vdd pmos_lvt nfin=6 adej={jarea(6)} asej={jarea(6)} pdej={jperim(6)} psej={jperim(6)}
-Ndeliver_n vctrl sink_on sink_drain vss nmos_lvt nfin=6 adej={jarea(6)} asej={jarea(6)} pdej={jperim(6)} psej={jperim(6)}
-Ndeliver_p vctrl sink_off sink_drain vdd pmos_lvt nfin=6 adej={jarea(6)} asej={jarea(6)} pdej={jperim(6)} psej={jperim(6)}
+* so the device's drain sits one equal drop below vctrl in both phases. rvt: the idle switch
+* to vctrl leaks into the loop filter.
+Ncpy_pass_n cpy_out sinkb sink_drain vss nmos_rvt nfin=6 adej={jarea(6)} asej={jarea(6)} pdej={jperim(6)} psej={jperim(6)}
+Ncpy_pass_p cpy_out sink sink_drain vdd pmos_rvt nfin=6 adej={jarea(6)} asej={jarea(6)} pdej={jperim(6)} psej={jperim(6)}
+Ndeliver_n vctrl sink_on sink_drain vss nmos_rvt nfin=6 adej={jarea(6)} asej={jarea(6)} pdej={jperim(6)} psej={jperim(6)}
+Ndeliver_p vctrl sink_off sink_drain vdd pmos_rvt nfin=6 adej={jarea(6)} asej={jarea(6)} pdej={jperim(6)} psej={jperim(6)}
 * 12 fins: about 4 uA a fin at trim 7, near the dn units' density
 Nsink_dev sink_drain sink_gate vss vss nmos_slvt nfin=12 adej={jarea(12)} asej={jarea(12)} pdej={jperim(12)} psej={jperim(12)}
 Chold sink_gate vss {60f*cscale}
+* off with the pump, so the switches to vctrl see no voltage and leak nothing
+Nsink_gate_off sink_gate en_n vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 * amplifier: pmos inputs for vctrl up to 0.5 V, as in the replica's first stage
 Nhold_tail hold_tail iu vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhold_in_copy hold_ref cpy_out hold_tail vdd pmos_slvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}

@@ -328,3 +328,57 @@ def test_up_at_interpolates_and_refuses_levels_off_the_grid():
     assert pump.up_at(up, 0.2) == pytest.approx(32e-6)
     with pytest.raises(fb.BenchError):
         pump.up_at(up, 0.6)
+
+
+# a seed's single run
+
+def test_seed_plan_ramps_each_trim_up_then_down():
+    plan, stop = pump.seed_plan([0, 4, 7])
+    assert len(plan) == 3
+    for rise, fall in plan:
+        assert rise[1] - rise[0] == pytest.approx(pump.SEED_RAMP_S)
+        assert fall[0] == pytest.approx(rise[1] + pump.SEED_PAUSE_S)
+        assert fall[1] - fall[0] == pytest.approx(pump.SEED_RAMP_S)
+    assert plan[1][0][0] == pytest.approx(plan[0][1][1] + pump.SEED_PAUSE_S)
+    assert stop == pytest.approx(plan[-1][1][1] + pump.SEED_PAUSE_S)
+
+
+def test_seed_waves_are_in_time_order_and_complementary():
+    waves, _ = pump.seed_waves([0, 4, 7], VDD)
+    sources = {}
+    for line in waves.splitlines():
+        name = line.split()[0]
+        values = [float(v) for v in line[line.index("(") + 1:line.index(")")].split()]
+        sources[name] = (np.array(values[0::2]), np.array(values[1::2]))
+        assert np.all(np.diff(sources[name][0]) >= 0), name
+    plan, _ = pump.seed_plan([0, 4, 7])
+
+    def level(name, moment):
+        return np.interp(moment, *sources[name])
+
+    falling = sum(plan[1][1]) / 2
+    # dn on and up off during the falling ramp, at trim 4
+    assert level("Vdn", falling) == VDD and level("Vdnb", falling) == 0
+    assert level("Vup", falling) == 0 and level("Vupb", falling) == VDD
+    assert (level("Vt0", falling), level("Vt1", falling), level("Vt2", falling)) == (0, 0, VDD)
+    assert level("Vhold", falling) == pytest.approx((pump.RAMP_LOW_V + pump.RAMP_HIGH_V) / 2)
+    rising = sum(plan[2][0]) / 2
+    assert level("Vup", rising) == VDD and level("Vdn", rising) == 0
+    assert (level("Vt0", rising), level("Vt1", rising), level("Vt2", rising)) == (VDD, VDD, VDD)
+    assert level("Vhold", plan[2][0][1]) == pytest.approx(pump.RAMP_HIGH_V)
+
+
+def test_segment_currents_read_either_direction():
+    time = np.linspace(0, 1e-6, 4001)
+    rising = np.interp(time, [0, 1e-6], [0.15, 0.55])
+    current = 40e-6 + 20e-6 * rising
+    up = pump.segment_currents(time, rising, current, (0, 1e-6), 1.0)
+    assert up == pytest.approx(40e-6 + 20e-6 * pump.GRID_V, rel=1e-6)
+    falling = rising[::-1]
+    dn = pump.segment_currents(time, falling, -(40e-6 + 20e-6 * falling), (0, 1e-6), -1.0)
+    assert dn == pytest.approx(up, rel=1e-6)
+    # a segment that stops short of the grid, or an empty one, fails
+    with pytest.raises(fb.BenchError):
+        pump.segment_currents(time, rising, current, (0, 0.5e-6), 1.0)
+    with pytest.raises(fb.BenchError):
+        pump.segment_currents(time, rising, current, (2e-6, 3e-6), 1.0)
