@@ -232,8 +232,9 @@ Ndeliver_p vctrl sink_off sink_drain vdd pmos_rvt nfin=6 adej={jarea(6)} asej={j
 * 12 fins: about 4 uA a fin at trim 7, near the dn units' density
 Nsink_dev sink_drain sink_gate vss vss nmos_slvt nfin=12 adej={jarea(12)} asej={jarea(12)} pdej={jperim(12)} psej={jperim(12)}
 Chold sink_gate vss {60f*cscale}
-* off with the pump, so the switches to vctrl see no voltage and leak nothing
-Nsink_gate_off sink_gate en_n vss vss nmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
+* Fully on while the pump is off: the copy's leakage then goes to ground, never through the
+* switch to vctrl.
+Nsink_gate_off sink_gate en vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 * amplifier: pmos inputs for vctrl up to 0.5 V, as in the replica's first stage
 Nhold_tail hold_tail iu vdd vdd pmos_rvt nfin=1 adej={jarea(1)} asej={jarea(1)} pdej={jperim(1)} psej={jperim(1)}
 Nhold_in_copy hold_ref cpy_out hold_tail vdd pmos_slvt nfin=4 adej={jarea(4)} asej={jarea(4)} pdej={jperim(4)} psej={jperim(4)}
