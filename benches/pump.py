@@ -52,17 +52,8 @@ TRIM_CHANGE_BEFORE_S = 0.8e-9
 TRIM_EDGE_S = 20e-12
 SINK_STEPS = ("5p", "2p", "1p")
 
-# A seed's currents come from one deck and one operating point: for each trim an up ramp as
-# in the nominal runs, a pause while up hands over to dn, and a falling dn ramp (dn does not
-# wait for the replica loop, so its direction does not matter). Steps of up to 5 ns: at tt
-# the up currents agree with the nominal runs' to 0.01 %, and since the output's capacitance
-# now takes the same current from both readings the mismatch comes out 0.03 % nearer to zero.
-# The seeds' sink runs skip the lead cycle and read one cycle of two per trim at steps of up
-# to 10 ps, which at tt gives charges within 0.25 % of the nominal plan's, at trims 0 and 7.
-SEED_SETTLE_S = 150e-9
-SEED_PAUSE_S = 50e-9
-SEED_RAMP_S = RAMP_STOP_S - RAMP_START_S
-SEED_STEPS = ("5n", "1n", "200p")
+# The seeds' sink runs skip the lead cycle and read one cycle of two per trim at steps of up to
+# 10 ps, which at tt gives charges within 0.25 % of the nominal plan's; they take trims 0 and 7.
 SEED_SINK_PLAN = (0, 2, 1)
 SEED_SINK_STEPS = ("10p", "5p", "2p")
 SEED_SINK_TRIMS = (0, 7)
@@ -546,101 +537,6 @@ def nominal(folder, header, netlist, cells, vdd):
     fb.figure("leak_na", 1e9 * abs(worst(leaks)))
 
 
-def seed_plan(trims):
-    """Segment times of a seed's DC deck: for each trim the up ramp's start and end and the dn
-    ramp's start and end, and the deck's end."""
-    plan = []
-    moment = SEED_SETTLE_S
-    for _ in trims:
-        up = (moment, moment + SEED_RAMP_S)
-        dn = (up[1] + SEED_PAUSE_S, up[1] + SEED_PAUSE_S + SEED_RAMP_S)
-        plan.append((up, dn))
-        moment = dn[1] + SEED_PAUSE_S
-    return plan, moment
-
-
-def seed_waves(trims, vdd):
-    """PWL sources of a seed's DC deck: vctrl, the up and dn inputs and the trim bits."""
-    plan, stop = seed_plan(trims)
-    edge = TRIM_EDGE_S
-    vctrl = [(0.0, RAMP_LOW_V)]
-    up = [(0.0, 1.0)]
-    bits = [[(0.0, (trims[0] >> bit) & 1)] for bit in range(3)]
-    for index, (rise, fall) in enumerate(plan):
-        vctrl += [(rise[0], RAMP_LOW_V), (rise[1], RAMP_HIGH_V), (fall[0], RAMP_HIGH_V),
-                  (fall[1], RAMP_LOW_V)]
-        handover = rise[1] + SEED_PAUSE_S / 10
-        back = fall[1] + SEED_PAUSE_S / 10
-        up += [(handover, 1.0), (handover + edge, 0.0)]
-        if index + 1 < len(trims):
-            up += [(back, 0.0), (back + edge, 1.0)]
-            for bit in range(3):
-                old, new = (trims[index] >> bit) & 1, (trims[index + 1] >> bit) & 1
-                if old != new:
-                    bits[bit] += [(back, old), (back + edge, new)]
-    vctrl.append((stop, RAMP_LOW_V))
-
-    def pwl(points, scale):
-        return "PWL(" + " ".join(f"{time:.6e} {value * scale:.4g}" for time, value in points) + ")"
-
-    low = [(time, 1.0 - value) for time, value in up]
-    lines = [f"Vhold vctrl 0 {pwl(vctrl, 1.0)}",
-             f"Vup up 0 {pwl(up, vdd)}", f"Vupb upb 0 {pwl(low, vdd)}",
-             f"Vdn dn 0 {pwl(low, vdd)}", f"Vdnb dnb 0 {pwl(up, vdd)}"]
-    lines += [f"Vt{bit} t{bit} 0 {pwl(points, vdd)}" for bit, points in enumerate(bits)]
-    return "\n".join(lines) + "\n", stop
-
-
-def seed_deck(header, netlist, cells, trims, vdd, step, options):
-    """Up and dn currents over vctrl for each trim in one run: an up ramp as in the nominal
-    runs, a pause while up hands over to dn, and a falling dn ramp."""
-    waves, stop = seed_waves(trims, vdd)
-    return f"""* pump currents, trims {' '.join(map(str, trims))}
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-Ven_bias en_bias 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vclose close 0 0
-Vsink sink 0 0
-Vsinkb sinkb 0 {{vdd}}
-{bias_lines(cells)}{waves}Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
-Cw_iu iu 0 {{cwire}}
-.options method=trap {options}
-.control
-tran 5n {stop:.4e} 0 {step}
-wrdata pump_seed.txt v(vctrl) i(vhold)
-echo {fb.DONE_MARK}
-.endc
-.end
-"""
-
-
-def segment_currents(time, vctrl, current, span, sign):
-    """Current on GRID_V over one ramp segment, rising or falling."""
-    time = np.asarray(time, dtype=float)
-    keep = (time >= span[0]) & (time <= span[1])
-    level = np.asarray(vctrl, dtype=float)[keep]
-    value = sign * np.asarray(current, dtype=float)[keep]
-    if len(level) < 2:
-        raise fb.BenchError("a ramp segment holds no points")
-    order = np.argsort(level, kind="stable")
-    level, value = level[order], value[order]
-    if level[0] > GRID_V[0] or level[-1] < GRID_V[-1]:
-        raise fb.BenchError(f"the segment spans {level[0]:.3f} to {level[-1]:.3f} V only")
-    return np.interp(GRID_V, level, value)
-
-
-def seed_currents(folder, header, netlist, cells, trims, vdd, name):
-    """Up and dn curves on GRID_V for each trim, from one run."""
-    deck = partial(seed_deck, header, netlist, cells, tuple(trims), vdd)
-    run_steps(folder, name, deck, SEED_STEPS, ("pump_seed.txt",))
-    time, (vctrl, current) = fb.read_wrdata(folder / "pump_seed.txt", 2)
-    plan, _ = seed_plan(trims)
-    return [(segment_currents(time, vctrl, current, rise, 1.0),
-             segment_currents(time, vctrl, current, fall, -1.0)) for rise, fall in plan]
-
-
 def mismatch(folder, header, netlist_text, cells, vdd):
     """Worst up/dn mismatch of each seed over the band and the trims, the mid-trim current
     against the run without offsets, and t_off at the end trims and both levels."""
@@ -648,7 +544,7 @@ def mismatch(folder, header, netlist_text, cells, vdd):
     mid = at_level(ICP_AT_V)
     clean = folder / "pump_cells.sp"
     clean.write_text(netlist_text)
-    up, dn = seed_currents(folder, header, clean, cells, [MID_TRIM], vdd, "pump_seed_clean")[0]
+    up, dn = dc_currents(folder, header, clean, cells, MID_TRIM, vdd, "pump_dc_clean")
     reference = (up[mid] + dn[mid]) / 2
     drawn = []
     worst_split = []
@@ -660,7 +556,8 @@ def mismatch(folder, header, netlist_text, cells, vdd):
         drawn += offsets
         sample = folder / f"pump_cells_{seed}.sp"
         sample.write_text(text)
-        curves = seed_currents(folder, header, sample, cells, MISMATCH_TRIMS, vdd, f"pump_seed_{seed}")
+        curves = [dc_currents(folder, header, sample, cells, trim, vdd, f"pump_dc_s{seed}_t{trim}")
+                  for trim in MISMATCH_TRIMS]
         worst_split.append(worst([worst(mismatch_pct(up, dn)[band]) for up, dn in curves]))
         up, dn = curves[MISMATCH_TRIMS.index(MID_TRIM)]
         current_error.append((up[mid] + dn[mid]) / (2 * reference) - 1)
