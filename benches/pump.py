@@ -64,7 +64,7 @@ SEED_SINK_TRIMS = (0, 7)
 # else 100 pS. Each node tied to vctrl then draws about vctrl times that conductance, which
 # a leakage reading includes; the log names the shunt wherever one was used. The rungs
 # are tried in turn, every step without a shunt first. At tt the DC runs' currents at 1 ns and
-# 200 ps steps agree to 0.001 %.
+# 200 ps steps agree to 0.001 %; with the seeds' offsets the 1 ns rung stalls and 200 ps runs.
 DC_STEPS = ("1n", "200p", "100p", "50p")
 LEAK_STEPS = ("200p", "100p", "50p", "20p")
 PULSE_STEPS = ("1p", "0.8p", "1.5p", "0.6p")
