@@ -265,8 +265,8 @@ def loop_deck(setup, channel, pause, stop, divider_model, curve=None, steps=STEP
     if divider_model:
         core = f"""* bias, PFD, pump and filter as in flam_pll; behavioural ring and divider
 Xbias vdd 0 en iu_cp iu_ring vlo vmid vhi vwl vwh flam_bias
-Xpfd vdd 0 en_pfd ref clkdiv up upb dn dnb flam_pfd
-Xcp vdd 0 en up upb dn dnb iu_cp t0 t1 t2 vctrl flam_cp
+Xpfd vdd 0 en_pfd ref clkdiv up upb dn dnb sink sinkb flam_pfd
+Xcp vdd 0 en en_pfd sink sinkb up upb dn dnb iu_cp t0 t1 t2 vctrl flam_cp
 Xlf vdd 0 vctrl vtune cal_lo cal_mid cal_hi vlo vmid vhi flam_lf
 Nring_top ring_mid iu_ring vdd vdd pmos_slvt nfin=8
 Nring_bot iu_ring iu_ring ring_mid vdd pmos_slvt nfin=8
@@ -279,7 +279,7 @@ Nfb_p2 clkdiv fbb vdd vdd pmos_rvt nfin=6
 Nfb_n2 clkdiv fbb 0 0 nmos_rvt nfin=6
 """
         wires = ["iu_cp", "iu_ring", "ring_mid", "vlo", "vmid", "vhi", "vwl", "vwh", "up", "upb",
-                 "dn", "dnb", "vctrl", "vtune", "fbb", "clkdiv"]
+                 "dn", "dnb", "sink", "sinkb", "vctrl", "vtune", "fbb", "clkdiv"]
         core += "\n".join(f"Cw_{net} {net} 0 {{cwire}}" for net in wires) + "\n"
         prefix = ""
         saves = "v(ref) v(clkdiv) v(clkout) v(vtune) v(vctrl) v(xlf.c1_top) v(d0) v(d1) v(d2) v(d3) v(d4)"
@@ -570,11 +570,12 @@ def main(mode):
 
     # ring: band and vtune for each channel, from this corner's blocks
     ring_cells = folder / "ring_cells.spice"
-    ring_cells.write_text(compose_cells(netlist_text, [], ("flam_bias", "flam_vco", "flam_buf", "flam_cp")))
+    ring_cells.write_text(compose_cells(netlist_text, [], ("flam_bias", "flam_pfd", "flam_vco", "flam_buf", "flam_cp")))
     presets = {}
     wanted = {"model": [SETTLE_CHANNEL], "loop": [SETTLE_CHANNEL, *COUNT_CHANNELS],
                 "power": [POWER_CHANNEL]}[mode]
     curves = pump_curves(folder, header, ring_cells, vdd)
+    sink = pump.measure_sink(folder, header, ring_cells, vdd)
     for channel in dict.fromkeys(wanted):
         target = float(channel_frequency(channel))
         band = choose_band(folder, header, ring_cells, vdd, target)
@@ -582,11 +583,14 @@ def main(mode):
         vtune_value, kvco = preset_vtune(band, curve, target)
         currents = pump_currents(curves, vtune_value)
         trim = channels.choose_trim(currents, kvco, float(Fraction(channel[0]) + Fraction(channel[1], channel[2])))
-        # the pump has no offset sink yet, so the loop locks with ref and fb together
+        # the loop locks with ref leading by the sink's charge over the pump's current
+        charge, width, _ = sink[trim]
         presets[channel] = dict(band=band, vtune=vtune_value, kvco=kvco, trim=trim, curve=curve,
-                                icp=currents[trim], t_off=0.0)
+                                icp=currents[trim], t_off=charge / currents[trim], sink_width=width)
         print(f"channel {channel[0]} {channel[1]}/{channel[2]}: band {band}, vtune {vtune_value:.4f} V, "
-              f"Kvco {kvco / 1e9:.3f} GHz per V, trim {trim}, Icp {currents[trim] * 1e6:.2f} uA", flush=True)
+              f"Kvco {kvco / 1e9:.3f} GHz per V, trim {trim}, Icp {currents[trim] * 1e6:.2f} uA, "
+              f"sink {charge * 1e15:.2f} fC in {width * 1e12:.0f} ps, t_off {charge / currents[trim] * 1e9:.3f} ns",
+              flush=True)
 
     if mode == "power":
         fb.figure("total_mw", power_run(folder, header, netlist_text, params, presets[POWER_CHANNEL]))
@@ -598,6 +602,7 @@ def main(mode):
     fb.figure("preset_band", preset["band"])
     fb.figure("preset_trim", preset["trim"])
     fb.figure("preset_icp_ua", preset["icp"] * 1e6)
+    fb.figure("preset_t_off_ns", preset["t_off"] * 1e9)
     if mode == "model":
         return
 
@@ -649,7 +654,8 @@ def step_response(vectors, netlist_text, params, preset):
     caps = element_values(blocks["flam_lf"], "C", params["cscale"])
     ratio = Fraction(SETTLE_CHANNEL[0]) + Fraction(SETTLE_CHANNEL[1], SETTLE_CHANNEL[2])
     try:
-        model_loop = loop_from_presets(ratio, preset["kvco"], preset["icp"], preset["vtune"], resistors, caps)
+        model_loop = loop_from_presets(ratio, preset["kvco"], preset["icp"], preset["vtune"], resistors, caps,
+                                       t_off=preset["t_off"], sink_width=preset["sink_width"])
         fb.figure("step_err_pct", step_error_pct(error, ratios, model_loop))
     except ModelError as error_text:
         print(f"model_match: the model could not take this record ({error_text})", flush=True)

@@ -5,7 +5,6 @@ import os
 import re
 import resource
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -36,10 +35,6 @@ SEED_ICP_SPREAD = 0.6467
 DIVIDER_DELAY_S = 32e-12
 # The pump's leakage taken at its row's limit, 10 nA.
 LEAKAGE_A = 10e-9
-# The pump's offset sink as the spur runs take it: t_off and pulse width are set here, not
-# measured, until flam_cp carries the sink and the pump bench gives its figures.
-SINK_T_OFF_S = 0.8e-9
-SINK_WIDTH_S = 0.5e-9
 
 # small, large and prime moduli, and channels near an integer
 SPUR_CHANNELS = ((20, 1, 3), (16, 1000, 1001), (23, 999, 1000), (20, 4, 13), (17, 1, 7),
@@ -122,11 +117,19 @@ def header_temperature(text):
     return float(match.group(1))
 
 
-def offset_sink(pump, v_lock):
-    """The pump with its offset sink: a pulse of SINK_WIDTH_S after each reference edge whose
-    charge is SINK_T_OFF_S times the mean pump current at the lock point."""
-    return replace(pump, sink_current=SINK_T_OFF_S * pump.icp(v_lock) / SINK_WIDTH_S,
-                   sink_width=SINK_WIDTH_S)
+def with_sinks(curves, sink, reset_pulse):
+    """Every trim's pump with the offset sink measured at trims 0 and 7. The sink is made of
+    the up array's own units and trim bits, so its charge goes linearly with the trim as the
+    currents do. A sink that takes no charge in lock is left out, as the pump has it."""
+    width = float(np.mean([sink[trim][1] for trim in (0, 7)]))
+    pumps = []
+    for trim, (grid, up, dn) in enumerate(curves):
+        share = trim / 7
+        charge = (1 - share) * sink[0][0] + share * sink[7][0]
+        pumps.append(Pump(grid, up, dn, reset_pulse=reset_pulse, leakage=LEAKAGE_A,
+                          sink_current=charge / width if charge > 0 else 0.0,
+                          sink_width=width if charge > 0 else 0.0))
+    return pumps
 
 
 def print_floor(run, title):
@@ -150,8 +153,7 @@ def report_spurs(runs):
     floor_run = spurs.worst_floor(runs)
     shown = worst_run or floor_run
     print(f"spurs: {len(runs)} runs of {len(SPUR_CHANNELS)} channels at the worst seed's up/dn mismatch "
-          f"either way, offset sink with t_off {SINK_T_OFF_S * 1e9:.2f} ns and a {SINK_WIDTH_S * 1e9:.2f} ns "
-          f"pulse (set in the bench, not measured); a line holds within {spurs.HOLD_DB} dB from half "
+          f"either way, with the offset sink measured on this corner's pump; a line holds within {spurs.HOLD_DB} dB from half "
           f"the record to the whole and clears the floor by {spurs.CLEARANCE_DB:.0f} dB", flush=True)
     lines = sorted(shown.spectrum.lines, key=lambda line: -line.level)
     print(f"worst channel {shown.name()}, {shown.spectrum.cycles} cycles: "
@@ -196,8 +198,11 @@ def main():
     bands = measure_bands(rings, levels)
     curves, reset_pulse, lock_charge = measure_pumps(folder, header, cells, vdd)
     # every trim's pump with its offset sink, so lock, spurs and the pump's noise see t_off
-    pumps = [offset_sink(Pump(grid, up, dn, reset_pulse=reset_pulse, leakage=LEAKAGE_A), levels[1])
-             for grid, up, dn in curves]
+    sink = pump_bench.measure_sink(folder, header, cells, vdd, levels[1], (0, 7), require_charge=False)
+    pumps = with_sinks(curves, sink, reset_pulse)
+    print("offset sink at vmid: " + ", ".join(
+        f"trim {trim} {sink[trim][0] * 1e15:.2f} fC in {sink[trim][1] * 1e12:.0f} ps, t_off "
+        f"{pumps[trim].offset_time(levels[1]) * 1e9:.3f} ns" for trim in (0, 7)), flush=True)
     lf = filter_values(netlist_text, params)
     print(f"model at {corner}: {len(rings.points)} ring runs, bands {bands[0].number} to "
           f"{bands[-1].number}; PFD reset pulse {reset_pulse * 1e12:.1f} ps; net charge of a cycle "
@@ -231,7 +236,7 @@ def main():
         for band, trim, v_lock, loop in channels.channel_loops(target, bands, levels[1], pumps, lf, 0.0,
                                                                DIVIDER_DELAY_S, (0,), (0,)):
             for sign in (1, -1):
-                pump = offset_sink(loop.pump.with_mismatch(sign * SEED_MISMATCH), v_lock)
+                pump = loop.pump.with_mismatch(sign * SEED_MISMATCH)
                 seeded = Loop(loop.ratio, loop.ring, pump, lf, DIVIDER_DELAY_S)
                 spectrum, errors = spurs.fractional_spur(seeded, channel)
                 runs.append(spurs.ChannelRun(channel, sign * SEED_MISMATCH, spectrum,

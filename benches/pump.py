@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""PFD least pulse, pump currents, up/dn mismatch and leakage; `mismatch` runs fixed seeds."""
+"""PFD least pulse, pump currents, up/dn mismatch, leakage and the offset sink; `mismatch` runs
+fixed seeds."""
 
 import re
 import sys
 from functools import partial
+from pathlib import Path
 
 import numpy as np
 
@@ -15,7 +17,8 @@ MISMATCH_TRIMS = (0, 4, 7)
 NOMINAL_TRIMS = range(8)
 MID_TRIM = 4
 
-# vctrl is ramped 0.4 V in 1 us: the output's few fF then carry under 10 pA
+# vctrl is ramped 0.4 V in 1 us: the output's 14 fF then carry about 5 nA, 0.02 % of the
+# least current
 RAMP_START_S = 0.2e-6
 RAMP_STOP_S = 1.2e-6
 RAMP_LOW_V = 0.15
@@ -39,13 +42,30 @@ FIRST_EDGE_S = 2e-9
 CYCLES = 10
 SETTLE_CYCLES = 4
 
+# Offset sink: the PFD's own pulse from ref with its reset cells off and fb held low, so the
+# current into vctrl is the sink's alone. The trim steps 0 to 7 in one run, a little before a
+# reference edge, and each trim's last two cycles are read.
+SINK_LEVELS_V = (0.2, 0.49)
+# cycles before the first trim, cycles of each trim, and how many of its last ones are read
+SINK_PLAN = (2, 3, 2)
+TRIM_CHANGE_BEFORE_S = 0.8e-9
+TRIM_EDGE_S = 20e-12
+SINK_STEPS = ("5p", "2p", "1p")
+
+# The seeds' sink runs skip the lead cycle and read one cycle of two per trim at steps of up to
+# 10 ps, which at tt gives charges within 0.25 % of the nominal plan's; they take trims 0 and 7.
+SEED_SINK_PLAN = (0, 2, 1)
+SEED_SINK_STEPS = ("10p", "5p", "2p")
+SEED_SINK_TRIMS = (0, 7)
+
 # The OSDI devices stall the step at some switch edges on one step sequence and not on a
 # neighbouring one. At the cold corners the idle switches' source nodes sit between two
 # devices that are off, and the operating point then needs a shunt on every node: 10 pS,
 # else 100 pS. Each node tied to vctrl then draws about vctrl times that conductance, which
 # a leakage reading includes; the log names the shunt wherever one was used. The rungs
-# are tried in turn, every step without a shunt first.
-DC_STEPS = ("200p", "100p", "50p")
+# are tried in turn, every step without a shunt first. At tt the DC runs' currents at 1 ns and
+# 200 ps steps agree to 0.001 %; with the seeds' offsets the 1 ns rung stalls and 200 ps runs.
+DC_STEPS = ("1n", "200p", "100p", "50p")
 LEAK_STEPS = ("200p", "100p", "50p", "20p")
 PULSE_STEPS = ("1p", "0.8p", "1.5p", "0.6p")
 OP_OPTIONS = ("", "rshunt=1e11", "rshunt=1e10")
@@ -195,7 +215,10 @@ Vupb upb 0 0
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
 Vhold vctrl 0 {ramp}
-Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vclose close 0 0
+Vsink sink 0 0
+Vsinkb sinkb 0 {{vdd}}
+Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
 .options method=trap {options}
 .control
@@ -228,7 +251,10 @@ Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
 Vhold vctrl 0 {level}
-Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vclose close 0 0
+Vsink sink 0 0
+Vsinkb sinkb 0 {{vdd}}
+Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
 .options method=trap {options}
 .control
@@ -242,7 +268,7 @@ echo {fb.DONE_MARK}
 
 def pulse_deck(header, netlist, cells, vdd, step, options):
     """Reference and feedback edges together, each through the pad's source resistance; the
-    pump at mid trim loads the PFD, and vctrl is held."""
+    pump at mid trim loads the PFD, vctrl is held, and close is low so the sink stays off."""
     stop = FIRST_EDGE_S + CYCLES * PERIOD_S
     high = PERIOD_S / 2 - REF_EDGE_S
     clock = f"PULSE(0 {{vdd}} {FIRST_EDGE_S:.4e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} {high:.4e} {PERIOD_S:.4e})"
@@ -256,8 +282,9 @@ Ven en 0 {{vdd}}
 Vfb fb_source 0 {clock}
 Rref ref_source ref {REF_SOURCE_OHM}
 Rfb fb_source fb {REF_SOURCE_OHM}
-Xpfd vdd 0 en ref fb up upb dn dnb flam_pfd
-Xcp vdd 0 en up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Xpfd vdd 0 en ref fb up upb dn dnb sink sinkb flam_pfd
+Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vclose close 0 0
 Vhold vctrl 0 {ICP_AT_V}
 Cw_iu iu 0 {{cwire}}
 Cw_ref ref 0 {{cwire}}
@@ -266,6 +293,8 @@ Cw_up up 0 {{cwire}}
 Cw_upb upb 0 {{cwire}}
 Cw_dn dn 0 {{cwire}}
 Cw_dnb dnb 0 {{cwire}}
+Cw_sink sink 0 {{cwire}}
+Cw_sinkb sinkb 0 {{cwire}}
 * the cells start idle: with both clocks low their outputs hold either state
 .ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.arm_ref)={vdd} v(xpfd.arm_fb)={vdd}
 .options method=trap {options}
@@ -276,6 +305,133 @@ echo {fb.DONE_MARK}
 .endc
 .end
 """
+
+
+def sink_edges(trims, plan=SINK_PLAN):
+    """Reference edge times of the sink run, and the cycles read for each trim in turn."""
+    lead, per_trim, count = plan
+    if not 0 < count <= per_trim:
+        raise fb.BenchError(f"the sink run cannot read {count} of {per_trim} cycles")
+    edges = FIRST_EDGE_S + PERIOD_S * np.arange(lead + per_trim * len(trims))
+    read = []
+    for index in range(len(trims)):
+        last = lead + per_trim * (index + 1)
+        read.append(list(range(last - count, last)))
+    return edges, read
+
+
+def trim_waves(trims, vdd, plan=SINK_PLAN):
+    """PWL trim bits that hold each trim for its cycles, changing just before a reference edge."""
+    edges, _ = sink_edges(trims, plan)
+    lead, per_trim, _ = plan
+    sources = []
+    for bit in range(3):
+        level = [vdd * ((trim >> bit) & 1) for trim in trims]
+        points = [(0.0, level[0])]
+        for index in range(1, len(trims)):
+            if level[index] != level[index - 1]:
+                moment = edges[lead + per_trim * index] - TRIM_CHANGE_BEFORE_S
+                points += [(moment, level[index - 1]), (moment + TRIM_EDGE_S, level[index])]
+        text = " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
+        sources.append(f"Vt{bit} t{bit} 0 PWL({text})\n")
+    return "".join(sources)
+
+
+def sink_deck(header, netlist, cells, level, trims, vdd, plan, step, options):
+    """The sink's pulses alone: the PFD's reset cells are off and fb is held low, close is high,
+    and vctrl is held at `level`; the trim steps through `trims`."""
+    edges, _ = sink_edges(trims, plan)
+    stop = edges[-1] + PERIOD_S
+    high = PERIOD_S / 2 - REF_EDGE_S
+    clock = f"PULSE(0 {{vdd}} {FIRST_EDGE_S:.4e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} {high:.4e} {PERIOD_S:.4e})"
+    return f"""* offset sink's charge at {level} V, trims {' '.join(map(str, trims))}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Ven_bias en_bias 0 {{vdd}}
+Ven en 0 {{vdd}}
+Ven_pfd en_pfd 0 0
+Vclose close 0 {{vdd}}
+{bias_lines(cells)}{trim_waves(trims, vdd, plan)}Vref ref_source 0 {clock}
+Rref ref_source ref {REF_SOURCE_OHM}
+Rfb fb 0 {REF_SOURCE_OHM}
+Xpfd vdd 0 en_pfd ref fb up upb dn dnb sink sinkb flam_pfd
+Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
+Vhold vctrl 0 {level}
+Cw_iu iu 0 {{cwire}}
+Cw_ref ref 0 {{cwire}}
+Cw_fb fb 0 {{cwire}}
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
+Cw_sink sink 0 {{cwire}}
+Cw_sinkb sinkb 0 {{cwire}}
+.ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.arm_ref)=0 v(xpfd.arm_fb)=0
+.options method=trap {options}
+.control
+tran 10p {stop:.4e} 0 {step}
+wrdata pump_sink.txt v(sink) i(vhold)
+echo {fb.DONE_MARK}
+.endc
+.end
+"""
+
+
+def sink_charges(folder, header, netlist, cells, level, trims, vdd, name, plan=SINK_PLAN,
+                 steps=SINK_STEPS, require_charge=True):
+    """Charge the sink takes from vctrl in one cycle (positive), and its pulse width, by trim."""
+    deck = partial(sink_deck, header, netlist, cells, level, tuple(trims), vdd, plan)
+    run_steps(folder, name, deck, steps, ("pump_sink.txt",))
+    time, (sink, current) = fb.read_wrdata(folder / "pump_sink.txt", 2)
+    return sink_readings(time, sink, current, trims, vdd, plan, require_charge)
+
+
+def sink_readings(time, sink, current, trims, vdd, plan=SINK_PLAN, require_charge=True):
+    """Per trim, the sink's charge from vctrl in a cycle and its pulse width. A sink that takes
+    no charge fails, unless require_charge is False, where the model reads it as no sink."""
+    edges, read = sink_edges(trims, plan)
+    charges = []
+    widths = []
+    for cycles in read:
+        start = edges[cycles[0]] - PERIOD_S / 4
+        charge = cycle_charges(time, current, start, PERIOD_S, len(cycles))
+        charges.append(-float(np.mean(charge)))
+        width = pulse_widths(time, sink, vdd / 2, start)[:len(cycles)]
+        if len(width) < len(cycles):
+            raise fb.BenchError("the sink gave fewer pulses than the cycles read")
+        widths.append(float(np.mean(width)))
+    charges = np.array(charges)
+    if require_charge and np.any(charges <= 0):
+        raise fb.BenchError("the sink takes no charge from vctrl in some trim")
+    return np.clip(charges, 0, None), np.array(widths)
+
+
+def t_off(charges, up_currents):
+    """Lead of the reference in lock, the sink's charge over the up current, by trim."""
+    charges = np.asarray(charges, dtype=float)
+    up_currents = np.asarray(up_currents, dtype=float)
+    if np.any(up_currents <= 0) or np.any(charges <= 0):
+        raise fb.BenchError("a sink charge or up current is zero or of the wrong sign")
+    return charges / up_currents
+
+
+def up_at(up, level):
+    """Up current at `level` from a curve on GRID_V."""
+    if not GRID_V[0] - 1e-9 <= level <= GRID_V[-1] + 1e-9:
+        raise fb.BenchError(f"{level} V lies outside the measured grid")
+    return float(np.interp(level, GRID_V, up))
+
+
+def measure_sink(folder, header, netlist, vdd, level=ICP_AT_V, trims=NOMINAL_TRIMS,
+                 require_charge=True):
+    """Sink charge per cycle (C), pulse width (s) and mean current in the pulse (A) for each
+    trim at one vctrl level, for the model's t_off."""
+    cells = cells_in(Path(netlist).read_text())
+    charges, widths = sink_charges(folder, header, netlist, cells, level, list(trims), vdd,
+                                   f"pump_sink_{level}", require_charge=require_charge)
+    return {trim: (float(charge), float(width), float(charge / width))
+            for trim, charge, width in zip(trims, charges, widths)}
 
 
 def run_steps(folder, name, deck, steps, outputs):
@@ -342,8 +498,10 @@ def nominal(folder, header, netlist, cells, vdd):
     edge = at_level(EDGE_V)
     worst_band = []
     worst_edge = []
+    up_curves = []
     for trim in NOMINAL_TRIMS:
         up, dn = dc_currents(folder, header, netlist, cells, trim, vdd, f"pump_dc_t{trim}")
+        up_curves.append(up)
         split = mismatch_pct(up, dn)
         worst_band.append(worst(split[band]))
         worst_edge.append(split[edge])
@@ -360,6 +518,21 @@ def nominal(folder, header, netlist, cells, vdd):
     fb.figure("mismatch_max_pct", abs(worst(worst_band)))
     fb.figure("mismatch_0v5_pct", abs(worst(worst_edge)))
 
+    leads = []
+    charges = []
+    widths = []
+    for level in SINK_LEVELS_V:
+        charge, width = sink_charges(folder, header, netlist, cells, level, list(NOMINAL_TRIMS),
+                                     vdd, f"pump_sink_{level}")
+        leads += list(t_off(charge, [up_at(up, level) for up in up_curves]))
+        charges += list(charge)
+        widths += list(width)
+    fb.figure("sink_charge_min_fc", 1e15 * min(charges))
+    fb.figure("sink_charge_max_fc", 1e15 * max(charges))
+    fb.figure("sink_width_ps", 1e12 * float(np.mean(widths)))
+    fb.figure("t_off_min_ns", 1e9 * min(leads))
+    fb.figure("t_off_max_ns", 1e9 * max(leads))
+
     leaks = leakage(folder, header, netlist, cells)
     half = len(LEAK_LEVELS_V)
     fb.figure("leak_idle_na", 1e9 * abs(worst(leaks[:half])))
@@ -368,8 +541,8 @@ def nominal(folder, header, netlist, cells, vdd):
 
 
 def mismatch(folder, header, netlist_text, cells, vdd):
-    """Worst up/dn mismatch of each seed over the band and the trims, and the mid-trim current
-    against the run without offsets."""
+    """Worst up/dn mismatch of each seed over the band and the trims, the mid-trim current
+    against the run without offsets, and t_off at the end trims and both levels."""
     band = in_band()
     mid = at_level(ICP_AT_V)
     clean = folder / "pump_cells.sp"
@@ -379,23 +552,28 @@ def mismatch(folder, header, netlist_text, cells, vdd):
     drawn = []
     worst_split = []
     current_error = []
+    leads = []
     for seed in SEEDS:
         generator = np.random.default_rng(seed)
         text, offsets = with_offsets(netlist_text, lambda: float(generator.normal(0.0, SIGMA_V)))
         drawn += offsets
         sample = folder / f"pump_cells_{seed}.sp"
         sample.write_text(text)
-        splits = []
-        for trim in MISMATCH_TRIMS:
-            up, dn = dc_currents(folder, header, sample, cells, trim, vdd,
-                                  f"pump_dc_s{seed}_t{trim}")
-            splits.append(worst(mismatch_pct(up, dn)[band]))
-            if trim == MID_TRIM:
-                current_error.append((up[mid] + dn[mid]) / (2 * reference) - 1)
-        worst_split.append(worst(splits))
+        curves = [dc_currents(folder, header, sample, cells, trim, vdd, f"pump_dc_s{seed}_t{trim}")
+                  for trim in MISMATCH_TRIMS]
+        worst_split.append(worst([worst(mismatch_pct(up, dn)[band]) for up, dn in curves]))
+        up, dn = curves[MISMATCH_TRIMS.index(MID_TRIM)]
+        current_error.append((up[mid] + dn[mid]) / (2 * reference) - 1)
+        for level in SINK_LEVELS_V:
+            charges, _ = sink_charges(folder, header, sample, cells, level, SEED_SINK_TRIMS, vdd,
+                                      f"pump_sink_s{seed}_{level}", SEED_SINK_PLAN, SEED_SINK_STEPS)
+            ups = [up_at(curves[MISMATCH_TRIMS.index(trim)][0], level) for trim in SEED_SINK_TRIMS]
+            leads += list(t_off(charges, ups))
     fb.figure("mismatch_worst_pct", abs(worst(worst_split)))
     fb.figure("mismatch_rms_pct", float(np.sqrt(np.mean(np.square(worst_split)))))
     fb.figure("icp_spread_pct", 100 * abs(worst(current_error)))
+    fb.figure("t_off_min_ns", 1e9 * min(leads))
+    fb.figure("t_off_max_ns", 1e9 * max(leads))
     fb.figure("mismatch_samples", len(worst_split))
     fb.figure("vt_sigma_mv", 1e3 * float(np.std(drawn)))
 

@@ -236,12 +236,19 @@ def bench_module():
     return module
 
 
-def test_offset_sink_sets_t_off_at_every_trim():
+def test_measured_sink_sets_each_trims_t_off():
     model_bench = bench_module()
-    for icp in (32e-6, 60e-6):
-        pump = model_bench.offset_sink(Pump.flat(icp, reset_pulse=55e-12), 0.35)
-        assert pump.offset_time(0.35) == pytest.approx(model_bench.SINK_T_OFF_S, rel=1e-9)
-        assert pump.sink_width == model_bench.SINK_WIDTH_S
+    grid = (0.2, 0.5)
+    curves = [(grid, (i, i), (i, i)) for i in (4e-6 * (8 + trim) for trim in range(8))]
+    # 27 fC at trim 0 (32 uA) and 50.4 fC at trim 7 (60 uA): t_off 0.84 ns at every trim
+    sink = {0: (26.88e-15, 0.85e-9, 0.0), 7: (50.4e-15, 0.85e-9, 0.0)}
+    pumps = model_bench.with_sinks(curves, sink, 55e-12)
+    for pump in pumps:
+        assert pump.offset_time(0.35) == pytest.approx(0.84e-9, rel=1e-9)
+        assert pump.sink_width == pytest.approx(0.85e-9)
+    # a sink that takes no charge in lock leaves the pump without one
+    dead = model_bench.with_sinks(curves, {0: (0.0, 0.85e-9, 0.0), 7: (0.0, 0.85e-9, 0.0)}, 55e-12)
+    assert all(pump.offset_time(0.35) == 0 and pump.sink_width == 0 for pump in dead)
 
 
 def test_spur_figures_take_the_larger_of_line_and_reference(capsys):
