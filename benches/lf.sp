@@ -27,6 +27,14 @@ Nmid1p mid_mid mid_in vdd vdd pmos_rvt nfin=2
 Nmid1n mid_mid mid_in 0 0 nmos_rvt nfin=2
 Nmid2p cal_mid mid_mid vdd vdd pmos_rvt nfin=2
 Nmid2n cal_mid mid_mid 0 0 nmos_rvt nfin=2
+* the drivers' local nets carry their wire load; bare gate nodes of a fraction of a fF stalled
+* the step at the cal edges
+Cw_hi_in hi_in 0 {cwire}
+Cw_lo_in lo_in 0 {cwire}
+Cw_mid_in mid_in 0 {cwire}
+Cw_hi_mid hi_mid 0 {cwire}
+Cw_lo_mid lo_mid 0 {cwire}
+Cw_mid_mid mid_mid 0 {cwire}
 
 * filter in calibration, vctrl left to the filter as with the pump idle
 Xcal vdd 0 vctrl vtune cal_lo cal_mid cal_hi vlo vmid vhi flam_lf
