@@ -292,7 +292,7 @@ def lock_error(loop):
     def charge(error):
         return cycle_charge(up, dn, pump, error) + pump.leakage * period
 
-    low, high = -period / 2, period / 2 - pump.reset_pulse - pump.sink_width
+    low, high = -period / 2, period / 2 - pump.reset_pulse
     if charge(low) * charge(high) > 0:
         raise ModelError("no static phase balances the pump's charge within half a period")
     return brentq(charge, low, high, xtol=1e-16)

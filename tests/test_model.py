@@ -150,6 +150,9 @@ def test_locks_with_the_reference_leading_by_t_off():
     record = events.simulate(loop, [20, 21, 20] * 300, 0.3e-9)
     assert np.mean(record.errors[-90:]) == pytest.approx(0.8e-9, abs=2e-12)
     assert spurs.lock_error(loop) == pytest.approx(0.8e-9, abs=1e-13)
+    # the largest t_off, 1.2 ns, with a pulse near the transistor sink's 0.87 ns
+    wide = design_loop(icp, sink_current=icp * 1.2 / 0.87, sink_width=0.87e-9, reset_pulse=55e-12)
+    assert spurs.lock_error(wide) == pytest.approx(1.2e-9, abs=1e-13)
 
 
 def test_mismatch_sets_the_static_phase():
