@@ -3,7 +3,8 @@ Design review
 
 The findings below come from the plan's design review (DR-1 to DR-12), from a second review
 of the plan and the specification, made by reading them without simulation (R2-1, R2-2), and
-from the review after the first loop had run on transistors (DR-13 to DR-22). Each is a failing
+from the review after the first loop had run on transistors (DR-13 to DR-22), and from the review
+after the first corners, model and logic had run (DR-23 to DR-29). Each is a failing
 case worked through the plan, with the fix that went into the design or the reason there is none
 yet, and the test or run that covers it. A finding whose cover is not built yet names its row in
 ``signoff/pending``.
@@ -138,18 +139,21 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
        spurs (-30 dBc at N + 1000/1001).
      - high
      - An offset sink of fixed width after each reference edge, on only while the loop is
-       closed, holds the detector on one side. Designed on branch h-pump, not yet in the blocks.
-     - ``model`` bench, row spurs with the worst seed: -26 dBc without the sink, listed
-       (``flam:spec:spurs``, ``pump_offset_sink``); the sink-polarity fault waits for the sink.
+       closed (close), holds the detector on one side: the loop locks with the reference leading
+       by t_off, and mismatch leaves a static phase.
+     - ``pump`` bench, rows pump_t_off_min and pump_t_off_max (0.80 to 0.90 ns at tt, ss_hot and
+       ff_cold in dev runs); ``model`` bench, row spurs with the worst seed and the sink measured on
+       the transistors; planted fault pump_sink_polarity (row spurs).
    * - DR-14
      - The bias sinks forced 0.1 V across their resistors, so one amplifier's offset moved the
        pump's current by up to 65 % and the ring by 17.8 % at one sigma; some seeds oscillated.
      - high
-     - 0.2 V on the sense resistors, 24-device amplifier inputs, degenerated loads: within 6.04 %
-       over 20 seeds at every corner (branch h-bias, bias_mc bench). It makes the decks 2.6 times
-       slower and is not yet in the blocks.
-     - ``buf`` bench (row duty_samples) and ``pump_mc`` bench; both still open with the bias in
-       the blocks (``flam:spec:duty_samples``, ``bias_offsets``).
+     - 0.2 V on the sense resistors, one two-stage amplifier of 12 units a side holding the mean of
+       both sense nodes, degenerated lvt sink units sharing one gate (58 devices): within 10.66 %
+       (pump) and 8.27 % (ring) over 20 seeds at every corner, every seed settled.
+     - ``bias_mc`` bench at every corner (rows bias_iu_spread, bias_ring_spread, bias_settled,
+       bias_mc_samples, bias_mc_sigma); ``buf`` bench, row duty_samples, still short of 20 at the
+       slow corners for the ring's own offsets (``flam:spec:duty_samples``); ``pump_mc`` at tt.
    * - DR-15
      - The ring's fastest band reaches 9.4 GHz at tt and 12.6 GHz at ff, and the divider was
        checked to 10 GHz only.
@@ -163,16 +167,16 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
      - medium
      - adej, asej, pdej and psej on every transistor from its fin count, through a function
        written once in each block.
-     - Every bench on flam_lf, flam_vco, flam_buf, flam_div and flam_vmon; flam_bias, flam_pfd
-       and flam_cp not yet (``junction_areas``); the ff_cold loop rerun is in the whole run.
+     - Every bench; every block carries them now, flam_bias, flam_pfd and flam_cp included. The
+       ff_cold loop run is in the whole run.
    * - DR-18
      - A steady offset current against one pulse a cycle puts about 22 uA at 250 MHz into the
        filter, a -33 dBc reference spur at ff.
      - high
-     - The offset is a gated sink pulse just after each reference edge; the model computes the
-       reference spur from the charge waveform and the filter's impedance.
-     - ``model`` bench, figure ref_spur_dbc within row spurs; the sink itself waits
-       (``pump_offset_sink``).
+     - The offset is a gated sink pulse just after each reference edge, built in flam_pfd and
+       flam_cp; the model computes the reference spur from the charge waveform and the filter's
+       impedance, averaged over the run's cycles.
+     - ``model`` bench, figure ref_spur_dbc within row spurs.
    * - DR-19
      - The bandwidth budget added fixed per-channel errors as rss; as a product they reach
        5.45 MHz at tt.
@@ -187,30 +191,85 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
      - medium
      - Steps at or above a set band go through the filter's calibration drive.
      - ``logic`` bench, case band_hop_at_slow_corner; the drive's settling, rows lf_cal_settle
-       and lf_cal_error. The model's case is not built (``model``).
+       and lf_cal_error. The model's case (``model`` bench, figure band_step_slips, at the top band
+       pair in use, t_off 1.2 ns and the lowest-gain seed) still slips at every corner it was run
+       at, where the sequencer steps below its calibration-drive band (``band_step``).
    * - DR-21
      - A fixed sink cannot hold t_off in its window over the trim's 1.875:1.
      - medium
-     - The sink is built from the up source's units and trim bits (branch h-pump): t_off 0.82
-       to 1.00 ns over the trims at tt and 0.77 to 1.13 ns at ss_hot, nominal.
-     - Not covered in the blocks yet (``pump_offset_sink``).
+     - The sink is a current copier of the up source's units and trim bits on the same mirror
+       reference, held at vctrl by an amplifier between pulses.
+     - ``pump`` bench at every corner, rows pump_t_off_min and pump_t_off_max over trims 0 to 7 at
+       0.2 and 0.49 V; ``pump_mc`` prints t_off over its seeds at trims 0 and 7.
    * - DR-17
      - The fresh-clone CI run took 113 minutes against a limit of 120, and the loop bench was
        allowed 130. The tt settling run simulated 1.66 us although it had settled well before.
      - high
-     - Every settling run pauses every 40 ns from 460 ns after the first compared edge and stops
-       once its window shows lock (10 ppm, 2 ps hold). The separate power-up run that placed the
-       reference is gone: the run itself pauses after power-up and places the reference. The
-       loop bench has 90 minutes, and sign-off runs one worker less than the machine has cores,
-       because the count runs go on beside the whole-transistor settling run.
+     - Every settling run pauses every 40 ns and stops once two successive checks show lock
+       (DR-26). The separate power-up run is gone: the run itself pauses after power-up and places
+       the reference. The loop bench has 90 minutes, and sign-off runs one worker less than the
+       machine has cores, because the count runs go on beside the whole-transistor settling run.
      - The README records each fresh-clone run's time; the loop bench's log gives each settling
        run's length and CPU time.
    * - DR-22
      - From a 1 ns step the window reaches 10 ppm only after about 1 us, so a whole-transistor
        settling run takes about an hour of CPU, past 30 minutes a corner.
      - high
-     - The tt run keeps the 1 ns step at its real length. The other corners start 0.2 ns off
-       and use the stand-in ring and divider fitted to their benches, because a whole-transistor
-       run from 0.2 ns at ss_cold still took 2504 CPU seconds (980 ns to 10 ppm).
-     - ``loop`` bench at every corner (rows lock_typical, lock_corners); the log names each
-       run's composition and CPU time.
+     - Corrected by DR-26 and DR-28: the tt run starts 0.25 ns off the locked phase; the other
+       corners start 0.2 ns off with the stand-in ring and divider fitted to their benches.
+     - ``loop`` bench at every corner (rows lock_typical, lock_corners); the log names each run's
+       composition and CPU time.
+   * - DR-23
+     - The bias's noise reaches every ring stage through the fixed current: 24.7 of 25.2 ps of the
+       jitter estimate at tt.
+     - high
+     - The fixed current's mirror gate is filtered by 100 kOhm and 22 pF (72 kHz nominal, 100 kHz
+       at ff), sized from the closed loop's integral and the resistor's own noise at 125 C; never
+       on nsum.
+     - ``model`` bench at every corner, row jitter, with the estimate by source (ring devices by
+       impulse sensitivity and .noise, the bias network with the filter's resistor, pump, filter,
+       the modulator with its folded floor) and the phase-noise plot by source.
+   * - DR-24
+     - A filter on the fixed current would slow calibration and, on nsum, enter the loop.
+     - high
+     - A complementary switch across the resistor conducts until close; a diode scaled 32 times
+       charges the capacitor at enable and stays on, so the gate's level does not change at close.
+     - ``vco`` bench at every corner, rows vco_fixed_settle (94 ns at tt, 133 ns at ss_cold in dev
+       runs) and vco_close_step; the model's lock transient takes the settling in its plant
+       (rows lock_time, lock_freq); every loop run opens the switch at the release and must keep
+       lock (rows lock_typical, loop_count, loop_sign).
+   * - DR-25
+     - The tt settling run started five minutes late, behind shorter benches.
+     - medium
+     - The closed-loop rows lead the locked limits file, and the project's long benches' rows lead
+       its own.
+     - The fresh-clone run's log, in which the tt loop bench starts first.
+   * - DR-26
+     - A run that stops at its first window under the limit reports a figure just under 10 ppm.
+     - medium
+     - The settling run stops only after two successive checks, 40 ns apart, both under the
+       limits, and reports the later.
+     - ``tests/test_settle.py`` and ``tests/test_loop_bench.py``: a record whose error crosses zero
+       does not stop the run; the loop bench's log lists every check.
+   * - DR-27
+     - A plain window carries 4 to 8 ppm rms of the modulator's own wander.
+     - medium
+     - Frequency and hold on block means of the ring's time error (first and last 30-cycle means
+       over a 90-cycle span), in the loop bench and in the model's lock rows (``model/settle.py``).
+     - ``tests/test_settle.py``: a noiseless locked record of 16 + 1/17 reads under 5 ppm at every
+       check, a known 10 ppm offset reads 10 ppm with its sign; the logs name the estimator.
+   * - DR-28
+     - The tt settling run from 1 ns does not fit the CI budget.
+     - medium
+     - The tt step is 0.25 ns against the locked phase (t_off from the pump's measured sink), and
+       model_match compares that response over 0.6 us against the locked phase.
+     - ``loop`` bench at tt (rows lock_typical, model_match); the README records the run's length.
+   * - DR-29
+     - The spur figure was the largest bin, which falls with every doubled record.
+     - high
+     - A spur is a line: it holds within 1.5 dB from half the record to the whole and clears the
+       local floor by 13 dB, on records of 2^18 or 2^19 cycles; the floor goes into the jitter
+       estimate as the modulator's folded noise.
+     - ``tests/test_spurs.py`` (a -40 dBc line in a -45 dBc floor is found within 1 dB, a floor
+       alone gives no line); ``model`` bench, row spurs, whose log names the worst channel, its
+       lines, its floor and the offsets below each record's reach.
