@@ -77,6 +77,11 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 NEEDED = ("flam_pfd", "flam_cp")
 
 
+# wire load on the nets between the bench, the detector and the pump
+DETECTOR_WIRES = "".join(f"Cw_{net} {net} 0 {{cwire}}\n"
+                         for net in ("iu", "ref", "fb", "up", "upb", "dn", "dnb", "sink", "sinkb"))
+
+
 def cells_in(netlist):
     """Lower-case names of the subcircuits a netlist defines."""
     return {m.group(1).lower() for m in map(SUBCKT.match, netlist.splitlines()) if m}
@@ -286,16 +291,7 @@ Xpfd vdd 0 en ref fb up upb dn dnb sink sinkb flam_pfd
 Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Vclose close 0 0
 Vhold vctrl 0 {ICP_AT_V}
-Cw_iu iu 0 {{cwire}}
-Cw_ref ref 0 {{cwire}}
-Cw_fb fb 0 {{cwire}}
-Cw_up up 0 {{cwire}}
-Cw_upb upb 0 {{cwire}}
-Cw_dn dn 0 {{cwire}}
-Cw_dnb dnb 0 {{cwire}}
-Cw_sink sink 0 {{cwire}}
-Cw_sinkb sinkb 0 {{cwire}}
-* the cells start idle: with both clocks low their outputs hold either state
+{DETECTOR_WIRES}* the cells start idle: with both clocks low their outputs hold either state
 .ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.arm_ref)={vdd} v(xpfd.arm_fb)={vdd}
 .options method=trap {options}
 .control
@@ -358,16 +354,7 @@ Rfb fb 0 {REF_SOURCE_OHM}
 Xpfd vdd 0 en_pfd ref fb up upb dn dnb sink sinkb flam_pfd
 Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Vhold vctrl 0 {level}
-Cw_iu iu 0 {{cwire}}
-Cw_ref ref 0 {{cwire}}
-Cw_fb fb 0 {{cwire}}
-Cw_up up 0 {{cwire}}
-Cw_upb upb 0 {{cwire}}
-Cw_dn dn 0 {{cwire}}
-Cw_dnb dnb 0 {{cwire}}
-Cw_sink sink 0 {{cwire}}
-Cw_sinkb sinkb 0 {{cwire}}
-.ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.arm_ref)=0 v(xpfd.arm_fb)=0
+{DETECTOR_WIRES}.ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.arm_ref)=0 v(xpfd.arm_fb)=0
 .options method=trap {options}
 .control
 tran 10p {stop:.4e} 0 {step}
