@@ -24,11 +24,11 @@ from model import channels, noise, spurs  # noqa: E402
 from model.params import F_REF, Filter, Loop, ModelError, Pump  # noqa: E402
 
 # Worst offset seed of the pump, from the pump_mc bench at tt on transistors (20 seeds of
-# 15 mV, signoff sim on commit a89beae): mismatch_worst_pct 26.25 and icp_spread_pct 64.67.
-# That bench takes about 20 CPU minutes, so the model takes its figures as constants, at
-# every corner.
-SEED_MISMATCH = 0.2625
-SEED_ICP_SPREAD = 0.6467
+# 15 mV on the bias, detector and pump, signoff sim on the blocks of commit 3e2d6d5):
+# mismatch_worst_pct 19.33 and icp_spread_pct 31.51. That bench takes about 35 CPU minutes,
+# so the model takes its figures as constants, at every corner.
+SEED_MISMATCH = 0.1933
+SEED_ICP_SPREAD = 0.3151
 
 # The divider's clock-to-output delay at tt (div bench on transistors, 32 ps) adds to the
 # sampling delay.
