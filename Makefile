@@ -24,9 +24,9 @@ build/rtl/%.json: $(RTL)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The loop bench runs a second ngspice process beside its whole-transistor settling run at tt,
-# so sign-off takes one worker less than the machine has cores.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+# One worker a core. The loop bench at tt runs its count runs beside its settling run for their
+# first 15 minutes or so; that brief overlap costs less than a core left idle for the rest.
+JOBS ?= $(shell nproc)
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
