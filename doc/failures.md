@@ -60,34 +60,46 @@ taught.
   pump bench tries a ladder of step limits, then a 10 pS and a 100 pS node shunt, and its log
   names every run that needed one (the shunt's current is part of that run's leakage reading).
 - **Open: up/dn mismatch under the specification's 15 mV device offsets** is far above the plan's
-  3 % budget. See the pump_mismatch_sampled row, listed in signoff/pending with the run's figure;
-  the unit arrays average the offsets but not enough yet.
+  3 % budget: 19.33 % worst over 20 seeds at tt with the rebuilt bias (pump_mc, listed under
+  pump_mismatch_sampled). The offset sink below makes it a static phase instead of a spur.
+- **Open: the pump's current spreads by 31.51 % over the seeds** (pump_mc at tt), of which the
+  bias gives at most 10.66 %; the single-unit input diode and its copy into the dn reference give
+  the rest, which the trim can't see, so the bandwidth rows miss at the worst seed.
 
-- **Branch h-pump, the offset sink.** Junction areas pushed the PFD's least pulse to 92.2 ps at
-  ss_hot (limit 80); a resized reset path (3-fin arm clear, 4-fin set, 3-fin reset NAND, 27 kOhm)
-  gives 76.6 ps at ss_hot and 43.8 ps at ff_cold. The first sink's current rose 31 % from 0.2 to
-  0.5 V on vctrl; 16-device stacks bring that to 24 %, still four times the up source's 6 %, so
-  t_off reaches 1.125 ns at ss_hot and 0.49 V, close to its 1.2 ns limit. DC sweeps in the
-  mismatch bench spent minutes in gmin and source stepping on one seed, so it keeps its ramps.
+- **The offset sink went in** (flam_pfd 64 devices, flam_cp 181): an RC slow node and a NAND make
+  an 873 ps pulse after each reference edge, and a copy of the up array and its trim bits sets one
+  nmos device between pulses, held at vctrl by a small amplifier; during the pulse the device's
+  gate holds on 60 fF and it takes that current from vctrl while close is high. t_off is 0.80 to
+  0.90 ns over the trims at 0.2 and 0.49 V at tt, ss_hot and ff_cold (pump bench, dev runs), and
+  0.73 to 1.05 ns over 20 offset seeds at tt (pump_mc).
+- **The first copier delivered about 0.8 of Icp at 0.2 V**: it sampled as a diode, so the copy's
+  drains sat at the device's gate voltage (0.31 V) while the up array's sat at vctrl, and the
+  ratio moved with vctrl. The amplifier that holds the copy's drains at vctrl, and equal switches
+  in the copy path and the vctrl path, fixed it.
+- **Leakage with the pump disabled** reached 8.73 nA at ss_hot with lvt sink switches and the
+  device's gate floating, and 13.0 nA with the gate grounded. rvt switches and a pmos that holds
+  the device on while disabled give 7.66 nA.
+- **Junction areas pushed the PFD's least pulse to 92.2 ps at ss_hot** (limit 80). A resized reset
+  path (3-fin arm clear, 4-fin set, 3-fin reset NAND, 27 kOhm) gives 76.6 ps at ss_hot and 43.8 ps
+  at ff_cold.
+- **One DC deck a seed stalled** at every step limit from 5 ns to 200 ps, at a reference edge or a
+  trim change, so the mismatch bench keeps one DC deck a trim; with the rebuilt bias some seeds
+  still need the 100 pS node shunt rung, and the bench takes about 35 CPU minutes at tt.
+- **Faster DC ramps cost accuracy**: 0.25 us ramps moved the mismatch by 0.3 % at tt because the
+  replica loop lags, so the ramps stay at 1 us.
+- **The model's static phase was not found with the largest t_off**: its search stopped a pulse
+  width short of half a period, which with the transistor sink's 0.87 ns pulse excluded 1.2 ns.
+  It now stops only the reset pulse short.
 
-- (earlier branch) **The first offset sink made the loop deck 41 % slower** (278 pump and 82 PFD devices, a
-  mirror of copied up units into an nmos diode). A cost probe of 200 ns of the tt settling deck
-  showed that junction areas alone on the old PFD and pump already take 593 of the 590 CPU
-  seconds we allowed. The sink is now a current copier: four two-unit copies of the up units and
-  the trim bits set one nmos stack while the sink is off, and during the pulse the same stack
-  holds its gate on 50 fF and takes that current from vctrl, so no mirror pair adds its
-  offsets (a single-stack mirror had spread the sink ratio from 0.53 to 2.11 over ten seeds).
-  The pulse comes from an RC slow node and a NAND, 9 devices, 844 ps at tt. This sink is on
-  branch int and not yet in the blocks.
-- (earlier branch) **t_off moved with the trim and vctrl at ss_hot**: at 0.2 V it fell 20 % from trim 0 to 7.
-  The copy's fixed units now have the up array's base switch and a 16-fin feed. The copy's
-  drain does not follow vctrl, so at 0.49 V t_off still runs 1.37 times its 0.2 V value there.
-- (earlier branch) **Operating points at the cold corners**: every pump DC run without a node shunt fails there
-  after about 140 CPU seconds. A failed operating point now moves straight to the next shunt.
-- (earlier branch) **The sign test fails at tt with the sink**: t_off from one cycle with the reference and the
-  divided edge together comes out about 23 ps (0.9 fC) short, so a cycle a few ps past it reads
-  as the wrong sign. Measuring again with the divided edge delayed by the first estimate would
-  mend it; not done yet.
+- (earlier branch) **The first offset sink made the loop deck 41 % slower** (278 pump and 82 PFD
+  devices, a mirror of copied up units into an nmos diode); a cost probe showed that junction
+  areas alone on the old PFD and pump already took 593 of the 590 CPU seconds allowed for 200 ns
+  of the tt settling deck. That is why the sink was rebuilt as a current copier.
+- (earlier branch) **t_off moved with the trim and vctrl at ss_hot**: at 0.2 V it fell 20 % from
+  trim 0 to 7 until the copy's fixed units had the up array's base switch and a 16-fin feed.
+- (earlier branch) **The sign test failed at tt with the sink**: t_off from one cycle with the
+  reference and the divided edge together came out about 23 ps short. The loop bench now takes
+  t_off from the pump's measured sink charge over the preset's pump current.
 
 ## Loop filter (flam_lf)
 
