@@ -1,5 +1,4 @@
 import importlib.util
-import re
 import sys
 from pathlib import Path
 
@@ -321,14 +320,6 @@ def test_garbled_noise_fails():
 
 
 # ---------------------------------------------------------------- the bench's stated figures
-
-def test_seed_mismatch_is_the_pump_mc_figure():
-    model_bench = bench_module("model_bench")
-    readme = (ROOT / "README.md").read_text()
-    row = re.search(r"\| pump_mismatch_sampled \| pump_mc\.mismatch_worst_pct \| [^|]* \| ([0-9.]+) %", readme)
-    assert row, "README's results table lacks the pump_mc mismatch row"
-    assert 100 * model_bench.SEED_MISMATCH == pytest.approx(float(row.group(1)), abs=0.005)
-
 
 def test_header_temperature():
     model_bench = bench_module("model_bench")

@@ -40,11 +40,13 @@ make test    # what CI runs: RTL synthesis, the unit tests, and a whole `signoff
 make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 ```
 
-`make lock` runs the loop bench at tt: the presets from the ring and pump benches, then the
-whole-transistor settling run at 50 steps a ring cycle, which stops once its window shows lock,
-with the ten-cycle count runs beside it. `make plots` also redraws the ring's tuning curves.
-`make test` runs sign-off with one worker less than the machine has cores, since the loop bench
-at tt runs two simulations at once.
+`make lock` runs the loop bench at tt: the presets from the ring and pump benches (band, vtune,
+trim, and the lead t_off that the pump's offset sink sets), then the whole-transistor settling run
+at 50 steps a ring cycle from a 0.25 ns step against the locked phase, with the ten-cycle count
+runs beside it. The run stops once two checks in a row, 40 ns apart, show the frequency within
+10 ppm and the hold within 2 ps, both judged on block means of the ring's time error (the last
+and first 30-cycle means of a 90-cycle span). `make plots` also redraws the ring's tuning curves.
+`make test` runs sign-off with one worker a core.
 
 `.ci/run` makes the virtual environment inside the clone, installs the packages, runs
 `make test` and prints `signoff/pending`.
