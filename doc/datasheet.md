@@ -12,7 +12,7 @@ the whole run that made them; what is not met is listed in `signoff/pending`.
 |---|---|---|
 | vdd, vss | supply | 0.7 V nominal, 0.665 to 0.735 V |
 | en | in | starts the bias, the pump, the ring and the divider |
-| en_pfd | in | releases the phase detector; the sequencer raises it as it closes the loop |
+| en_pfd | in | closes the loop: releases the phase detector, enables the pump's offset sink and opens the bypass of the ring's fixed-current filter; the sequencer raises it as it closes the loop |
 | ref | in | 250 MHz reference, full swing |
 | t0 t1 t2 | in | pump trim: Icp = Iu (8 + t), Iu about 4 uA |
 | b0 .. b4 | in | ring band, binary |
@@ -44,15 +44,20 @@ it was made. The README's table holds that run's worst figures over every corner
 
 ## Closed loop
 
-The loop bench presets the band, vtune and trim from this corner's ring and pump and powers the
-core up from zero with the phase detector held and the reference still. After 60 ns it pauses,
-places the reference 1 ns late at tt (0.2 ns at the other corners) against the next divided edge and releases the
-detector half a period before that edge. The run goes on at 50 steps a ring cycle, with the
-modulator in Icarus through ngspice's d_cosim bridge, and from 460 ns after the first compared
-edge it pauses every 40 ns to measure its window. It stops once the window shows lock (at most
-10 ppm and 2 ps of hold), or after 1.6 us. At tt every block is transistors; at the other
-corners the ring and divider are behavioural stand-ins fitted to that corner's ring. Each run's
-log names its composition, its length and its CPU time.
+The loop bench presets the band, vtune and trim from this corner's ring and pump, and takes the
+lead t_off that the pump's offset sink sets from the sink's measured charge over the preset's
+pump current. It powers the core up from zero with the phase detector held and the reference
+still. After 200 ns, once the ring's filtered fixed current has settled, it pauses, places the
+reference so that the divided edge comes 0.25 ns early against the locked phase at tt (0.2 ns at
+the other corners), and releases the detector, the pump's sink and the ring's filter (en_pfd)
+half a period before that edge. The run goes on at 50 steps a ring cycle, with the modulator in
+Icarus through ngspice's d_cosim bridge, and pauses every 40 ns from 580 ns after the first
+compared edge. Each check judges the frequency and hold on block means of the ring's time error:
+the modulator's own phase is taken off each divided edge, and the last and first 30-cycle means
+of the last 90 cycles give the frequency error and the largest step between means gives the hold.
+The run stops once two checks in a row show at most 10 ppm and 2 ps, or after 1.62 us. At tt
+every block is transistors; at the other corners the ring and divider are behavioural stand-ins
+fitted to that corner's ring. Each run's log names its composition, its length and its CPU time.
 
 In the whole sign-off run of commit c8fad7d (fresh clone, 2026-12-22) the settling run at tt,
 whole transistors, stopped 1100 ns after its first compared edge at 9.92 ppm from the channel's

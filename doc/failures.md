@@ -115,6 +115,10 @@ taught.
   about 55 mV and a gain of about 2. lvt loads and drive, and an 18-fin drive, give a gain of about
   7.5; the worst error is now 0.33 mV and the slowest settling 19.14 ns (ss_cold).
 
+- **The filter bench's deck stalled at its first cal edge with the rebuilt bias** ("timestep too
+  small" at the cal driver's bare input node, 1 kOhm into two kit gates). The drivers' local nets
+  now carry their wire load, as every other local net does.
+
 ## Ring and buffers (flam_vco, flam_buf)
 
 - **Operating point NaN at ss_cold.** An off bank capacitor's plate had no DC path. Each plate now
