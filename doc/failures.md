@@ -384,3 +384,12 @@ taught.
   seconds with main's blocks, 665 with the redone comparators wired in (main-next) and 692
   with them, the offset sink and the rebuilt bias (int): the comparators cost 21 %, the sink
   and the bias about 5 % more.
+
+- **The fresh-clone run of 7d939b0 took 131 minutes and ended SIGNOFF FAIL.** At ss_cold the
+  pump's DC runs find no transient operating point with the rebuilt bias and the offset sink (pump,
+  model and loop benches fail there; the loop's presets stalled on every trim before it), the
+  filtered ring's fixed current settled in 207.9 ns at ss_hot against 200 ns, and the
+  sink-polarity fault could not be judged because spurs had no figure at ss_cold. The tt settling
+  run locked on transistors (7.02 ppm, 1.22 ps hold, 820 ns, 3108 CPU s) but model_match read
+  20.59 % and sign_ok 0. Next: the pump's operating point at ss_cold, the loop presets' pump
+  curves from trims 0 and 7 only, the ring filter's driver at ss_hot, then a fresh-clone run.
