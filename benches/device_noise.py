@@ -1,6 +1,7 @@
 """Charge kicks and .noise runs of the ring and the pump, for the model's jitter estimate."""
 
 import re
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,9 @@ NOISE_POINTS_PER_DECADE = 10
 NOISE_START_HZ = 1e4
 NOISE_STOP_HZ = 1e9
 HOLD_OHM = 1
+# At ss_cold the pump's operating point with both sources on needs a shunt on every node; 100 pS
+# and 1 nS gave densities within 0.2 % of each other there.
+PUMP_NOISE_OPTIONS = ("", "rshunt=1e11", "rshunt=1e10", "rshunt=1e9")
 RAIL_MARGIN_V = 0.05
 # the per-device listing must add up to the total within this share
 SUM_TOLERANCE = 0.02
@@ -259,7 +263,7 @@ write {op_file} all
 """
 
 
-def pump_noise_deck(header, netlist, netlist_text, cells, trim, vctrl, output):
+def pump_noise_deck(header, netlist, netlist_text, cells, trim, vctrl, output, options=""):
     """Both sources of the pump on, as through the reset pulse, vctrl held at the lock point."""
     line = instance("Xcp", "flam_cp", netlist_text, PUMP_PORTS)
     return f"""* pump noise with up and dn on, trim {trim}
@@ -273,6 +277,7 @@ Rhold hold vctrl {HOLD_OHM} noisy=0
 Iinj 0 vctrl dc 0 ac 1
 {line}
 Cw_iu iu 0 {{cwire}}
+.options {options}
 .control
 set filetype=ascii
 op
@@ -424,8 +429,12 @@ def pump_densities(folder, header, netlist, netlist_text, cells, vctrl):
     found = {}
     for trim in (0, 7):
         output = f"pump_noise_t{trim}.txt"
-        fb.run_deck(folder, f"pump_noise_t{trim}",
-                    pump_noise_deck(header, netlist, netlist_text, cells, trim, vctrl, output))
+        rungs = [partial(pump_noise_deck, header, netlist, netlist_text, cells, trim, vctrl, output,
+                         options) for options in PUMP_NOISE_OPTIONS]
+        _, attempt = fb.run_rungs(folder, f"pump_noise_t{trim}", rungs, pump_bench.STEP_TROUBLE)
+        if attempt:
+            print(f"note: pump_noise_t{trim} found its operating point with {PUMP_NOISE_OPTIONS[attempt]}"
+                  f" after {attempt} failed tries", flush=True)
         names, table = read_ascii_raw(folder / output)
         (folder / output).unlink()
         if "inoise_spectrum" not in names or "frequency" not in names:

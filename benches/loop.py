@@ -155,13 +155,9 @@ def preset_vtune(band, curve, target):
 
 def pump_curves(folder, header, cells_file, vdd):
     """Mean of the pump's up and down currents on pump.GRID_V, for each trim, from this
-    corner's pump; one DC run a trim serves every channel."""
+    corner's pump at trims 0 and 7; the two DC runs serve every channel."""
     cells = pump.cells_in(Path(cells_file).read_text())
-    curves = []
-    for trim in range(8):
-        up, dn = pump.dc_currents(folder, header, cells_file, cells, trim, vdd, f"pump_t{trim}")
-        curves.append((up + dn) / 2)
-    return curves
+    return [(up + dn) / 2 for up, dn in pump.trim_line(folder, header, cells_file, cells, vdd)]
 
 
 def pump_currents(curves, vtune_value):

@@ -79,20 +79,10 @@ def measure_bands(rings, levels):
 
 
 def measure_pumps(folder, header, cells_file, vdd):
-    """Up and down currents of every trim, and the detector's pulse and net charge in lock.
-
-    Trims 1 to 6 are interpolated between the measured 0 and 7, since each trim step adds
-    whole units. The DC runs stall and retry at the cold corners, so this keeps the bench
-    inside its CPU time."""
+    """Up and down currents of every trim, and the detector's pulse and net charge in lock."""
     cells = pump_bench.cells_in(Path(cells_file).read_text())
-    ends = {}
-    for trim in (0, 7):
-        ends[trim] = pump_bench.dc_currents(folder, header, cells_file, cells, trim, vdd, f"pump_t{trim}")
-    curves = []
-    for trim in range(8):
-        share = trim / 7
-        up, dn = ((1 - share) * ends[0][kind] + share * ends[7][kind] for kind in (0, 1))
-        curves.append((tuple(pump_bench.GRID_V), tuple(up), tuple(dn)))
+    curves = [(tuple(pump_bench.GRID_V), tuple(up), tuple(dn))
+              for up, dn in pump_bench.trim_line(folder, header, cells_file, cells, vdd)]
     up_widths, dn_widths, charges = pump_bench.pulses(folder, header, cells_file, cells, vdd)
     return curves, float(np.mean(dn_widths)), float(np.mean(charges))
 

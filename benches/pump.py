@@ -29,10 +29,10 @@ MATCH_HIGH_V = 0.45
 EDGE_V = 0.5
 ICP_AT_V = 0.35
 
-# The pump is disabled 5 ns into a leakage run and the current read at its end: the
-# floating source nodes settle to within 0.5 nA in 300 ns at ff_hot.
-LEAK_OFF_S = 5e-9
-LEAK_STOP_S = 400e-9
+# The pump is disabled 200 ns into a leakage run, after the supply ramp, and the current read
+# at its end: the floating source nodes settle to within 0.5 nA in 300 ns at ff_hot.
+LEAK_OFF_S = 200e-9
+LEAK_STOP_S = 600e-9
 LEAK_LEVELS_V = (0.2, 0.35, 0.5)
 
 PERIOD_S = 4e-9
@@ -63,9 +63,13 @@ SEED_SINK_TRIMS = (0, 7)
 # devices that are off, and the operating point then needs a shunt on every node: 10 pS,
 # else 100 pS. Each node tied to vctrl then draws about vctrl times that conductance, which
 # a leakage reading includes; the log names the shunt wherever one was used. The rungs
-# are tried in turn, every step without a shunt first. At tt the DC runs' currents at 1 ns and
-# 200 ps steps agree to 0.001 %; with the seeds' offsets the 1 ns rung stalls and 200 ps runs.
-DC_STEPS = ("1n", "200p", "100p", "50p")
+# are tried in turn, every step without a shunt first.
+# At ss_cold no shunt up to 100 pS finds the DC runs' operating point with the pump's sources
+# held on, so the DC and leakage runs start from a supply ramp instead (uic), as the chip does:
+# the bias is within 1 % of its final current 150 ns after the ramp at ss_cold, and the ramp of
+# vctrl starts at 200 ns.
+POWER_UP_S = 20e-9
+DC_STEPS = ("0.5n", "200p", "100p")
 LEAK_STEPS = ("200p", "100p", "50p", "20p")
 PULSE_STEPS = ("1p", "0.8p", "1.5p", "0.6p")
 OP_OPTIONS = ("", "rshunt=1e11", "rshunt=1e10")
@@ -205,17 +209,20 @@ def bias_lines(cells):
     return "Riu iu 0 {82.5k*rscale}\n"
 
 
+def power_up():
+    """Supply and enables ramped together from 0 V, for a run that starts with uic."""
+    ramp = f"PWL(0 0 {POWER_UP_S:.4e} {{vdd}})"
+    return f"Vdd vdd 0 {ramp}\nVen_bias en_bias 0 {ramp}\nVen en 0 {ramp}\n"
+
+
 def dc_deck(header, netlist, cells, trim, vdd, step, options):
-    """Up then dn held on, vctrl ramped by a source, each run from its own operating point."""
+    """Up then dn held on, vctrl ramped by a source, each run from its own supply ramp."""
     ramp = (f"PWL(0 {RAMP_LOW_V} {RAMP_START_S:.4e} {RAMP_LOW_V} "
             f"{RAMP_STOP_S:.4e} {RAMP_HIGH_V})")
     return f"""* pump currents against vctrl, trim {trim}
 .include {header}
 .include {netlist}
-Vdd vdd 0 {{vdd}}
-Ven_bias en_bias 0 {{vdd}}
-Ven en 0 {{vdd}}
-{bias_lines(cells)}{trim_sources(trim)}Vup up 0 {{vdd}}
+{power_up()}{bias_lines(cells)}{trim_sources(trim)}Vup up 0 {{vdd}}
 Vupb upb 0 0
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
@@ -225,15 +232,15 @@ Vsink sink 0 0
 Vsinkb sinkb 0 {{vdd}}
 Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
-.options method=trap {options}
+.options method=trap chgtol=1e-18 {options}
 .control
-tran 5n {RAMP_STOP_S:.4e} 0 {step}
+tran 5n {RAMP_STOP_S:.4e} 0 {step} uic
 wrdata pump_up.txt v(vctrl) i(vhold)
 alter Vup dc=0
 alter Vupb dc={vdd}
 alter Vdn dc={vdd}
 alter Vdnb dc=0
-tran 5n {RAMP_STOP_S:.4e} 0 {step}
+tran 5n {RAMP_STOP_S:.4e} 0 {step} uic
 wrdata pump_dn.txt v(vctrl) i(vhold)
 echo {fb.DONE_MARK}
 .endc
@@ -243,13 +250,13 @@ echo {fb.DONE_MARK}
 
 def leak_deck(header, netlist, cells, level, disabled, step, options):
     """Both inputs idle and vctrl held at `level`; en falls early in the run when `disabled`."""
-    enable = (f"PWL(0 {{vdd}} {LEAK_OFF_S:.4e} {{vdd}} {LEAK_OFF_S + 5e-9:.4e} 0)"
-              if disabled else "{vdd}")
+    enable = (f"PWL(0 0 {POWER_UP_S:.4e} {{vdd}} {LEAK_OFF_S:.4e} {{vdd}} {LEAK_OFF_S + 5e-9:.4e} 0)"
+              if disabled else f"PWL(0 0 {POWER_UP_S:.4e} {{vdd}})")
     return f"""* pump leakage at {level} V, {'disabled' if disabled else 'idle'}
 .include {header}
 .include {netlist}
-Vdd vdd 0 {{vdd}}
-Ven_bias en_bias 0 {{vdd}}
+Vdd vdd 0 PWL(0 0 {POWER_UP_S:.4e} {{vdd}})
+Ven_bias en_bias 0 PWL(0 0 {POWER_UP_S:.4e} {{vdd}})
 Ven en 0 {enable}
 {bias_lines(cells)}{trim_sources(7)}Vup up 0 0
 Vupb upb 0 {{vdd}}
@@ -261,9 +268,9 @@ Vsink sink 0 0
 Vsinkb sinkb 0 {{vdd}}
 Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
-.options method=trap {options}
+.options method=trap chgtol=1e-18 {options}
 .control
-tran 1n {LEAK_STOP_S:.4e} 0 {step}
+tran 1n {LEAK_STOP_S:.4e} 0 {step} uic
 wrdata pump_leak.txt i(vhold)
 echo {fb.DONE_MARK}
 .endc
@@ -395,11 +402,12 @@ def sink_readings(time, sink, current, trims, vdd, plan=SINK_PLAN, require_charg
 
 
 def t_off(charges, up_currents):
-    """Lead of the reference in lock, the sink's charge over the up current, by trim."""
+    """Lead of the reference in lock, the sink's charge over the up current, by trim. A sink
+    that takes nothing gives no lead, which the t_off rows then fail."""
     charges = np.asarray(charges, dtype=float)
     up_currents = np.asarray(up_currents, dtype=float)
-    if np.any(up_currents <= 0) or np.any(charges <= 0):
-        raise fb.BenchError("a sink charge or up current is zero or of the wrong sign")
+    if np.any(up_currents <= 0) or np.any(charges < 0):
+        raise fb.BenchError("a sink charge or up current is of the wrong sign, or an up current is zero")
     return charges / up_currents
 
 
@@ -446,6 +454,24 @@ def dc_currents(folder, header, netlist, cells, trim, vdd, name):
     time, (vctrl, current) = fb.read_wrdata(folder / "pump_dn.txt", 2)
     dn = ramp_currents(time, vctrl, current, -1.0)
     return up, dn
+
+
+def trim_line(folder, header, netlist, cells, vdd, prefix="pump_t"):
+    """Up and down curves of all eight trims, from DC runs at trims 0 and 7 only.
+
+    Each trim step adds whole units of the same source, so trims 1 to 6 lie on the line
+    between the two measured ends."""
+    ends = [dc_currents(folder, header, netlist, cells, trim, vdd, f"{prefix}{trim}") for trim in (0, 7)]
+    return interpolate_trims(*ends)
+
+
+def interpolate_trims(low, high):
+    curves = []
+    for trim in range(8):
+        share = trim / 7
+        curves.append(tuple((1 - share) * np.asarray(low[kind]) + share * np.asarray(high[kind])
+                            for kind in (0, 1)))
+    return curves
 
 
 def leakage(folder, header, netlist, cells):
@@ -510,7 +536,7 @@ def nominal(folder, header, netlist, cells, vdd):
     widths = []
     for level in SINK_LEVELS_V:
         charge, width = sink_charges(folder, header, netlist, cells, level, list(NOMINAL_TRIMS),
-                                     vdd, f"pump_sink_{level}")
+                                     vdd, f"pump_sink_{level}", require_charge=False)
         leads += list(t_off(charge, [up_at(up, level) for up in up_curves]))
         charges += list(charge)
         widths += list(width)

@@ -143,7 +143,8 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
        by t_off, and mismatch leaves a static phase.
      - ``pump`` bench, rows pump_t_off_min and pump_t_off_max (0.80 to 0.90 ns at tt, ss_hot and
        ff_cold in dev runs); ``model`` bench, row spurs with the worst seed and the sink measured on
-       the transistors; planted fault pump_sink_polarity (row spurs).
+       the transistors; planted fault pump_sink_polarity (the sink's control inverted, caught by
+       row pump_t_off_min, whose sink runs then read no charge).
    * - DR-14
      - The bias sinks forced 0.1 V across their resistors, so one amplifier's offset moved the
        pump's current by up to 65 % and the ring by 17.8 % at one sigma; some seeds oscillated.
@@ -273,3 +274,11 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
      - ``tests/test_spurs.py`` (a -40 dBc line in a -45 dBc floor is found within 1 dB, a floor
        alone gives no line); ``model`` bench, row spurs, whose log names the worst channel, its
        lines, its floor and the offsets below each record's reach.
+   * - DR-30
+     - At ss_cold the pump's DC runs found no operating point with the sources held on (pump,
+       model and loop benches failed there), and every cold-corner run retried with node shunts.
+     - high
+     - The DC and leakage runs start from a supply ramp (uic), as the chip does; the noise run,
+       which needs an operating point, tries node shunts in turn; the presets take trims 0 and 7.
+     - ``pump`` bench at ss_cold (every DC run at the first rung); ``tests/test_pump.py`` (the
+       unit line between trims 0 and 7, and a sink that takes nothing reads no lead).

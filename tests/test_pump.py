@@ -316,6 +316,7 @@ def test_sink_readings_refuse_a_sink_that_sources_or_stops():
 def test_t_off_known_answer_and_refusals():
     assert pump.t_off([24e-15, 48e-15], [30e-6, 60e-6]) == pytest.approx([0.8e-9, 0.8e-9])
     assert pump.t_off([24e-15], [60e-6]) == pytest.approx([0.4e-9])
+    assert pump.t_off([0.0, 24e-15], [30e-6, 30e-6]) == pytest.approx([0.0, 0.8e-9])
     with pytest.raises(fb.BenchError):
         pump.t_off([24e-15], [0.0])
     with pytest.raises(fb.BenchError):
@@ -338,3 +339,15 @@ def test_sink_readings_for_the_model_read_a_dead_sink_as_none():
     assert list(charges) == [0.0, 0.0]
     charges, _ = pump.sink_readings(time, sink, current, trims, VDD, require_charge=False)
     assert charges == pytest.approx([24e-15, 44.8e-15], rel=2e-3)
+
+
+def test_interpolate_trims_puts_the_middle_trims_on_the_unit_line():
+    low = (np.array([10.0, 12.0]), np.array([11.0, 13.0]))
+    high = (np.array([24.0, 26.0]), np.array([18.0, 20.0]))
+    curves = pump.interpolate_trims(low, high)
+    assert len(curves) == 8
+    assert np.allclose(curves[0][0], low[0]) and np.allclose(curves[0][1], low[1])
+    assert np.allclose(curves[7][0], high[0]) and np.allclose(curves[7][1], high[1])
+    # up rises 2 a trim, dn 1 a trim
+    assert np.allclose(curves[3][0], [16.0, 18.0])
+    assert np.allclose(curves[3][1], [14.0, 16.0])

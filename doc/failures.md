@@ -393,3 +393,15 @@ taught.
   run locked on transistors (7.02 ppm, 1.22 ps hold, 820 ns, 3108 CPU s) but model_match read
   20.59 % and sign_ok 0. Next: the pump's operating point at ss_cold, the loop presets' pump
   curves from trims 0 and 7 only, the ring filter's driver at ss_hot, then a fresh-clone run.
+- **The pump's DC operating point at ss_cold.** With the pump's sources held on and close low,
+  ngspice finds no operating point at ss_cold (gmin and source stepping fail; a 100 pS shunt on
+  every node helped one trim and not the next, and 1 nS was needed). Starting from the settled
+  state as initial conditions failed too, at the first time point. Cause: the OSDI devices add no
+  gmin of their own, and at -40 C the pump's idle stacks leave nodes held only by femtoamperes.
+  Fix: the pump's DC and leakage runs start from a 20 ns supply ramp (uic), as the chip does,
+  at a 0.5 ns step; the bias is within 1 % 150 ns after the ramp and the vctrl ramp starts at
+  200 ns. At tt the currents agree with the old runs to 0.003 % (47.3078 against 47.3081 uA at
+  mid trim); at ss_cold every trim now runs at the first rung. The pump's noise run, which needs
+  an operating point, tries 10 pS, 100 pS and 1 nS shunts in turn (100 pS and 1 nS gave
+  densities within 0.2 % at ss_cold). The loop's presets and the model take the pump's curves
+  from trims 0 and 7 only, on the unit line, so that the cold corners do not retry eight DC runs.
