@@ -235,8 +235,8 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
      - high
      - A complementary switch across the resistor conducts until close; a diode scaled 32 times
        charges the capacitor at enable and stays on, so the gate's level does not change at close.
-     - ``vco`` bench at every corner, rows vco_fixed_settle (94 ns at tt, 133 ns at ss_cold in dev
-       runs) and vco_close_step; the model's lock transient takes the settling in its plant
+     - ``vco`` bench at every corner, rows vco_fixed_settle (207.9 ns at ss_hot in the fresh-clone
+       run of 7d939b0, still open, set by the bias's start-up) and vco_close_step; the model's lock transient takes the settling in its plant
        (rows lock_time, lock_freq); every loop run opens the switch at the release and must keep
        lock (rows lock_typical, loop_count, loop_sign).
    * - DR-25

@@ -405,3 +405,13 @@ taught.
   an operating point, tries 10 pS, 100 pS and 1 nS shunts in turn (100 pS and 1 nS gave
   densities within 0.2 % at ss_cold). The loop's presets and the model take the pump's curves
   from trims 0 and 7 only, on the unit line, so that the cold corners do not retry eight DC runs.
+- **The ring's fixed current settled in 207.9 ns at ss_hot** (fresh-clone run of 7d939b0, limit
+  200 ns). Reading the start-up deck's waveforms at ss_hot showed the driver and the filter gate
+  following the bias's iu_ring within 1.5 mV from 100 ns on: the delay is the bias's sink gate,
+  which its 1 uA second stage slews at about 2.8 mV/ns through the 150 fF Miller capacitor, after
+  which the 1 pF bypass on that stage's degeneration leaves a doublet whose last 4 to 6 mV creep
+  with about 100 ns. Attempt: a 4 uA second stage at the same densities without the bypass,
+  Rnull 85 kOhm and Ccomp 75 fF settled the fixed current in 126.7 ns at ss_hot, 87.8 ns at tt and
+  59.9 ns at ff_cold (vco bench), but bias_mc then counted 19 of 20 settled seeds at ss_cold and 13
+  of 20 at ff_cold, so the bias was kept as it was and the row stays open.
+
