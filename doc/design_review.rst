@@ -103,8 +103,7 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
      - A divider run over every ratio 13 to 28 at each corner, and the loop's ten-cycle count
        check also at N = 16, K/M = 1/3.
      - ``div`` bench at every corner, row div_ratios (every ratio, in a sequence with jumps);
-       ``loop`` bench, row loop_count, at N = 20 and N = 16 (no value at ff_cold, where the runs
-       stall: ``flam:spec:loop_count``).
+       ``loop`` bench, row loop_count, at N = 20 and N = 16 at every corner.
    * - DR-12
      - At 0.665 V and 125 C the up source loses 3.5 to 7.3 % of its current at vctrl 0.55 V.
      - medium
@@ -169,7 +168,8 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
      - adej, asej, pdej and psej on every transistor from its fin count, through a function
        written once in each block.
      - Every bench; every block carries them now, flam_bias, flam_pfd and flam_cp included. The
-       ff_cold loop run is in the whole run.
+       ff_cold loop settles with them (6.14 ppm in a dev run of 442f1ca, after one stall at 50 steps
+       a ring cycle and a repeat at 56), rows lock_corners, loop_freq and loop_count.
    * - DR-18
      - A steady offset current against one pulse a cycle puts about 22 uA at 250 MHz into the
        filter, a -33 dBc reference spur at ff.

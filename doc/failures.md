@@ -415,3 +415,8 @@ taught.
   59.9 ns at ff_cold (vco bench), but bias_mc then counted 19 of 20 settled seeds at ss_cold and 13
   of 20 at ff_cold, so the bias was kept as it was and the row stays open.
 
+- **The ff_cold loop that stalled in earlier whole runs** now settles: in a dev run of 442f1ca
+  (fitted ring and divider, junction areas on every transistor) the settling run stalled once at
+  50 steps a ring cycle, ran at 56 and stopped at 6.14 ppm with 0.89 ps of hold, and both
+  ten-cycle counts matched their ratios. ss_cold, with the pump's DC runs from a supply ramp,
+  stopped at 7.35 ppm with its counts matched.
