@@ -511,10 +511,8 @@ def nominal(folder, header, netlist, cells, vdd):
     edge = at_level(EDGE_V)
     worst_band = []
     worst_edge = []
-    up_curves = []
     for trim in NOMINAL_TRIMS:
         up, dn = dc_currents(folder, header, netlist, cells, trim, vdd, f"pump_dc_t{trim}")
-        up_curves.append(up)
         split = mismatch_pct(up, dn)
         worst_band.append(worst(split[band]))
         worst_edge.append(split[edge])
@@ -531,6 +529,17 @@ def nominal(folder, header, netlist, cells, vdd):
     fb.figure("mismatch_max_pct", abs(worst(worst_band)))
     fb.figure("mismatch_0v5_pct", abs(worst(worst_edge)))
 
+    leaks = leakage(folder, header, netlist, cells)
+    half = len(LEAK_LEVELS_V)
+    fb.figure("leak_idle_na", 1e9 * abs(worst(leaks[:half])))
+    fb.figure("leak_off_na", 1e9 * abs(worst(leaks[half:])))
+    fb.figure("leak_na", 1e9 * abs(worst(leaks)))
+
+
+def offset_sink(folder, header, netlist, cells, vdd):
+    """The sink's charge and the lead t_off it sets, over every trim at both vctrl levels."""
+    up_curves = [dc_currents(folder, header, netlist, cells, trim, vdd, f"pump_dc_t{trim}")[0]
+                 for trim in NOMINAL_TRIMS]
     leads = []
     charges = []
     widths = []
@@ -545,12 +554,6 @@ def nominal(folder, header, netlist, cells, vdd):
     fb.figure("sink_width_ps", 1e12 * float(np.mean(widths)))
     fb.figure("t_off_min_ns", 1e9 * min(leads))
     fb.figure("t_off_max_ns", 1e9 * max(leads))
-
-    leaks = leakage(folder, header, netlist, cells)
-    half = len(LEAK_LEVELS_V)
-    fb.figure("leak_idle_na", 1e9 * abs(worst(leaks[:half])))
-    fb.figure("leak_off_na", 1e9 * abs(worst(leaks[half:])))
-    fb.figure("leak_na", 1e9 * abs(worst(leaks)))
 
 
 def mismatch(folder, header, netlist_text, cells, vdd):
@@ -593,8 +596,8 @@ def mismatch(folder, header, netlist_text, cells, vdd):
 
 def main(argv):
     mode = argv[1] if len(argv) > 1 else "nominal"
-    if mode not in ("nominal", "mismatch"):
-        raise fb.BenchError(f"unknown mode {mode}: nominal or mismatch")
+    if mode not in ("nominal", "sink", "mismatch"):
+        raise fb.BenchError(f"unknown mode {mode}: nominal, sink or mismatch")
     header, netlist = fb.corner_files()
     vdd = fb.corner_params(header.read_text())["vdd"]
     netlist_text = netlist.read_text()
@@ -607,6 +610,8 @@ def main(argv):
     folder = fb.work_folder("pump").resolve()
     if mode == "nominal":
         nominal(folder, header.resolve(), netlist.resolve(), cells, vdd)
+    elif mode == "sink":
+        offset_sink(folder, header.resolve(), netlist.resolve(), cells, vdd)
     else:
         mismatch(folder, header.resolve(), netlist_text, cells, vdd)
 

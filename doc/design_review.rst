@@ -140,10 +140,10 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
      - An offset sink of fixed width after each reference edge, on only while the loop is
        closed (close), holds the detector on one side: the loop locks with the reference leading
        by t_off, and mismatch leaves a static phase.
-     - ``pump`` bench, rows pump_t_off_min and pump_t_off_max (0.80 to 0.90 ns at tt, ss_hot and
-       ff_cold in dev runs); ``model`` bench, row spurs with the worst seed and the sink measured on
+     - ``pump_sink`` bench, rows pump_t_off_min and pump_t_off_max (0.80 to 0.93 ns at every
+       corner in dev runs of 442f1ca); ``model`` bench, row spurs with the worst seed and the sink measured on
        the transistors; planted fault pump_sink_polarity (the sink's control inverted, caught by
-       row pump_t_off_min, whose sink runs then read no charge).
+       row pump_t_off_min of the ``pump_sink`` bench, whose sink runs then read no charge).
    * - DR-14
      - The bias sinks forced 0.1 V across their resistors, so one amplifier's offset moved the
        pump's current by up to 65 % and the ring by 17.8 % at one sigma; some seeds oscillated.

@@ -51,16 +51,16 @@ and first 30-cycle means of a 90-cycle span). `make plots` also redraws the ring
 `.ci/run` makes the virtual environment inside the clone, installs the packages, runs
 `make test` and prints `signoff/pending`.
 
-The last `.ci/run` on a fresh clone (commit c8fad7d, 2026-12-22, empty HOME, eight cores) took
-63 minutes and ended SIGNOFF OPEN. Sign-off itself took 62 minutes with seven workers. Its
-longest bench was the loop at tt: its presets, then the whole-transistor settling run, which
-stopped 1100 ns after its first compared edge with 3102 CPU seconds, while the count runs went on
-beside it. The other corners' settling runs start 0.2 ns off the locked phase with the fitted
-ring and divider, and stop after 860 to 1020 ns.
-
-A fresh-clone run of branch main-next (commit 679bb14, 2026-12-23) was stopped after 49 minutes,
-because its tt settling run was heading for about 88 minutes in all; `doc/failures.md` gives
-the cause. Main keeps the product of commit c8fad7d.
+The last `.ci/run` on a fresh clone (commit 2738b5c, 2026-12-23, empty HOME, eight cores) took
+RUNTIME minutes and ended VERDICT. Sign-off's spec checks took 87 minutes and the planted faults
+about 25 more. Each loop bench took 54 to 61 minutes: at tt the whole-transistor settling run
+stopped 820 ns after its first compared edge with 3108 CPU seconds, and the other corners' runs,
+with the fitted ring and divider, stopped between 6.1 and 9.2 ppm. The offset-seed pump bench
+(pump_mc, about 27 minutes) starts only when the loop benches free their workers, so it sets the
+end of the spec checks. That run is over the 100 minutes that land with margin. After it, the
+sink's rows moved from the pump bench to a bench of their own (pump_sink: the DC runs and the sink
+runs, no pulse or leakage runs), which the sink-polarity fault reruns at every corner in place
+of the whole pump bench; that change has not had a whole run.
 
 ## Layout of the repository
 

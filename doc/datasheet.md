@@ -59,15 +59,14 @@ The run stops once two checks in a row show at most 10 ppm and 2 ps, or after 1.
 every block is transistors; at the other corners the ring and divider are behavioural stand-ins
 fitted to that corner's ring. Each run's log names its composition, its length and its CPU time.
 
-In the whole sign-off run of commit c8fad7d (fresh clone, 2026-12-22) the settling run at tt,
-whole transistors, stopped 1100 ns after its first compared edge at 9.92 ppm from the channel's
-frequency over 90 reference cycles, with 1.21 ps of hold, after 3102 CPU seconds. With the fitted
-ring and divider ss_cold, ss_hot and ff_hot reached 9.54, 9.86 and 9.86 ppm; ff_cold stalled (see
-`signoff/pending`). A whole-transistor run from the 0.2 ns step at ss_cold, made while designing,
-needed 980 ns and 2504 CPU seconds to reach 10 ppm, past the 30 minutes a corner that allow the
-fitted form. The ten-cycle counts on transistors at N = 20 and N = 16 matched their ratios at tt,
-ss_cold, ss_hot and ff_hot. The plot below is that tt settling run
-(transistors, drawn by `scripts/plot_lock.py`).
+In the whole sign-off run of commit 2738b5c (fresh clone, 2026-12-23) the settling run at tt,
+whole transistors with the offset sink, stopped 820 ns after its first compared edge at 7.02 ppm
+from the channel's frequency, with 1.22 ps of hold, after 3108 CPU seconds. With the fitted ring
+and divider ss_cold, ss_hot, ff_hot and ff_cold reached 7.35, 9.19, 6.64 and 6.14 ppm. The
+ten-cycle counts on transistors at N = 20 and N = 16 matched their ratios at every corner. The
+sign test misses at every corner but ff_hot, because the cycle nearest the locked phase carries
+the wrong sign (see `signoff/pending`). The plot below is that tt settling run (transistors, drawn
+by `scripts/plot_lock.py`); the reference leads the divided clock by about t_off in lock.
 
 ![lock transient at tt](plots/lock_typical.png)
 
@@ -78,34 +77,38 @@ ss_cold, ss_hot and ff_hot. The plot below is that tt settling run
 The phase-domain model in `model/` takes this corner's ring, pump, detector and filter from
 transistor runs made by the `model` bench, and then works out the loop over every channel from
 4.0 to 6.0 GHz after the trim. The bandwidth and phase-margin figures are the worst-case product
-of DR-19 at the pump's worst offset seed (pump_mc at tt: 64.67 % Icp spread, 26.25 % up/dn
-mismatch), which the model applies at every corner. The spur figure is the larger of the
-fractional line, from an FFT of a cycle-by-cycle run with the modulator's sequence over small,
-large and prime moduli, and the reference line, from the charge waveform within a cycle and the
-filter's impedance.
+of DR-19 at the pump's worst offset seed (pump_mc at tt: 31.51 % Icp spread, 19.33 % up/dn
+mismatch), which the model applies at every corner; the nominal columns are the same channels
+without offsets. The spur figure is the largest line over small, large and prime moduli and
+near-integer channels, from cycle-by-cycle records of 2^18 and 2^19 reference cycles, and the
+reference line from the charge waveform within a cycle. The jitter figure is an estimate from
+sensitivities and device noise: the ring's impulse sensitivity with its devices' noise, the
+bias lines into the ring, the pump's gated noise, the filter's resistors and the modulator's
+folded floor, integrated through the closed loop. The detector, divider and buffers are not in
+it, and the reference is taken as ideal. Lock is the transient from enable with `flam_ctrl` in
+Verilator around the event-driven model.
 
-The figures below are from the model bench in the whole sign-off run of commit c8fad7d (fresh
-clone, 2026-12-22), at the worst offset seed.
+The figures below are from the model bench in the whole sign-off run of commit 2738b5c (fresh
+clone, 2026-12-23).
 
-| corner | bandwidth, least and greatest (MHz) | phase margin (deg) | spur (dBc) | reference spur (dBc) | divider headroom (%) | jitter, partial (ps) |
-|---|---|---|---|---|---|---|
-| tt | 1.41 to 6.52 | 54.8 | -26.1 | -95.3 | 25 | 2.13 |
-| ss_hot | 1.28 to 6.15 | 50.7 | -26.5 | -97.6 | 25 | 1.58 |
-| ss_cold | 1.58 to 7.15 | 46.3 | -26.2 | -96.6 | 25 | 1.72 |
-| ff_hot | 1.38 to 5.72 | 51.7 | -25.8 | -92.9 | 25 | 2.41 |
-| ff_cold | 1.61 to 6.57 | 54.8 | -25.6 | -90.8 | 25 | 2.72 |
+| corner | bandwidth at the worst seed (MHz) | phase margin (deg) | bandwidth, no offsets (MHz) | spur (dBc) | jitter estimate (ps) | lock (us) | divider headroom (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.54 to 5.31 | 58.8 | 3.61 to 4.13 | -63.1 | 6.03 | 4.48 | 25 |
+| ss_hot | 2.31 to 4.90 | 56.2 | 3.29 to 3.83 | -68.2 | 5.12 | 8.00 | 25 |
+| ss_cold | 2.88 to 5.93 | 51.7 | 4.08 to 4.67 | -64.3 | 6.75 | 4.92 | 25 |
+| ff_hot | 2.29 to 4.89 | 60.2 | 3.22 to 3.79 | -59.0 | 6.01 | 4.00 | 25 |
+| ff_cold | 2.83 to 5.33 | 61.5 | 4.01 to 4.13 | -55.7 | 6.43 | 4.16 | 25 |
 
-Without offsets the bandwidth stays within 3.33 to 4.68 MHz and the margin above 57.1 deg, so the
-misses come from the bias's current spread and the missing offset sink (both listed in
-`signoff/pending`), not from the filter. The jitter figure is a partial estimate from the
-modulator's quantization noise and the filter resistors' thermal noise through the linear loop.
-The ring's impulse sensitivity and device noise and the pump's noise are not in it yet, so it is
-not given as random jitter. The plot shows its sources at tt.
+Without offsets every corner keeps the bandwidth within 3.22 to 4.67 MHz, so the bandwidth and
+margin misses come from the pump's current spread under offsets (listed in `signoff/pending`),
+not from the filter. At ss_hot the 6 GHz channel's calibration fails at band 30, trim 7, so the
+lock run reaches its 8 us end. At tt the ring gives 4.70 ps of the jitter estimate, the bias lines
+2.60, the modulator 2.28, the pump 1.31 and the filter 0.73. The plot shows the sources at tt.
 
-![phase noise by source at tt (model, partial)](plots/phase_noise_typical.png)
+![phase noise by source at tt (model estimate)](plots/phase_noise_typical.png)
 
-On the 1 ns phase step at tt, the model's response differs from the whole-transistor run by
-9.21 % rms over the first microsecond (row model_match).
+On the 0.25 ns phase step at tt, the model's response differs from the whole-transistor run by
+20.58 % rms over 0.6 us (row model_match, limit 20 %).
 
 ## Control logic
 
