@@ -24,22 +24,25 @@ the whole run that made them; what is not met is listed in `signoff/pending`.
 
 ## Figures of the blocks at tt
 
-Each figure below is from the whole sign-off run of commit c8fad7d (fresh clone, 2026-12-22) on
-the schematic transistors at tt, except the offset run of the pump, which has not changed since
-it was made. The README's table holds that run's worst figures over every corner.
+Each figure below is from the whole sign-off run of commit 2738b5c (fresh clone, 2026-12-23) on
+the schematic transistors at tt. The README's table holds that run's worst figures over every
+corner.
 
 | block | figure | value | run |
 |---|---|---|---|
-| ring | range over the 32 bands, vtune 0.2 to 0.5 V | 2.36 to 9.01 GHz | vco bench |
-| ring | least overlap of neighbouring bands | 47.2 % | vco bench |
-| ring | gain at 5.08 GHz (band 22, vtune 0.328 V) | 2.39 GHz/V | loop bench, presets |
-| pump | Icp at trim 4, vctrl 0.35 V | 47.4 uA up, 47.4 uA down | pump bench |
-| pump | up/dn mismatch, 0.2 to 0.45 V, every trim | 0.17 % (0.63 % at 0.5 V) | pump bench |
-| pump | up/dn mismatch, 20 seeds of 15 mV offsets | 26.3 % worst, 10.7 % rms | pump_mc bench |
-| PFD | least up or down pulse in lock | 55 ps | pump bench |
-| divider | ratio errors, every ratio 13 to 28, at 7.2 and 4.0 GHz and at 1.1 and 1.25 times the fastest band | 0 | div bench |
+| ring | range over the 32 bands, vtune 0.2 to 0.5 V | 2.37 to 9.02 GHz | vco bench |
+| ring | least overlap of neighbouring bands | 47.1 % | vco bench |
+| ring | gain at 5.08 GHz (band 22, vtune 0.326 V) | 2.39 GHz/V | loop bench, presets |
+| pump | Icp at trim 4, vctrl 0.35 V | 47.3 uA up, 47.3 uA down | pump bench |
+| pump | up/dn mismatch, 0.2 to 0.45 V, every trim | 0.16 % (0.63 % at 0.5 V) | pump bench |
+| pump | up/dn mismatch, 20 seeds of 15 mV offsets | 19.3 % worst, 10.4 % rms | pump_mc bench |
+| pump | Icp spread over the same seeds | 31.5 % | pump_mc bench |
+| pump | lead t_off set by the offset sink, every trim, no offsets | 0.84 to 0.87 ns | pump bench (pump_sink since) |
+| pump | lead t_off over the 20 seeds | 0.73 to 1.05 ns | pump_mc bench |
+| PFD | least up or down pulse in lock | 57 ps | pump bench |
+| divider | ratio errors, every ratio 13 to 28, at 1.1 and 1.25 times the fastest band | 0 | div bench |
 | divider | clock to output | 37 ps | div bench |
-| core | supply power in lock at 6.0 GHz (N = 24) | 0.86 mW | power bench |
+| core | supply power in lock at 6.0 GHz (N = 24) | 1.33 mW | power bench |
 | filter | slowest calibration settling to 1 mV | 12.6 ns | lf bench |
 
 ## Closed loop

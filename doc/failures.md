@@ -420,3 +420,10 @@ taught.
   50 steps a ring cycle, ran at 56 and stopped at 6.14 ppm with 0.89 ps of hold, and both
   ten-cycle counts matched their ratios. ss_cold, with the pump's DC runs from a supply ramp,
   stopped at 7.35 ppm with its counts matched.
+- **The fresh-clone run of 2738b5c took 115 minutes** (exit 0, SIGNOFF OPEN), over the 100 that
+  land with margin. Every loop bench now runs its whole course (54 to 61 minutes each, ss_cold
+  included), so the offset-seed pump bench (about 27 minutes) starts only after them, and the
+  sink-polarity fault reran the whole pump bench at every corner, two corners at a time (25
+  minutes). The sink's rows now have a bench of their own without the pulse and leakage runs
+  (under 4 minutes at tt); the loop and pump_mc benches still need cutting.
+
