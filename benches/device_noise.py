@@ -40,7 +40,7 @@ NOISE_STOP_HZ = 1e9
 HOLD_OHM = 1
 # At ss_cold the pump's operating point with both sources on needs a shunt on every node; 100 pS
 # and 1 nS gave densities within 0.2 % of each other there.
-PUMP_NOISE_OPTIONS = ("", "rshunt=1e11", "rshunt=1e10", "rshunt=1e9")
+PUMP_NOISE_OPTIONS = pump_bench.OP_OPTIONS + ("rshunt=1e9",)
 RAIL_MARGIN_V = 0.05
 # the per-device listing must add up to the total within this share
 SUM_TOLERANCE = 0.02

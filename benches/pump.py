@@ -209,10 +209,11 @@ def bias_lines(cells):
     return "Riu iu 0 {82.5k*rscale}\n"
 
 
-def power_up():
-    """Supply and enables ramped together from 0 V, for a run that starts with uic."""
+def power_up(enable=None):
+    """Supply and enables ramped together from 0 V, for a run that starts with uic; the pump's
+    enable follows `enable` where given."""
     ramp = f"PWL(0 0 {POWER_UP_S:.4e} {{vdd}})"
-    return f"Vdd vdd 0 {ramp}\nVen_bias en_bias 0 {ramp}\nVen en 0 {ramp}\n"
+    return f"Vdd vdd 0 {ramp}\nVen_bias en_bias 0 {ramp}\nVen en 0 {enable or ramp}\n"
 
 
 def dc_deck(header, netlist, cells, trim, vdd, step, options):
@@ -251,14 +252,11 @@ echo {fb.DONE_MARK}
 def leak_deck(header, netlist, cells, level, disabled, step, options):
     """Both inputs idle and vctrl held at `level`; en falls early in the run when `disabled`."""
     enable = (f"PWL(0 0 {POWER_UP_S:.4e} {{vdd}} {LEAK_OFF_S:.4e} {{vdd}} {LEAK_OFF_S + 5e-9:.4e} 0)"
-              if disabled else f"PWL(0 0 {POWER_UP_S:.4e} {{vdd}})")
+              if disabled else None)
     return f"""* pump leakage at {level} V, {'disabled' if disabled else 'idle'}
 .include {header}
 .include {netlist}
-Vdd vdd 0 PWL(0 0 {POWER_UP_S:.4e} {{vdd}})
-Ven_bias en_bias 0 PWL(0 0 {POWER_UP_S:.4e} {{vdd}})
-Ven en 0 {enable}
-{bias_lines(cells)}{trim_sources(7)}Vup up 0 0
+{power_up(enable)}{bias_lines(cells)}{trim_sources(7)}Vup up 0 0
 Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
