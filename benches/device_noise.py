@@ -198,7 +198,8 @@ def ring_circuit(header, cells, netlist_text, band, vtune, options):
 
 
 def bias_point_deck(circuit, stop, step, saves, raw):
-    return f"""{circuit}.control
+    return f"""{circuit}.save {saves}
+.control
 set filetype=binary
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 write {raw} {saves}
@@ -221,7 +222,8 @@ def kick_deck(circuit, kicks, stop, step, raw):
     sources = "".join(kick_source(f"Ikick_{node}", ring_node(node), times, signs)
                       for node, (times, signs) in kicks.items())
     return f"""{circuit}* charge kicks
-{sources}.control
+{sources}.save v(p1)
+.control
 set filetype=binary
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 write {raw} v(p1)

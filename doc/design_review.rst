@@ -4,7 +4,8 @@ Design review
 The findings below come from the plan's design review (DR-1 to DR-12), from a second review
 of the plan and the specification, made by reading them without simulation (R2-1, R2-2), and
 from the review after the first loop had run on transistors (DR-13 to DR-22), and from the review
-after the first corners, model and logic had run (DR-23 to DR-29). Each is a failing
+after the first corners, model and logic had run (DR-23 to DR-29), and from the review of the
+design at 1d285a1 (DR-31 to DR-38; DR-30 is the project's own). Each is a failing
 case worked through the plan, with the fix that went into the design or the reason there is none
 yet, and the test or run that covers it. A finding whose cover is not built yet names its row in
 ``signoff/pending``.
@@ -282,3 +283,68 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
        which needs an operating point, tries node shunts in turn; the presets take trims 0 and 7.
      - ``pump`` bench at ss_cold (every DC run at the first rung); ``tests/test_pump.py`` (the
        unit line between trims 0 and 7, and a sink that takes nothing reads no lead).
+   * - DR-31
+     - The closed-loop runs paid for power-up and a ring's step they did not need: every count
+       run powered the core up from zero, the fitted settling run stepped at 50 points a ring
+       cycle, and a fresh-clone run took 84 to 101 minutes.
+     - high
+     - The loop bench powers each corner up once, until the bias lines move less than 0.02 % in
+       20 ns, and starts its other whole-transistor runs (and the power bench its run) from that
+       run's node voltages through an operating point that holds every node, each checking the
+       bias lines and the ring's filtered fixed current within 0.1 % at its first compared edge.
+       The fitted run bridges only the divided clock and steps at 5 ps, not 3.9 ps; at 10 ps
+       the pump's charge moved its edges 4.6 ps. The ring, buffer and pump benches start
+       their runs from saved states too, and every command bench prints its CPU minutes.
+     - ``loop`` bench logs (the state check, CPU of each run); ``tests/test_loop_bench.py``
+       (state read, drift and check both ways, moved to a channel's vtune, the loop logic
+       started with the divided clock high or low); row loop_fitted_step at ff_hot (0.21 ps
+       against 0.1 ps in a dev run, listed in ``signoff/pending``); the fresh-clone run in the
+       README.
+   * - DR-32
+     - The pump's current spreads by 31.5 % over 20 offset seeds, since its references are single
+       units; the bandwidth budget leaves about 8 %.
+     - high
+     - Not built: more units or degeneration in the pump's references and the bias's part.
+       pump_mc prints the spread and its shares (bias 9.66 %, pump 27.55 % at tt).
+     - ``pump_mc`` bench log; ``tests/test_pump.py`` (the shares); ``signoff/pending``
+       (pump_icp_spread).
+   * - DR-33
+     - At ss_hot the 6 GHz channel fails calibration in band 30: the largest trim is 8 % short of
+       the design gain.
+     - high
+     - Not built: a wider trim range or a flatter Kvco/f in the top bands, with the model bench's
+       figure of the trim's least margin.
+     - ``signoff/pending`` (trim_reach, lock_time, lock_freq).
+   * - DR-34
+     - The sign test judged cycles against the t_off computed from the sink, while the loop
+       locks about 9 ps past it (the detector's and pump's switching charge).
+     - medium
+     - Each count run fits a line through its cycles' charge against phase error, takes its zero
+       as the lock point, requires a slope within 30 % of the preset's Icp, and counts only
+       cycles further from the zero than three times the fit's rms residual, at least five.
+     - ``tests/test_loop_measure.py`` (a lock point 10 ps past t_off passes, a reversed cycle
+       fails, a negative or wrong slope fails, too few cycles fail); row loop_sign.
+   * - DR-35
+     - model_match compares a different model from the model bench's, at tt only.
+     - high
+     - Not built: the model bench's loop, fed by the loop bench's curves, compared at every
+       corner with the static charge per cycle.
+     - ``signoff/pending`` (model_match_corners, model_match).
+   * - DR-36
+     - No circuit fault moves a row of the model.
+     - medium
+     - Not built: the sink-polarity fault failing spurs through the model bench.
+     - ``signoff/pending`` (fault_model_row).
+   * - DR-37
+     - The jitter estimate takes the ring's noise at one channel and leaves out the detector,
+       divider and feedback buffer.
+     - medium
+     - Not built: the ring's density at both band ends at each corner and the three sources
+       referred to the detector's input.
+     - ``signoff/pending`` (model).
+   * - DR-38
+     - Offsets keep band 31 below 6 GHz at 0.5 V in six of 20 seeds at ss_cold.
+     - medium
+     - Not built: the top band's reach for every seed. The buffer bench counts all 20 seeds and
+       prints the lowest band-31 frequency at 0.5 V (f_top_min_ghz).
+     - ``buf`` bench log; ``signoff/pending`` (duty_samples).

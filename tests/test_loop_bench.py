@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -166,7 +167,7 @@ def test_run_loop_repeats_a_stalled_run_at_a_finer_step(monkeypatch, tmp_path, c
     assert steps == pytest.approx([period / 50, period / 56], rel=1e-3)
     # the note names the run and its log, and repeats none of the simulator's own words
     printed = capsys.readouterr().out
-    assert "count_16 stalled at 50 steps" in printed and "count_16.log" in printed
+    assert "count_16 stalled at 50 steps" in printed and "count_16.stalled0.log" in printed
     assert "timestep" not in printed.lower() and "doanalyses" not in printed.lower()
 
 
@@ -259,3 +260,207 @@ def test_judge_counts_an_unmeasured_check_as_failed(capsys):
     assert not judge(shifted(synthetic_lock(0.0, points=fine), 880e-9))
     assert not judge(shifted(synthetic_lock(0.0, slip_ps=30.0, points=fine), 920e-9))
 
+
+
+# ---------------------------------------------------------------- saved state
+
+STATE_FILE = """* Intermediate Transient Solution
+* Circuit: Flam loop
+* Recorded at simulation time: 2e-07
+.ic v(vdd) = 0.7
+.ic v(b3) = 0.7
+.ic v(d2) = 0.7
+.ic v(clkdiv) = 0.1
+.ic v(vtune) = 0.3271
+.ic v(xpll.iu_cp) = 0.2
+.ic v(xpll.iu_ring) = 0.25
+.ic v(xpll.xvco.fix_gate) = 0.41
+.ic v(xpll.vctrl) = 0.3272
+.ic v(xpll.xlf.c1_top) = 0.3271
+.ic v(xpll.xlf.r3_end) = 0.3271
+"""
+
+
+def test_read_state_keeps_the_core_and_drops_driven_nodes(tmp_path):
+    path = tmp_path / "power_up.ic"
+    path.write_text(STATE_FILE)
+    state = loop.read_state(path)
+    assert state["xpll.iu_cp"] == 0.2 and state["clkdiv"] == 0.1 and state["vtune"] == 0.3271
+    assert not {"vdd", "b3", "d2"} & set(state)
+
+
+def test_read_state_refuses_a_garbled_or_short_file(tmp_path):
+    path = tmp_path / "power_up.ic"
+    with pytest.raises(BenchError, match="missing state file"):
+        loop.read_state(path)
+    path.write_text(STATE_FILE.replace(".ic v(clkdiv) = 0.1", ".ic v(clkdiv) 0.1"))
+    with pytest.raises(BenchError, match="not a node voltage"):
+        loop.read_state(path)
+    path.write_text(STATE_FILE.replace(".ic v(clkdiv) = 0.1", ".ic v(clkdiv) = 0.1x"))
+    with pytest.raises(BenchError, match="not a node voltage"):
+        loop.read_state(path)
+    path.write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(BenchError, match="no node voltages"):
+        loop.read_state(path)
+    path.write_text(STATE_FILE.replace(".ic v(xpll.iu_ring) = 0.25\n", ""))
+    with pytest.raises(BenchError, match="lacks xpll.iu_ring"):
+        loop.read_state(path)
+
+
+def state_record(scale_node=None, scale=1.0):
+    """A record holding the saved bias nodes, one of them scaled from 10 ns on."""
+    time = np.linspace(0, 40e-9, 401)
+    saved = {"xpll.iu_cp": 0.2, "xpll.iu_ring": 0.25, "xpll.xvco.fix_gate": 0.41}
+    vectors = {"time": time}
+    for node, value in saved.items():
+        vectors[f"v({node})"] = np.where((node == scale_node) & (time >= 10e-9), value * scale, value)
+    return vectors, saved
+
+
+def test_check_state_passes_a_held_state_and_fails_a_drift_either_way(capsys):
+    vectors, saved = state_record()
+    loop.check_state(vectors, saved, 30e-9, "count_20")
+    assert "from the saved state" in capsys.readouterr().out
+    # 0.05 % is held; 0.2 % up or down is not, and only from where the drift has begun
+    vectors, _ = state_record("xpll.iu_ring", 1.0005)
+    loop.check_state(vectors, saved, 30e-9, "count_20")
+    for scale in (1.002, 0.998):
+        vectors, _ = state_record("xpll.xvco.fix_gate", scale)
+        loop.check_state(vectors, saved, 5e-9, "count_20")
+        with pytest.raises(BenchError, match="fix_gate"):
+            loop.check_state(vectors, saved, 30e-9, "count_20")
+
+
+def test_preset_state_moves_the_filter_only_for_another_vtune():
+    state = {"xpll.iu_cp": 0.2, "xpll.vctrl": 0.3272, "xpll.xlf.c1_top": 0.3271,
+             "xpll.xlf.r3_end": 0.3271, "vtune": 0.3271}
+    assert loop.preset_state(state, {"vtune": 0.3266}, 0.3266) == state
+    moved = loop.preset_state(state, {"vtune": 0.4102}, 0.3266)
+    assert moved["xpll.iu_cp"] == 0.2
+    assert all(moved[node] == 0.4102 for node in ("xpll.vctrl", "xpll.xlf.c1_top", "xpll.xlf.r3_end", "vtune"))
+    assert state["vtune"] == 0.3271
+
+
+def test_loop_deck_from_a_state_starts_at_full_supply():
+    setup = dict(SETUP, header="h.spice", cells="c.spice")
+    ramped = loop.loop_deck(setup, (20, 1, 3), 2e-7, 3e-7, False)
+    assert "PWL(0 0" in ramped and ".ic v(xpll.vctrl)=0.30000" in ramped
+    preset = loop.loop_deck(setup, (20, 1, 3), 2.8e-8, 1e-7, False, state={"xpll.iu_cp": 0.2, "vtune": 0.31})
+    assert "PWL(0 0" not in preset and "Vdd vdd 0 {vdd}" in preset
+    assert ".ic v(xpll.iu_cp)=0.2" in preset and ".ic v(vtune)=0.31" in preset
+    assert "xpll.vctrl)=0.3" not in preset
+
+
+def test_fitted_deck_bridges_only_the_divided_clock():
+    setup = dict(SETUP, header="h.spice", cells="c.spice")
+    curve = [(0.25, 4.9e9), (0.3, 5.0e9), (0.35, 5.1e9), (0.4, 5.2e9), (0.45, 5.3e9)]
+    deck = loop.loop_deck(setup, (20, 1, 3), 2e-7, 3e-7, True, curve, step=20e-12)
+    assert "afbm [fbm_d] [fbm_ramp] to_analog" in deck and "clkout" not in deck
+    assert re.search(r"^tran 2\.0000e-11 ", deck, re.MULTILINE)
+
+
+def bias_record(end, rate, ripple=0.0):
+    """State nodes ramping by `rate` (fraction a second) up to `end`, with the ring's ripple."""
+    time = np.arange(0.0, end + 1e-12, 5e-12)
+    record = {"time": time, "v(vtune)": np.full(len(time), 0.3)}
+    for index, node in enumerate(loop.STATE_NODES):
+        base = 0.3 + 0.02 * index
+        record[f"v({node})"] = base * (1 + rate * (time - end)) + ripple * np.sin(2 * np.pi * 5e9 * time)
+    return record
+
+
+def test_state_drift_known_answer():
+    drift = loop.state_drift(bias_record(2e-7, 5e4, ripple=2e-4), 20e-9)
+    # 5e4 a second over 20 ns is 0.1 %; the ripple averages out
+    assert all(value == pytest.approx(1e-3, rel=0.02) for value in drift.values())
+    assert all(value < 1e-6 for value in loop.state_drift(bias_record(2e-7, 0.0, ripple=2e-4), 20e-9).values())
+    with pytest.raises(loop.fb.BenchError):
+        loop.state_drift(bias_record(1.5e-8, 0.0), 20e-9)
+
+
+def run_power_up(monkeypatch, tmp_path, records):
+    sent = []
+
+    def run_paused(folder, name, text, saves, on_pause):
+        while True:
+            action = on_pause("run.raw")
+            if action is None:
+                return "done"
+            sent.append(action)
+
+    monkeypatch.setattr(loop, "compile_logic", lambda *args: None)
+    monkeypatch.setattr(loop, "next_divided_edge", lambda *args: 0.0)
+    monkeypatch.setattr(loop, "check_preset", lambda *args: None)
+    monkeypatch.setattr(loop.fb, "run_paused", run_paused)
+    monkeypatch.setattr(loop.fb, "read_raw", lambda path: records.pop(0))
+    loop.run_loop(tmp_path, "power_up", SETUP, (20, 1, 3), 1.6e-7, [], False, save_state=tmp_path / "power_up.ic")
+    return sent
+
+
+def test_power_up_is_saved_once_the_bias_stops_moving(monkeypatch, tmp_path):
+    records = [bias_record(1.6e-7, 5e4), bias_record(1.8e-7, 5e3), bias_record(1.80001e-7, 5e3)]
+    sent = run_power_up(monkeypatch, tmp_path, records)
+    # 0.1 % in 20 ns goes on for 20 ns more; 0.01 % is saved, and the run ends a step later
+    assert sent[0] == ([], pytest.approx(1.8e-7))
+    assert sent[1] == (["wrnodev power_up.ic"], pytest.approx(1.80001e-7))
+    assert len(sent) == 2 and not records
+
+
+def test_power_up_that_never_settles_fails(monkeypatch, tmp_path):
+    ends = np.arange(1.6e-7, loop.POWER_UP_MAX + 1e-9, 2e-8)
+    records = [bias_record(end, 5e4) for end in ends]
+    with pytest.raises(loop.fb.BenchError, match="still moves"):
+        run_power_up(monkeypatch, tmp_path, records)
+
+
+def test_next_divided_edge_takes_a_given_ring_period():
+    lead = loop.T_REF / 2 + 0.1e-9
+    vectors, edges = divided_record(1e-9)
+    period = 1 / (20.3333 * 250e6)
+    del vectors["v(clkout)"]
+    assert loop.next_divided_edge(vectors, 0.7, lead, period) == pytest.approx(edges[11], abs=1e-12)
+    # a ring period 1 % long moves the prediction by 1 % of the cycle
+    later = loop.next_divided_edge(vectors, 0.7, lead, period * 1.01)
+    assert later - edges[11] == pytest.approx(0.01 * (edges[11] - edges[10]), rel=1e-3)
+
+
+def test_deck_from_a_state_solves_its_operating_point():
+    setup = dict(SETUP, header="h.spice", cells="c.spice")
+    ramped = loop.loop_deck(setup, (20, 1, 3), 2e-7, 3e-7, False)
+    preset = loop.loop_deck(setup, (20, 1, 3), 2.8e-8, 1e-7, False, state={"xpll.iu_cp": 0.2})
+    assert re.search(r"^tran .* uic$", ramped, re.MULTILINE)
+    assert re.search(r"^tran ", preset, re.MULTILINE) and not re.search(r"^tran .* uic$", preset, re.MULTILINE)
+
+
+def clock_record(edges, end):
+    time = np.sort(np.concatenate([edges - 5e-12, edges + 5e-12, edges + 2e-9 - 5e-12, edges + 2e-9 + 5e-12,
+                                   [0.0, end]]))
+    level = np.zeros(len(time))
+    for edge in edges:
+        level[(time >= edge + 5e-12) & (time <= edge + 2e-9 - 5e-12)] = 0.7
+    return {"time": time, "v(clkdiv)": level}
+
+
+def test_divided_edge_difference_known_answer():
+    edges = 1e-8 + np.arange(30) * loop.T_REF
+    moved = edges.copy()
+    moved[7] += 0.3e-12
+    moved[12] -= 0.5e-12
+    first = edges[0]
+    span = 100e-9
+    pair = [(clock_record(edges, 2e-7), first), (clock_record(moved, 2e-7), first)]
+    assert loop.divided_edge_difference(pair, span, 0.7) == pytest.approx(0.5e-12, abs=1e-15)
+    assert loop.divided_edge_difference(pair[::-1], span, 0.7) == pytest.approx(0.5e-12, abs=1e-15)
+    # a run that lost an edge can't be compared
+    with pytest.raises(loop.fb.BenchError):
+        loop.divided_edge_difference([pair[0], (clock_record(np.delete(edges, 5), 2e-7), first)], span, 0.7)
+
+
+@pytest.mark.parametrize("start_high", [1, 0])
+def test_loop_logic_sets_the_ratio_whatever_the_divided_clock_starts_at(tmp_path, start_high):
+    binary = tmp_path / "tb.vvp"
+    command = ["iverilog", "-g2012", f"-DSTART_HIGH={start_high}", "-o", str(binary), "-s", "loop_logic_tb",
+               str(loop.ROOT / "tests" / "cases" / "loop_logic_tb.sv")] + [str(path) for path in loop.LOGIC]
+    subprocess.run(command, check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    assert "d=24" in result.stdout

@@ -357,6 +357,146 @@ def test_close_step_of_a_stopped_ring_raises():
         vco.close_step(time, wave, VDD, 170e-9)
 
 
+# start-up in two runs: coarse to the resume point, fine from its state
+
+def test_joined_runs_read_as_one_settling():
+    time, drop = settling_wave(10e-9)
+    coarse = time[::2] <= 300e-9
+    first = {"time": time[::2][coarse], "v": drop[::2][coarse]}
+    fine = time >= first["time"][-1]
+    second = {"time": time[fine] - first["time"][-1], "v": drop[fine]}
+    whole = vco.joined(first, second, first["time"][-1])
+    assert np.all(np.diff(whole["time"]) > 0)
+    assert len(whole["time"]) == len(first["time"]) + len(second["time"]) - 1
+    settle, final = vco.settling_time(whole["time"], whole["v"], 10e-9, 340e-9, 380e-9,
+                                      step=4e-12)
+    alone, _ = vco.settling_time(time, drop, 10e-9, 340e-9, 380e-9)
+    assert settle == pytest.approx(alone, abs=10e-12)
+    assert final == pytest.approx(0.1, rel=1e-3)
+
+
+def test_joined_runs_must_meet():
+    first = {"time": np.array([0.0, 1e-9, 2e-9]), "v": np.array([0.0, 1.0, 2.0])}
+    second = {"time": np.array([0.0, 1e-9]), "v": np.array([2.0, 3.0])}
+    assert list(vco.joined(first, second, 2e-9)["v"]) == [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(fb.BenchError):
+        vco.joined(first, second, 3e-9)
+    with pytest.raises(fb.BenchError):
+        vco.joined(first, {"time": second["time"] + 1e-9, "v": second["v"]}, 2e-9)
+    with pytest.raises(fb.BenchError):
+        vco.joined({"v": first["v"]}, second, 2e-9)
+
+
+def test_resumed_start_up_deck_has_no_ramps_and_an_earlier_close():
+    whole = vco.ring_deck("h.spice", "c.spice", 16, 0.35, 1e-7, 4e-12, "a.raw", start_up=True)
+    assert "PWL(0 0 1.000000e-09 {vdd})" in whole
+    resumed = vco.ring_deck("h.spice", "c.spice", 16, 0.35, 1e-7, 4e-12, "b.raw",
+                            start_up=True, preset=".ic v(iu_ring)=0.34\n", resume_at=260e-9)
+    assert "Vdd vdd 0 {vdd}\n" in resumed
+    assert "Ven en_drive 0 {vdd}\n" in resumed
+    assert f"PWL(0 0 {45e-9:.6e} 0 {45.05e-9:.6e} {{vdd}})" in resumed
+    assert ".ic v(iu_ring)=0.34\n" in resumed
+    assert "v(xring.fix_gate)" in resumed.split(".save")[1].splitlines()[0]
+
+
+# runs preset from another band's state
+
+STATE_FILE = """* Intermediate Transient Solution
+* Circuit: flam ring, band 31, vtune 0.5000 v
+* Recorded at simulation time: 4.9e-09
+.ic v(vdd) = 0.7
+.ic v(en) = 0.7
+.ic v(b0) = 0.7
+.ic v(iu_cp) = 0.368755
+.ic v(iu_ring) = 0.340371
+.ic v(xring.fix_gate) = 0.340276
+.ic v(p1) = 0.0123
+.ic v(xring.plate1_0) = -0.0521
+.ic v(xring.plate1_4) = 0.0316
+"""
+
+
+def test_state_is_read_and_preset_less_driven_nodes(tmp_path):
+    path = tmp_path / "ring.ic"
+    path.write_text(STATE_FILE)
+    state = vco.read_state(path)
+    assert state["iu_ring"] == pytest.approx(0.340371)
+    assert state["xring.plate1_0"] == pytest.approx(-0.0521)
+    lines = vco.preset_lines(state)
+    assert ".ic v(p1)=0.0123\n" in lines
+    assert ".ic v(xring.plate1_4)=0.0316\n" in lines
+    for node in ("vdd", "en", "b0"):
+        assert f"v({node})=" not in lines
+
+
+def test_plates_behind_closed_switches_are_not_preset(tmp_path):
+    path = tmp_path / "ring.ic"
+    path.write_text(STATE_FILE)
+    state = vco.read_state(path)
+    # band 1: switch 0 open (bit set), switch 4 closed
+    lines = vco.preset_lines(state, 1)
+    assert "plate1_0" in lines and "plate1_4" not in lines
+    lines = vco.preset_lines(state, 16)
+    assert "plate1_0" not in lines and "plate1_4" in lines
+
+
+def test_missing_or_garbled_state_raises(tmp_path):
+    with pytest.raises(fb.BenchError, match="missing"):
+        vco.read_state(tmp_path / "none.ic")
+    path = tmp_path / "garbled.ic"
+    path.write_text(STATE_FILE.replace(".ic v(p1) = 0.0123", ".ic v(p1) = ?"))
+    with pytest.raises(fb.BenchError, match="not a node voltage"):
+        vco.read_state(path)
+    path.write_text(STATE_FILE.replace("iu_ring", "iu_other"))
+    with pytest.raises(fb.BenchError, match="iu_ring"):
+        vco.read_state(path)
+
+
+def test_lender_had_every_open_switch_open():
+    assert vco.lender(30, [31]) == 31
+    assert vco.lender(29, [30, 31]) == 31
+    assert vco.lender(28, [31, 29, 30]) == 29
+    assert vco.lender(28, [30, 29, 31]) == 29
+    assert vco.lender(15, [16, 17, 30, 31]) == 31
+    assert vco.lender(3, [4, 8]) is None
+    assert vco.lender(0, []) is None
+
+
+def held_run(scale):
+    time = np.linspace(0, 2e-9, 5)
+    vectors = {f"v({node})": np.full_like(time, 0.34 * scale) for node in vco.HELD}
+    return time, vectors
+
+
+@pytest.mark.parametrize("scale", [1.002, 0.998])
+def test_preset_must_hold_the_bias(scale):
+    state = {node: 0.34 for node in vco.HELD}
+    vco.check_held(*held_run(1.0005), 1e-9, state, "run")
+    with pytest.raises(fb.BenchError, match="did not hold"):
+        vco.check_held(*held_run(scale), 1e-9, state, "run")
+
+
+def test_half_drift_known_answer_and_sign():
+    slow_end = np.cumsum([0.0] + [1.0] * 10 + [1.001] * 10)
+    assert vco.half_drift(slow_end) == pytest.approx(1e-3)
+    fast_end = np.cumsum([0.0] + [1.001] * 10 + [1.0] * 10)
+    assert vco.half_drift(fast_end) == pytest.approx(-1e-3 / 1.001)
+    assert vco.half_drift(np.arange(25.0)) == pytest.approx(0.0)
+    with pytest.raises(fb.BenchError):
+        vco.half_drift(np.arange(8.0))
+
+
+def test_preset_deck_saves_and_writes_its_state():
+    plain = vco.ring_deck("h.spice", "c.spice", 30, 0.5, 5e-9, 2e-12, "r.raw")
+    assert ".save" not in plain and "wrnodev" not in plain and ".ic" not in plain
+    preset = vco.ring_deck("h.spice", "c.spice", 30, 0.5, 5e-9, 2e-12, "r.raw",
+                           preset=".ic v(p1)=0.0123\n", state="r.ic")
+    assert ".ic v(p1)=0.0123\n" in preset
+    assert ".nodeset" not in preset
+    assert "wrnodev r.ic" in preset
+    assert "v(iu_ring)" in preset.split("write r.raw")[1].splitlines()[0]
+
+
 # fixed-current path for the noise run
 
 import vco_noise  # noqa: E402

@@ -427,3 +427,38 @@ taught.
   minutes). The sink's rows now have a bench of their own without the pulse and leakage runs
   (under 4 minutes at tt); the loop and pump_mc benches still need cutting.
 
+- **CI of the next change ran past its 120 minutes three times**, so that change did not land.
+  It ran the tt count runs first, moved the N = 16 count out of CI and cut the settling run's
+  step; none of that stands, since every case stays in CI. Its runs showed that the whole core's
+  ring ran 1850 ppm fast at tt against the ring bench's preset, that an operating point of the
+  whole core at full supply fails, that a copy without the ring stalls, that KLU, reltol and
+  bypass do not shorten the 200 ns power-up, and that the fitted run stalled at 10 and 20 steps a
+  ring cycle (at 4.9 and 109.5 ns) and drifted 3.35 ps at 25.
+- **Count runs preset from the power-up's node voltages started far from them.** Under uic the
+  kit's devices start with no charge, so at the first time point the ring's fixed-current gate
+  read 1.01 V against 0.347 V saved, and the run found too few divided edges. The preset runs now
+  solve an operating point with every node held at its saved value, which starts on the saved
+  state (iu_cp 0.322103 V at t = 0, ss_hot).
+- **The bias still moved at 200 ns at ss_hot**: iu_cp by 16 uV and the ring's fixed-current gate
+  by 60 uV a nanosecond, so a run started from that state left the 0.1 % window within about
+  6 ns. The power-up is now looked at every 20 ns from 160 ns and saved once each of those nodes
+  moved less than 0.02 % in 20 ns (280 ns at ss_hot, at 25 steps a ring cycle: 402 CPU s).
+- **The fitted settling run stalled at a 20 ps step** ("timestep too small", step 2.5e-23 s) at
+  6.9 ns into its power-up, where the bench's own feedback inverters switch. With junction areas on
+  the bench's own transistors (the inverters after the divider and on the ratio pins, the ring
+  stand-in's diode) the same deck ran its 200 ns power-up at 20 ps in 35 s. A slower bridge edge
+  (40 or 80 ps), minbreak, a smaller first step and leaving out the clock's bridge did not help.
+- **The first preset runs saw the ring divide by 19 and by 16.** The divider's first two cycles
+  after the operating point run at the ratio pins' zero code, before the loop logic sets them,
+  and the 26 ns over which the next divided edge is predicted took one of them in (3.73 ns
+  mean period at tt). The preset runs now hold the detector for nine divided cycles. The power
+  run, preset at 6 GHz, then divided by 16 throughout: its saved state had the divided clock
+  high, and the logic's start-up burst was ORed with that clock, so the burst never clocked the
+  modulator and bit 3 of 24 never came. The burst now has the modulator's clock to itself and
+  hands it over while the divided clock is low (a logic test starts it both ways).
+- **The buffer bench measured duty before the buffers' bias had settled.** Each buffer's input
+  sits on a coupling capacitor and a 500 kOhm feedback resistor, about 2.5 ns, and the bench
+  measured from 2 ns after full swing, so its figures were off by up to 0.7 points (seed 15 at tt
+  read 48.30 % and settles to 48.93 %). The duty runs now start from the tuning run's end state
+  with each buffer's bias moved to its extrapolated final value, and are preset again where the
+  bias still drifts across the window.
