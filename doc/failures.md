@@ -462,3 +462,9 @@ taught.
   read 48.30 % and settles to 48.93 %). The duty runs now start from the tuning run's end state
   with each buffer's bias moved to its extrapolated final value, and are preset again where the
   bias still drifts across the window.
+- **The fitted settling run's step set its divided edges.** Run at 10 ps from the same state at
+  ff_hot, the fitted deck's divided edges stood 4.57 ps from the 50-point version within 100 ns,
+  because the pump's charge a cycle depends on the step (vtune 116 uV apart 50 ns after the
+  release); at 5 ps they stand 0.21 ps apart, still over the 0.1 ps asked. At 20 and 10 ps the
+  fitted run also stalled in the pump's switching at ff_hot and ss_cold. The run is at 5 ps, the
+  short deck prints the difference as a figure, and the row stays pending with two attempts.
