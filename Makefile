@@ -21,13 +21,12 @@ build/rtl/%.json: $(RTL)
 	mkdir -p build/rtl
 	$(YOSYS) -q -l build/rtl/$*.log -p "read_slang --top $* $(RTL); synth -top $*; check -assert; write_json $@"
 
-# One worker a core. The loop bench at tt runs its two short count runs beside its settling run
-# for their few minutes; that brief overlap costs less than a core left idle for the rest.
-JOBS ?= $(shell nproc)
-
-# the unit tests spread over the cores (pytest-xdist)
 unit:
-	$(PYTHON) -m pytest -q -n $(JOBS) tests
+	$(PYTHON) -m pytest -q tests
+
+# One worker a core. The loop bench at tt runs its count runs beside its settling run for their
+# first 15 minutes or so; that brief overlap costs less than a core left idle for the rest.
+JOBS ?= $(shell nproc)
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)

@@ -198,8 +198,7 @@ def ring_circuit(header, cells, netlist_text, band, vtune, options):
 
 
 def bias_point_deck(circuit, stop, step, saves, raw):
-    return f"""{circuit}.save {saves}
-.control
+    return f"""{circuit}.control
 set filetype=binary
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 write {raw} {saves}
@@ -222,8 +221,7 @@ def kick_deck(circuit, kicks, stop, step, raw):
     sources = "".join(kick_source(f"Ikick_{node}", ring_node(node), times, signs)
                       for node, (times, signs) in kicks.items())
     return f"""{circuit}* charge kicks
-{sources}.save v(p1)
-.control
+{sources}.control
 set filetype=binary
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 write {raw} v(p1)

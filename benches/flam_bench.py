@@ -1,9 +1,7 @@
 """Shared pieces of Flam's command benches: running ngspice, reading its output, timing edges."""
 
-import atexit
 import itertools
 import os
-import resource
 import re
 import subprocess
 from pathlib import Path
@@ -53,65 +51,12 @@ def corner_params(header_text):
 
 
 def work_folder(name):
-    """A run folder of this bench's own, below $SIGNOFF_DIR, with the simulator's start-up file.
-    The bench's CPU time is printed as it ends."""
+    """A run folder of this bench's own, below $SIGNOFF_DIR, with the simulator's start-up file."""
     base = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    if not _CPU_REPORT:
-        _CPU_REPORT.append(name)
-        atexit.register(print_cpu, name)
     return folder
-
-
-_CPU_REPORT = []
-
-
-def cpu_minutes():
-    """CPU minutes of this process and of the simulator runs it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
-
-
-def print_cpu(name):
-    print(f"bench CPU ({name}): {cpu_minutes():.1f} minutes, this process and its simulator runs", flush=True)
-
-
-STATE_LINE = re.compile(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})", re.IGNORECASE)
-
-
-def read_state(path):
-    """Node voltages that ngspice's wrnodev wrote, by lower-case node name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"missing state file {path}")
-    state = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = STATE_LINE.fullmatch(line.strip())
-        if not match:
-            raise BenchError(f"{path}:{number}: not a node voltage")
-        try:
-            state[match.group(1).lower()] = float(match.group(2))
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: not a node voltage") from error
-    if not state:
-        raise BenchError(f"{path}: no node voltages")
-    return state
-
-
-def junctions(fins):
-    """A bench transistor's drain and source junctions, as the blocks give theirs (27 nm fin
-    pitch, 37 nm diffusion). Without them a node switches in well under a picosecond, and the
-    simulator stalls there ("timestep too small")."""
-    area = fins * 27e-9 * 37e-9
-    perimeter = fins * 27e-9 + 2 * 37e-9
-    return f"adej={area:.4g} asej={area:.4g} pdej={perimeter:.4g} psej={perimeter:.4g}"
 
 
 def write_spiceinit(folder):

@@ -3,7 +3,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -43,19 +42,6 @@ STEPS_PER_CYCLE = 50
 # The kit's devices stall the step at some switching instants on one step sequence and not on a
 # neighbouring one ("timestep too small"). A stalled run is repeated at a finer step limit.
 STEP_LADDER = (STEPS_PER_CYCLE, 56, 64)
-# The power-up measures nothing on the ring's edges: at 25 steps a ring cycle its bias lines and
-# the ring's filtered fixed current end on the same six digits that wrnodev writes as at 50
-# (ss_hot), in 60 % of the CPU. At 12 steps the kit's devices stall.
-POWER_UP_LADDER = (25, 28, 32, STEPS_PER_CYCLE)
-# The fitted run bridges only the divided clock back to analog, so no node follows the ring's
-# edges and the detector and pump set its step. At 10 ps the pump's charge a cycle was off enough
-# to move the divided edges 4.6 ps in 100 ns against 50 points a ring cycle (ff_hot); at 5 ps
-# they moved 0.21 ps. So 5 ps, then finer after a stall.
-FITTED_STEPS_S = (5e-12, 4e-12, 3e-12)
-# At one corner a short pair of fitted runs shows that step: divided edges over 100 ns from the
-# release, at the fitted run's step and at 50 points a ring cycle.
-STEP_CHECK_CORNER = "ff_hot"
-STEP_CHECK_S = 100e-9
 # The settling run pauses every CHECK_EVERY_NS from CHECK_FROM_NS after the first compared edge
 # and stops once two successive checks show lock; SETTLE_NS is its longest run. Its first stop
 # comes after the 0.6 us that model_match compares.
@@ -82,24 +68,7 @@ SUPPLY_RAMP_PS = 500
 # bias, the pump's replica loop and the filter's vtune node have settled too (at 60 ns three
 # of the first five count cycles at ss_cold still carried up to +4 fC of settling charge).
 RELEASE_AFTER = 200e-9
-# The loop bench powers the whole core up once a corner (the power-up run) and writes its node
-# voltages at the end; its other whole-transistor runs start from them. Any node left at zero
-# would restart the bias and replay its start-up, so every node is preset but those that a
-# source or the restarted logic drives. A preset run holds the detector for nine divided cycles:
-# the first two run at the ratio pins' zero code, before the logic sets them, and the last six
-# predict the next divided edge. At its first compared edge it checks that the bias lines and
-# the ring's filtered fixed current still sit within 0.1 % of the saved state.
-PRESET_HOLD_S = 36e-9
-STATE_NODES = ("xpll.iu_cp", "xpll.iu_ring", "xpll.xvco.fix_gate")
-STATE_TOLERANCE = 1e-3
-# At the slow corners the bias still creeps at 200 ns (the ring's fixed current by 0.02 % a ns at
-# ss_hot), faster than a preset run could hold. So the power-up is looked at every 20 ns from
-# 160 ns and saved once each of those nodes moved less than 0.02 % over the last 20 ns.
-POWER_UP_FROM = 160e-9
-POWER_UP_EVERY = 20e-9
-POWER_UP_DRIFT = 2e-4
-POWER_UP_MAX = 800e-9
-DRIVEN_NODES = re.compile(r"(vdd|vdd_logic|en|en_pfd|ref_source|ref|t\d|b\d|cal_\w+|dl\d|db\d|d\d)")
+COUNT_RELEASE_AFTER = 200e-9
 D_DELAY_PS = 500
 # a source held still until the bench places it
 IDLE_S = 1.0
@@ -230,10 +199,10 @@ def logic_bridges(divider_model):
     # the logic's output flops drive the divider's pins through two kit inverters
     for bit in range(5):
         lines += [
-            f"Nd{bit}_p1 db{bit} dl{bit} vdd_logic vdd_logic pmos_rvt nfin=2 {fb.junctions(2)}",
-            f"Nd{bit}_n1 db{bit} dl{bit} 0 0 nmos_rvt nfin=2 {fb.junctions(2)}",
-            f"Nd{bit}_p2 d{bit} db{bit} vdd_logic vdd_logic pmos_rvt nfin=2 {fb.junctions(2)}",
-            f"Nd{bit}_n2 d{bit} db{bit} 0 0 nmos_rvt nfin=2 {fb.junctions(2)}",
+            f"Nd{bit}_p1 db{bit} dl{bit} vdd_logic vdd_logic pmos_rvt nfin=2",
+            f"Nd{bit}_n1 db{bit} dl{bit} 0 0 nmos_rvt nfin=2",
+            f"Nd{bit}_p2 d{bit} db{bit} vdd_logic vdd_logic pmos_rvt nfin=2",
+            f"Nd{bit}_n2 d{bit} db{bit} 0 0 nmos_rvt nfin=2",
             f"Cw_db{bit} db{bit} 0 {{cwire}}",
             f"Cw_d{bit} d{bit} 0 {{cwire}}",
         ]
@@ -252,21 +221,15 @@ def compile_logic(folder, channel, divider_model):
         raise fb.BenchError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def vco_arrays(curve):
-    """The stand-in oscillator's control and frequency points: the fitted curve, carried on
-    straight beyond the measured points."""
+def vco_model(curve):
+    """The ring's stand-in for the behavioural loop: an XSPICE oscillator on the fitted curve,
+    carried on straight beyond the measured points."""
     volts = [point[0] for point in curve]
     hertz = [point[1] for point in curve]
     slope_low = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
     slope_high = (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
     volts = [0.0] + volts + [1.0]
     hertz = [hertz[0] - slope_low * curve[0][0]] + hertz + [hertz[-1] + slope_high * (1.0 - curve[-1][0])]
-    return volts, hertz
-
-
-def vco_model(curve):
-    """The ring's stand-in for the behavioural loop: an XSPICE oscillator on the fitted curve."""
-    volts, hertz = vco_arrays(curve)
     control = " ".join(f"{value:.5g}" for value in volts)
     frequency = " ".join(f"{value:.6e}" for value in hertz)
     return (f".model vco_model d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5 "
@@ -278,8 +241,8 @@ def vco_standin(curve):
     the three ring nodes through 500 Ohm, and a diode input like the ring's for the bias."""
     return f"""* Flam ring stand-in, fitted to this corner's ring bench
 .subckt flam_vco vdd vss en close vtune iu_ring b0 b1 b2 b3 b4 p1 p2 p3
-Nin_top in_mid iu_ring vdd vdd pmos_slvt nfin=8 {fb.junctions(8)}
-Nin_bot iu_ring iu_ring in_mid vdd pmos_slvt nfin=8 {fb.junctions(8)}
+Nin_top in_mid iu_ring vdd vdd pmos_slvt nfin=8
+Nin_bot iu_ring iu_ring in_mid vdd pmos_slvt nfin=8
 aosc vtune osc vco_model
 aout [osc osc osc] [q1 q2 q3] vco_node
 R1 q1 p1 500
@@ -291,39 +254,31 @@ R3 q3 p3 500
 """
 
 
-def loop_deck(setup, channel, pause, stop, divider_model, curve=None, steps=STEPS_PER_CYCLE, step=None,
-              state=None):
-    """A closed-loop deck at this corner: transistor top, or behavioural ring and divider. It
-    powers up from zero, or with `state` (node -> volts) starts from a saved state at full
-    supply."""
+def loop_deck(setup, channel, pause, stop, divider_model, curve=None, steps=STEPS_PER_CYCLE):
+    """A closed-loop deck at this corner: transistor top, or behavioural ring and divider."""
     band, trim, vtune_value = setup["band"], setup["trim"], setup["vtune"]
-    if step is None:
-        step = 1 / (steps * float(channel_frequency(channel)))
+    step = 1 / (steps * float(channel_frequency(channel)))
     if divider_model:
         core = f"""* bias, PFD, pump and filter as in flam_pll; behavioural ring and divider
 Xbias vdd 0 en iu_cp iu_ring vlo vmid vhi vwl vwh flam_bias
 Xpfd vdd 0 en_pfd ref clkdiv up upb dn dnb sink sinkb flam_pfd
 Xcp vdd 0 en en_pfd sink sinkb up upb dn dnb iu_cp t0 t1 t2 vctrl flam_cp
 Xlf vdd 0 vctrl vtune cal_lo cal_mid cal_hi vlo vmid vhi flam_lf
-Nring_top ring_mid iu_ring vdd vdd pmos_slvt nfin=8 {fb.junctions(8)}
-Nring_bot iu_ring iu_ring ring_mid vdd pmos_slvt nfin=8 {fb.junctions(8)}
+Nring_top ring_mid iu_ring vdd vdd pmos_slvt nfin=8
+Nring_bot iu_ring iu_ring ring_mid vdd pmos_slvt nfin=8
 aosc vtune vco_d vco_model
 {vco_model(curve)}
-* the stand-in divider's edge reaches the feedback inverters through 1 kOhm and 10 fF: the
-* bridge's bare ramp stalled a 20 ps step at its corners
-afbm [fbm_d] [fbm_ramp] to_analog
-Rfbm fbm_ramp fbm 1k
-Cfbm fbm 0 10f
-Nfb_p1 fbb fbm vdd vdd pmos_rvt nfin=2 {fb.junctions(2)}
-Nfb_n1 fbb fbm 0 0 nmos_rvt nfin=2 {fb.junctions(2)}
-Nfb_p2 clkdiv fbb vdd vdd pmos_rvt nfin=6 {fb.junctions(6)}
-Nfb_n2 clkdiv fbb 0 0 nmos_rvt nfin=6 {fb.junctions(6)}
+afbm [fbm_d vco_d] [fbm clkout] to_analog
+Nfb_p1 fbb fbm vdd vdd pmos_rvt nfin=2
+Nfb_n1 fbb fbm 0 0 nmos_rvt nfin=2
+Nfb_p2 clkdiv fbb vdd vdd pmos_rvt nfin=6
+Nfb_n2 clkdiv fbb 0 0 nmos_rvt nfin=6
 """
         wires = ["iu_cp", "iu_ring", "ring_mid", "vlo", "vmid", "vhi", "vwl", "vwh", "up", "upb",
                  "dn", "dnb", "sink", "sinkb", "vctrl", "vtune", "fbb", "clkdiv"]
         core += "\n".join(f"Cw_{net} {net} 0 {{cwire}}" for net in wires) + "\n"
         prefix = ""
-        saves = "v(ref) v(clkdiv) v(vtune) v(vctrl) v(xlf.c1_top) v(d0) v(d1) v(d2) v(d3) v(d4)"
+        saves = "v(ref) v(clkdiv) v(clkout) v(vtune) v(vctrl) v(xlf.c1_top) v(d0) v(d1) v(d2) v(d3) v(d4)"
     else:
         core = f""".include {ROOT / 'blocks' / 'flam_pll.sp'}
 Xpll vdd 0 en en_pfd ref t0 t1 t2 b0 b1 b2 b3 b4 cal_lo cal_mid cal_hi d0 d1 d2 d3 d4 clkout clkdiv vtune flam_pll
@@ -334,28 +289,15 @@ Cw_vtune vtune 0 {{cwire}}
 """
         prefix = "xpll."
         saves = ("v(ref) v(clkdiv) v(clkout) v(xpll.div_clk) v(vtune) v(xpll.vctrl) v(xpll.xlf.c1_top) "
-                 "v(d0) v(d1) v(d2) v(d3) v(d4) i(vdd) " + " ".join(f"v({node})" for node in STATE_NODES))
-    if state is None:
-        supply = f"""* supply ramped from zero: the divider's latches have no operating point of their own
-Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})
-Vdd_logic vdd_logic 0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})"""
-        nodes = [f"{prefix}vctrl", f"{prefix}xlf.c1_top", f"{prefix}xlf.r3_end", "vtune"]
-        initial = ("* filter preset at the calibrated vtune; every other node starts at zero with the supply\n"
-                   "* (uic). An operating point at zero supply fails at the cold corners, and the transient\n"
-                   "* op that ngspice then falls back on drops these initial values.\n"
-                   + ".ic " + " ".join(f"v({node})={vtune_value:.5f}" for node in nodes))
-    else:
-        supply = "Vdd vdd 0 {vdd}\nVdd_logic vdd_logic 0 {vdd}"
-        # The operating point holds every node at its .ic, so the devices' charges start
-        # consistent with it; under uic the kit's devices start with none and pull the nodes away.
-        initial = ("* every node from the power-up run's end\n"
-                   + "\n".join(f".ic v({node})={value:.7g}" for node, value in state.items()))
+                 "v(d0) v(d1) v(d2) v(d3) v(d4) i(vdd)")
     return f"""Flam loop, N + K/M = {channel[0]} + {channel[1]}/{channel[2]}, band {band}, trim {trim}
 .include {setup['header']}
 .include {setup['cells']}
 {setup['params']}
 
-{supply}
+* supply ramped from zero: the divider's latches have no operating point of their own
+Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})
+Vdd_logic vdd_logic 0 PWL(0 0 {SUPPLY_RAMP_PS}p {{vdd}})
 {code_sources(band, trim)}
 
 * reference from a pad buffer: real edges through a source resistance
@@ -366,7 +308,10 @@ Cw_ref ref 0 {{cwire}}
 {core}
 {logic_bridges(divider_model)}
 
-{initial}
+* filter preset at the calibrated vtune; every other node starts at zero with the supply (uic).
+* An operating point at zero supply fails at the cold corners, and the transient op that ngspice
+* then falls back on drops these initial values.
+.ic v({prefix}vctrl)={vtune_value:.5f} v({prefix}xlf.c1_top)={vtune_value:.5f} v({prefix}xlf.r3_end)={vtune_value:.5f} v(vtune)={vtune_value:.5f}
 
 * The step limit of 50 points a cycle, not the charge tolerance, sets the accuracy here: a
 * charge tolerance below the nodes' charges slows the run five times.
@@ -375,7 +320,7 @@ Cw_ref ref 0 {{cwire}}
 .control
 set filetype=binary
 stop when time > {pause:.6e}
-tran {step:.4e} {stop:.6e} 0 {step:.4e}{'' if state else ' uic'}
+tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
 .endc
 .end
 """
@@ -404,147 +349,51 @@ def channel_frequency(channel):
 # ---------------------------------------------------------------- runs
 
 def run_loop(folder, name, setup, channel, after, pauses, divider_model, curve=None, shift=0.0,
-             judge=None, state=None, save_state=None, step_ladder=STEP_LADDER, fitted_steps=FITTED_STEPS_S):
-    """One loop run: held `after` seconds, then the reference placed `shift` late against the
-    next divided edge (first) and the phase detector released half a period before it. The run
-    pauses at first + each of `pauses` and ends at the last, or where judge(vectors) says so.
-    It powers up from zero, or starts from `state` (node -> volts). With `save_state` (a path) it
-    writes every node's voltage at the release to that file; with no pauses it ends there.
-    Returns the vectors, first and the log."""
+             judge=None):
+    """One loop run from power-up: held `after` seconds, then the reference placed `shift` late
+    against the next divided edge (first) and the phase detector released half a period before
+    it. The run pauses at first + each of `pauses` and ends at the last, or where judge(vectors)
+    says so. Returns the vectors, first and the log."""
     compile_logic(folder, channel, divider_model)
     # the stop time as the deck writes it, so the end check compares like with like
-    stop = float(f"{(POWER_UP_MAX if save_state else after + 3 * T_REF + pauses[-1]) + 0.1e-9:.6e}")
+    stop = float(f"{after + 3 * T_REF + pauses[-1]:.6e}")
     vdd = setup["vdd"]
-    progress = {}
-    ring_period = None
-    if divider_model:
-        volts, hertz = vco_arrays(curve)
-        ring_period = lambda vectors: 1 / float(np.interp(vectors["v(vtune)"][-1], volts, hertz))
-
-    def powering_up(vectors):
-        now = vectors["time"][-1]
-        if "first" in progress:
-            progress["vectors"] = vectors
-            return None
-        drift = state_drift(vectors, POWER_UP_EVERY)
-        if max(drift.values()) >= POWER_UP_DRIFT:
-            if now >= POWER_UP_MAX * (1 - 1e-9):
-                raise fb.BenchError(f"run {name}: the bias still moves at {now * 1e9:.0f} ns (" + ", ".join(
-                    f"{node} {value * 100:.3f} %" for node, value in drift.items()) + " in 20 ns)")
-            return [], now + POWER_UP_EVERY
-        check_preset(vectors, setup["vtune"], name)
-        next_divided_edge(vectors, vdd, T_REF / 2 + 0.1e-9)
-        progress["first"] = now
-        print(f"run {name}: saved at {now * 1e9:.0f} ns, where over the last 20 ns " + ", ".join(
-            f"{node} moved {value * 100:.4f} %" for node, value in drift.items()), flush=True)
-        return [f"wrnodev {Path(save_state).name}"], now + 1e-12
+    state = {}
 
     def on_pause(raw):
         vectors = fb.read_raw(raw)
-        if save_state:
-            return powering_up(vectors)
-        if "first" not in progress:
+        if "first" not in state:
             check_preset(vectors, setup["vtune"], name)
-            first = next_divided_edge(vectors, vdd, T_REF / 2 + 0.1e-9,
-                                      ring_period(vectors) if ring_period else None)
-            progress["first"], progress["index"] = first, 0
+            first = next_divided_edge(vectors, vdd, T_REF / 2 + 0.1e-9)
+            state["first"], state["index"] = first, 0
             delay = first + shift - REF_EDGE_PS * 1e-12 / 2
             return ([f"alter @vref[pulse] = [ {reference_pulse(delay, f'{vdd:g}')} ]",
                      f"alter @ven_pfd[pulse] = [ {release_pulse(first - T_REF / 2, f'{vdd:g}')} ]"],
                     first + pauses[0])
-        if state is not None and "state_checked" not in progress:
-            check_state(vectors, state, progress["first"], name)
-            progress["state_checked"] = True
-        progress["vectors"] = vectors
-        index = progress["index"]
+        state["vectors"] = vectors
+        index = state["index"]
         ended = vectors["time"][-1] >= stop * (1 - 1e-9)
-        if ended or index >= len(pauses) - 1 or (judge and judge(vectors)):
+        if ended or index == len(pauses) - 1 or (judge and judge(vectors)):
             return None
-        progress["index"] = index + 1
-        return [], progress["first"] + pauses[index + 1]
-
-    if divider_model:
-        ladder = [f"{value * 1e12:g} ps" for value in fitted_steps]
-        steps = [dict(step=value) for value in fitted_steps]
-    else:
-        ladder = [f"{value} steps a ring cycle" for value in step_ladder]
-        steps = [dict(steps=value) for value in step_ladder]
+        state["index"] = index + 1
+        return [], state["first"] + pauses[index + 1]
 
     def stalled(index, error):
         # the log's own line stays in the run's log: signoff reads ngspice's words in a
         # command's output as a failed run
-        kept = Path(folder) / f"{name}.stalled{index}.log"
-        if (Path(folder) / f"{name}.log").exists():
-            shutil.copyfile(Path(folder) / f"{name}.log", kept)
-        print(f"note: run {name} stalled at {ladder[index]} (see {kept.name}); repeated at a finer step",
-              flush=True)
-        progress.clear()
+        print(f"note: run {name} stalled at {STEP_LADDER[index]} steps a ring cycle "
+              f"(see {name}.log); repeated at a finer step", flush=True)
+        state.clear()
 
-    deck = partial(loop_deck, setup, channel, after, stop, divider_model, curve, state=state)
-    rungs = [partial(deck, **step) for step in steps]
+    deck = partial(loop_deck, setup, channel, after, stop, divider_model, curve)
+    rungs = [partial(deck, steps=steps) for steps in STEP_LADDER]
     run = partial(fb.run_paused, saves=deck_saves(deck()), on_pause=on_pause)
     log, attempt = fb.run_rungs(folder, name, rungs, ("timestep too small",), stalled, run)
     if attempt:
-        print(f"note: run {name} ran at {ladder[attempt]}", flush=True)
-    if "vectors" not in progress:
+        print(f"note: run {name} ran at {STEP_LADDER[attempt]} steps a ring cycle", flush=True)
+    if "vectors" not in state:
         raise fb.BenchError(f"run {name} ended before its first compared edge")
-    return progress["vectors"], progress["first"], log
-
-
-def read_state(path):
-    """Node voltages from ngspice's wrnodev file, less the nodes that a source drives."""
-    state = {node: value for node, value in fb.read_state(path).items() if not DRIVEN_NODES.fullmatch(node)}
-    missing = [node for node in STATE_NODES if node not in state]
-    if missing:
-        raise fb.BenchError(f"the saved state lacks {', '.join(missing)}")
-    return state
-
-
-def window_mean(time, wave, start, stop):
-    """Time-weighted mean of a waveform over [start, stop]."""
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, wave)
-    return float(np.trapezoid(values, points) / (stop - start))
-
-
-def state_drift(vectors, window):
-    """How far each of STATE_NODES moved over the record's last `window`, as a fraction: the
-    mean of its last nanosecond against that of the nanosecond `window` earlier, so that the
-    ring's ripple does not count."""
-    time = vectors["time"]
-    end = time[-1]
-    if end - time[0] < window + 1e-9:
-        raise fb.BenchError("the record is too short to judge the bias's drift")
-    drift = {}
-    for node in STATE_NODES:
-        wave = vectors[f"v({node})"]
-        late = window_mean(time, wave, end - 1e-9, end)
-        early = window_mean(time, wave, end - window - 1e-9, end - window)
-        drift[node] = abs(late / early - 1)
-    return drift
-
-
-def check_state(vectors, state, first, name):
-    """A preset run must still hold the saved bias and fixed current at its first compared edge."""
-    for node in STATE_NODES:
-        value = float(np.interp(first, vectors["time"], vectors[f"v({node})"]))
-        if abs(value / state[node] - 1) > STATE_TOLERANCE:
-            raise fb.BenchError(f"run {name}: {node} reads {value:.6f} V at the first compared edge against "
-                                f"{state[node]:.6f} V saved; the preset did not hold")
-    print(f"run {name}: " + ", ".join(
-        f"{node} {(float(np.interp(first, vectors['time'], vectors[f'v({node})'])) / state[node] - 1) * 100:+.4f} %"
-        for node in STATE_NODES) + " from the saved state at the first compared edge", flush=True)
-
-
-def preset_state(state, preset, saved_vtune):
-    """The saved state with the filter moved to this run's vtune, where it differs."""
-    if abs(preset["vtune"] - saved_vtune) < 1e-6:
-        return dict(state)
-    moved = dict(state)
-    for node in ("xpll.vctrl", "xpll.xlf.c1_top", "xpll.xlf.r3_end", "vtune"):
-        moved[node] = preset["vtune"]
-    return moved
+    return state["vectors"], state["first"], log
 
 
 def check_preset(vectors, vtune_value, name, tolerance=0.005):
@@ -555,10 +404,10 @@ def check_preset(vectors, vtune_value, name, tolerance=0.005):
                             f"{vtune_value:.4f} V")
 
 
-def next_divided_edge(vectors, vdd, lead, ring_period=None):
+def next_divided_edge(vectors, vdd, lead):
     """The first divided edge at least `lead` after the record's end, predicted from the last
-    edge, the ratio codes and the ring's period (read off clkout where not given). Also checks
-    that the preset ring divides to about the reference period."""
+    edge, the ratio codes and the ring's period. Also checks that the preset ring divides to
+    about the reference period."""
     time = vectors["time"]
     end = time[-1]
     edges = fb.crossings(time, vectors["v(clkdiv)"], vdd / 2, "rise")
@@ -570,12 +419,11 @@ def next_divided_edge(vectors, vdd, lead, ring_period=None):
     # single cycles differ by the modulator's step, so the mean of several is judged
     if abs(period / T_REF - 1) > 0.05:
         raise fb.BenchError(f"the preset ring divides to a {period * 1e9:.3f} ns period, not 4 ns")
-    if ring_period is None:
-        ring = fb.crossings(time, vectors["v(clkout)"], vdd / 2, "rise")
-        ring = ring[ring > recent[0]]
-        if len(ring) < 20:
-            raise fb.BenchError("too few ring edges to predict the next divided edge")
-        ring_period = (ring[-1] - ring[0]) / (len(ring) - 1)
+    ring = fb.crossings(time, vectors["v(clkout)"], vdd / 2, "rise")
+    ring = ring[ring > recent[0]]
+    if len(ring) < 20:
+        raise fb.BenchError("too few ring edges to predict the next divided edge")
+    ring_period = (ring[-1] - ring[0]) / (len(ring) - 1)
 
     # the code standing just before a divided edge sets the cycle that edge starts
     last = recent[-1]
@@ -637,18 +485,16 @@ def count_figures(vectors, vdd, setup, start):
     ref_times, error = ref_times[:COUNT_CYCLES], error[:COUNT_CYCLES]
     samples = np.append(ref_times - T_REF / 2, ref_times[-1] + T_REF / 2)
     charges = lm.net_charges(time, charge, samples)
-    # a correction is judged against the run's own lock point, the zero of a line through the
-    # cycles' charge against phase error, whose slope must be the preset's Icp
-    sign = lm.sign_against_lock(error, charges, setup["icp"])
+    # a correction is judged against the locked cycle, where the sink's charge balances the
+    # up pulse of t_off
+    resolution = 2e-12
+    decisive, right = lm.sign_check(error - setup["t_off"], charges, resolution)
     return {
         "count_ok": count_ok,
         "counts": counts,
         "ratios": ratios,
-        "decisive": sign["decisive"],
-        "sign_ok": sign["ok"],
-        "slope_ua": sign["slope"] * 1e6,
-        "lock_past_t_off_ps": (sign["lock"] - setup["t_off"]) * 1e12,
-        "rms_fc": sign["rms"] * 1e15,
+        "decisive": decisive,
+        "sign_ok": decisive >= COUNT_CYCLES // 2 and right == decisive,
         "errors_ps": error * 1e12,
         "charges_fc": charges * 1e15,
     }
@@ -656,12 +502,11 @@ def count_figures(vectors, vdd, setup, start):
 
 def power_run(folder, header, netlist_text, params, preset):
     """Supply power of the whole core, in lock at 6.0 GHz with the divider at 24, over whole
-    reference cycles after the pump's release; from the core's own power-up at that channel."""
-    state = power_up(folder, header, netlist_text, params, preset, POWER_CHANNEL)
+    reference cycles after the pump's release."""
     setup = dict(corner_setup(folder, header, netlist_text, params, []), **preset)
     span = (POWER_CYCLES + 2) * T_REF
-    vectors, first, _ = run_loop(folder, "power", setup, POWER_CHANNEL, PRESET_HOLD_S, [span], False,
-                                 shift=-setup["t_off"], state=state)
+    vectors, first, _ = run_loop(folder, "power", setup, POWER_CHANNEL, RELEASE_AFTER, [span], False,
+                                 shift=-setup["t_off"])
     time = vectors["time"]
     stop = first + span
     window = (time >= stop - POWER_CYCLES * T_REF)
@@ -757,23 +602,19 @@ def main(mode):
     if mode == "model":
         return
 
-    # The whole core powers up once, and the count runs (and at tt the settling run) start from
-    # its end. At tt the count runs go on beside the settling run, in a folder of their own, for
-    # the few minutes they take; beside the stand-ins' run they follow it.
-    all_transistors = not standins
-    state_folder = folder / "state"
-    state_folder.mkdir(exist_ok=True)
-    fb.write_spiceinit(state_folder)
-    state = power_up(state_folder, header, netlist_text, params, preset)
+    # The ten-cycle count runs need only the presets and have a folder of their own. Beside the
+    # whole-transistor settling run, the longest of the sign-off, they go on in a second ngspice
+    # process (the Makefile leaves a core for it); beside the stand-ins' run they follow it.
     count_folder = folder / "count"
     count_folder.mkdir(exist_ok=True)
     fb.write_spiceinit(count_folder)
-    counting = partial(count_runs, count_folder, header, netlist_text, params, presets, state, preset["vtune"])
-    step = STEP_TYPICAL_S if corner == "tt" else STEP_CORNER_S
+    counting = partial(count_runs, count_folder, header, netlist_text, params, presets)
+    all_transistors = not standins
     with ThreadPoolExecutor(max_workers=1) as pool:
         beside = pool.submit(counting) if all_transistors else None
+        step = STEP_TYPICAL_S if corner == "tt" else STEP_CORNER_S
         figures, held, length, cpu, vectors = settling_run(folder, header, netlist_text, params, preset,
-                                                           standins, step, state if all_transistors else None)
+                                                           standins, step)
         count_ok, sign_ok = beside.result() if beside else counting()
 
     settled = held and locked(figures)
@@ -794,42 +635,6 @@ def main(mode):
     fb.figure("sign_ok", int(sign_ok))
     if corner == "tt" and all_transistors:
         step_response(vectors, netlist_text, params, preset)
-    if corner == STEP_CHECK_CORNER and not all_transistors:
-        fb.figure("fitted_step_ps", fitted_step_check(folder, header, netlist_text, params, preset, standins, step))
-
-
-def fitted_step_check(folder, header, netlist_text, params, preset, standins, step):
-    """The fitted run at its own step and at 50 points a ring cycle, over STEP_CHECK_S from the
-    release: the largest difference of their divided edges, in ps."""
-    folder = Path(folder) / "step"
-    folder.mkdir(exist_ok=True)
-    fb.write_spiceinit(folder)
-    setup = dict(corner_setup(folder, header, netlist_text, params, standins, preset["curve"],
-                              preset["icp"] / (8 + preset["trim"])), **preset)
-    fine = 1 / (STEPS_PER_CYCLE * float(channel_frequency(SETTLE_CHANNEL)))
-    records = []
-    for name, steps in (("step_coarse", FITTED_STEPS_S), ("step_fine", (fine,))):
-        vectors, first, _ = run_loop(folder, name, setup, SETTLE_CHANNEL, RELEASE_AFTER, [STEP_CHECK_S], True,
-                                     preset["curve"], step - preset["t_off"], fitted_steps=steps)
-        records.append((vectors, first))
-    worst = divided_edge_difference(records, STEP_CHECK_S, params["vdd"])
-    print(f"fitted step check: divided edges over {STEP_CHECK_S * 1e9:.0f} ns from the release differ by at "
-          f"most {worst * 1e12:.4f} ps between the fitted run's own step and {fine * 1e12:.3f} ps "
-          f"(50 points a ring cycle)", flush=True)
-    return worst * 1e12
-
-
-def divided_edge_difference(records, span, vdd):
-    """Largest difference between two runs' divided edges over `span` from each run's first
-    compared edge; the runs must hold the same number of edges there."""
-    edges = []
-    for vectors, first in records:
-        crossings = fb.crossings(vectors["time"], vectors["v(clkdiv)"], vdd / 2, "rise")
-        edges.append(crossings[(crossings > first - T_REF / 4) & (crossings < first + span)])
-    if len(edges[0]) != len(edges[1]) or len(edges[0]) < span / T_REF - 1:
-        raise fb.BenchError(f"the two runs hold {len(edges[0])} and {len(edges[1])} divided edges over "
-                            f"{span * 1e9:.0f} ns")
-    return float(np.max(np.abs(edges[0] - edges[1])))
 
 
 def step_response(vectors, netlist_text, params, preset):
@@ -852,27 +657,11 @@ def step_response(vectors, netlist_text, params, preset):
         print(f"model_match: the model could not take this record ({error_text})", flush=True)
 
 
-def power_up(folder, header, netlist_text, params, preset, channel=SETTLE_CHANNEL):
-    """The corner's one power-up of the whole core from zero, detector held, at the channel's
-    presets. Returns every node's voltage at its end, less those a source drives."""
-    setup = dict(corner_setup(folder, header, netlist_text, params, []), **preset)
-    path = Path(folder) / "power_up.ic"
-    path.unlink(missing_ok=True)
-    _, saved_at, _ = run_loop(folder, "power_up", setup, channel, POWER_UP_FROM, [], False, save_state=path,
-                              step_ladder=POWER_UP_LADDER)
-    state = read_state(path)
-    print(f"power-up: {len(state)} nodes saved at {saved_at * 1e9:.0f} ns; "
-          + ", ".join(f"{node} {state[node]:.5f} V" for node in STATE_NODES)
-          + f"; CPU of the run {fb.CPU_SECONDS[str(Path(folder) / 'power_up.sp')]:.0f} s", flush=True)
-    return state
-
-
-def settling_run(folder, header, netlist_text, params, settle_preset, standins, step, state=None):
+def settling_run(folder, header, netlist_text, params, settle_preset, standins, step):
     """The settling run from the presets, fb `step` early against the locked phase at the first
-    compared edge, until two checks show lock or for SETTLE_NS; from the saved `state` where
-    given, or else from its own power-up. Returns its figures, whether lock was held over two
-    checks, the simulated time from the first compared edge, the run's CPU seconds and its
-    vectors."""
+    compared edge, until two checks show lock or for SETTLE_NS. Returns its figures, whether
+    lock was held over two checks, the simulated time from the first compared edge, the run's
+    CPU seconds and its vectors."""
     setup = corner_setup(folder, header, netlist_text, params, standins, settle_preset["curve"],
                          settle_preset["icp"] / (8 + settle_preset["trim"]))
     run_setup = dict(setup, **settle_preset)
@@ -881,10 +670,9 @@ def settling_run(folder, header, netlist_text, params, settle_preset, standins, 
     pauses = list(np.arange(CHECK_FROM_NS, SETTLE_NS + 1, CHECK_EVERY_NS) * 1e-9)
     judge = SettleJudge(SETTLE_CHANNEL, vdd)
     # the reference placed so that fb comes `step` before the locked phase, where ref leads by t_off
-    vectors, first, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL,
-                                 RELEASE_AFTER if state is None else PRESET_HOLD_S, pauses,
+    vectors, first, _ = run_loop(folder, "settle", run_setup, SETTLE_CHANNEL, RELEASE_AFTER, pauses,
                                  divider_model, settle_preset["curve"], step - settle_preset["t_off"],
-                                 judge, state=state)
+                                 judge)
     cpu = fb.CPU_SECONDS[str(folder / "settle.sp")]
     figures = settle_figures(vectors, SETTLE_CHANNEL, vdd)
     return figures, judge.held, vectors["time"][-1] - first, cpu, vectors
@@ -917,9 +705,8 @@ def locked(figures):
     return figures["freq_err_ppm"] <= FREQ_LIMIT_PPM and figures["hold_ps"] <= HOLD_LIMIT_PS
 
 
-def count_runs(folder, header, netlist_text, params, presets, state, saved_vtune):
-    """Ten cycles from lock on transistors alone at each count channel, from the saved state
-    with the filter at the channel's vtune."""
+def count_runs(folder, header, netlist_text, params, presets):
+    """Ten cycles from lock on transistors alone at each count channel."""
     vdd = params["vdd"]
     count_ok = sign_ok = True
     setup = corner_setup(folder, header, netlist_text, params, [])
@@ -927,18 +714,13 @@ def count_runs(folder, header, netlist_text, params, presets, state, saved_vtune
         run_setup = dict(setup, **presets[channel])
         name = f"count_{channel[0]}"
         # started in lock: ref leads the next divided edge by the pump's t_off
-        vectors, first, _ = run_loop(folder, name, run_setup, channel, PRESET_HOLD_S,
-                                     [(COUNT_CYCLES + 1.5) * T_REF], False, shift=-run_setup["t_off"],
-                                     state=preset_state(state, presets[channel], saved_vtune))
+        vectors, first, _ = run_loop(folder, name, run_setup, channel, COUNT_RELEASE_AFTER,
+                                     [(COUNT_CYCLES + 1.5) * T_REF], False, shift=-run_setup["t_off"])
         figures = count_figures(vectors, vdd, run_setup, first)
         print(f"count run N = {channel[0]}: counts {' '.join(map(str, figures['counts']))}; "
               f"ratios {' '.join(map(str, figures['ratios']))}; "
               f"phase error ps {' '.join(f'{v:.1f}' for v in figures['errors_ps'])}; "
               f"net charge fC {' '.join(f'{v:.2f}' for v in figures['charges_fc'])}", flush=True)
-        print(f"count run N = {channel[0]}: charge against phase error {figures['slope_ua']:.2f} uA "
-              f"(Icp {run_setup['icp'] * 1e6:.2f} uA), lock point {figures['lock_past_t_off_ps']:+.2f} ps "
-              f"past t_off, rms residual {figures['rms_fc']:.3f} fC, {figures['decisive']} decisive cycles, "
-              f"sign {'right' if figures['sign_ok'] else 'wrong'}", flush=True)
         count_ok &= figures["count_ok"]
         sign_ok &= figures["sign_ok"]
     return count_ok, sign_ok

@@ -75,40 +75,19 @@ def net_charges(time, charge, instants):
     return np.diff(stored)
 
 
-def lock_line(phase_error, charge):
-    """Line through each cycle's charge against its phase error: (slope, the error where it
-    crosses zero, rms residual). The detector's and pump's switching charge moves that zero off
-    the lead computed from the offset sink alone."""
+def sign_check(phase_error, charge, resolution):
+    """Cycles whose net charge has the sign that cancels the phase error.
+
+    Feedback late (positive error) needs positive charge on the filter. Cycles whose error is
+    inside the resolution decide nothing. Returns (decisive cycles, cycles of the right sign).
+    """
     phase_error = np.asarray(phase_error, dtype=float)
     charge = np.asarray(charge, dtype=float)
     if len(phase_error) != len(charge):
         raise BenchError("phase errors and charges differ in number")
-    if len(phase_error) < 3 or np.ptp(phase_error) == 0:
-        raise BenchError("too few distinct cycles to fit a lock point")
-    slope, intercept = np.polyfit(phase_error, charge, 1)
-    if slope == 0:
-        raise BenchError("the charge does not follow the phase error")
-    residual = charge - (slope * phase_error + intercept)
-    return float(slope), float(-intercept / slope), float(np.sqrt(np.mean(residual ** 2)))
-
-
-def sign_against_lock(phase_error, charge, icp, slope_tolerance=0.3, spread=3.0, least=5):
-    """The correction's sign judged against the run's own lock point.
-
-    A cycle decides only where the line puts it further from the lock point than `spread` times
-    the fit's rms residual; it is right when its charge has the sign of its error past the lock
-    point. The slope must lie within `slope_tolerance` of the pump's current `icp`. Returns a
-    dict with slope, lock, rms, decisive, right and ok.
-    """
-    slope, lock, rms = lock_line(phase_error, charge)
-    offset = np.asarray(phase_error, dtype=float) - lock
-    charge = np.asarray(charge, dtype=float)
-    decisive = np.abs(slope * offset) > spread * rms
-    right = decisive & (np.sign(charge) == np.sign(offset))
-    slope_ok = abs(slope / icp - 1) <= slope_tolerance
-    count, correct = int(decisive.sum()), int(right.sum())
-    return {"slope": slope, "lock": lock, "rms": rms, "decisive": count, "right": correct,
-            "slope_ok": slope_ok, "ok": bool(slope_ok and count >= least and correct == count)}
+    decisive = np.abs(phase_error) > resolution
+    right = decisive & (np.sign(charge) == np.sign(phase_error))
+    return int(decisive.sum()), int(right.sum())
 
 
 def output_frequency(edges, start, stop):

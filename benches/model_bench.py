@@ -40,11 +40,6 @@ LEAKAGE_A = 10e-9
 SPUR_CHANNELS = ((20, 1, 3), (16, 1000, 1001), (23, 999, 1000), (20, 4, 13), (17, 1, 7),
                  (18, 1, 2 ** 20), (21, 262144, 524309), (19, 1, 64))
 START_S = 2e-9
-# A ring run's step follows its guess, and a ring more than RERUN_RATIO times faster than the
-# guess is run again at a finer step. A band that the bands measured already put beyond that
-# starts from their line instead, so that the search's fast bands run once.
-GUESS_HZ = 5e9
-RERUN_RATIO = 1.1
 
 
 class Rings:
@@ -54,47 +49,17 @@ class Rings:
         self.folder, self.header, self.cells, self.vdd = folder, header, cells, vdd
         self.points = {}
 
-    def guess(self, band, vtune):
-        """A first guess of f for a point: the band's first point where it has one, else
-        GUESS_HZ, unless a line through 1/f of the other bands at this vtune (the bank's
-        capacitor steps are equal) puts the band beyond RERUN_RATIO times that."""
-        near = [value for (other, _), value in self.points.items() if other == band]
-        if near:
-            return near[0]
-        level = round(vtune, 4)
-        known = {other: value for (other, at), value in self.points.items() if at == level}
-        if len(known) < 2:
-            return GUESS_HZ
-        numbers = sorted(known)
-        line = np.polyfit(numbers, [1 / known[number] for number in numbers], 1)
-        inverse = np.polyval(line, band)
-        return 1 / inverse if inverse > 0 and 1 / inverse > RERUN_RATIO * GUESS_HZ else GUESS_HZ
-
     def f(self, band, vtune):
         key = (band, round(vtune, 4))
         if key not in self.points:
+            near = [value for (other, _), value in self.points.items() if other == band]
+            guess = near[0] if near else 5e9
             self.points[key], _ = vco.measure(self.folder, self.header, self.cells, self.vdd,
-                                              band, vtune, self.guess(band, vtune), START_S)
+                                              band, vtune, guess, START_S)
         return self.points[key]
 
     def search(self, vmid, target):
         return channels.search_band(lambda band: self.f(band, vmid), target)
-
-
-class Ledger:
-    """CPU seconds of this process and its simulator runs, by part of the bench."""
-
-    def __init__(self):
-        self.parts = {}
-        self.last = lock_transient.cpu_seconds()
-
-    def mark(self, part):
-        now = lock_transient.cpu_seconds()
-        self.parts[part] = self.parts.get(part, 0.0) + now - self.last
-        self.last = now
-
-    def line(self):
-        return "CPU by part: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in self.parts.items())
 
 
 def measure_bands(rings, levels):
@@ -218,15 +183,12 @@ def main():
     cells.write_text(loop_bench.compose_cells(netlist_text, []))
 
     # blocks at this corner
-    ledger = Ledger()
     levels = (2 / 7 * vdd, vdd / 2, 5 / 7 * vdd)
     rings = Rings(folder, header, cells, vdd)
     bands = measure_bands(rings, levels)
-    ledger.mark("ring runs")
     curves, reset_pulse, lock_charge = measure_pumps(folder, header, cells, vdd)
     # every trim's pump with its offset sink, so lock, spurs and the pump's noise see t_off
     sink = pump_bench.measure_sink(folder, header, cells, vdd, levels[1], (0, 7), require_charge=False)
-    ledger.mark("pump runs")
     pumps = with_sinks(curves, sink, reset_pulse)
     print("offset sink at vmid: " + ", ".join(
         f"trim {trim} {sink[trim][0] * 1e15:.2f} fC in {sink[trim][1] * 1e12:.0f} ps, t_off "
@@ -255,7 +217,6 @@ def main():
     at_mid = {band: f for (band, vtune), f in rings.points.items() if abs(vtune - levels[1]) < 1e-4}
     lock_transient.model_rows(folder, bands, at_mid, pumps, lf, vdd, DIVIDER_DELAY_S, SEED_ICP_SPREAD,
                               fb.figure)
-    ledger.mark("linear loop and lock")
 
     # spurs at the worst seed's mismatch, either way round, with the offset sink
     spur_start = resource.getrusage(resource.RUSAGE_SELF)
@@ -279,7 +240,6 @@ def main():
     # and what the pump's mismatch folds into it; it stands for the modulator at every channel
     # wherever it lies above the plain quantization noise.
     spur_floor = spurs.worst_floor(runs)
-    ledger.mark("spurs")
 
     # random jitter, an estimate from sensitivities and device noise
     ring_case = nominal[0]
@@ -326,12 +286,8 @@ def main():
     for name, value in sources.items():
         fb.figure(f"jitter_{name}_ps", noise.jitter(frequencies, value, target) * 1e12)
 
-    ledger.mark("noise")
-
     # divider's reach over the fastest band, on transistors
     fb.figure("div_headroom_pct", div.headroom(folder, header, netlist_text, vdd))
-    ledger.mark("divider's reach")
-    print(ledger.line(), flush=True)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -29,8 +29,8 @@ MATCH_HIGH_V = 0.45
 EDGE_V = 0.5
 ICP_AT_V = 0.35
 
-# The pump is disabled 200 ns after the supply ramp starts, and the current read 400 ns later:
-# the floating source nodes settle to within 0.5 nA in 300 ns at ff_hot.
+# The pump is disabled 200 ns into a leakage run, after the supply ramp, and the current read
+# at its end: the floating source nodes settle to within 0.5 nA in 300 ns at ff_hot.
 LEAK_OFF_S = 200e-9
 LEAK_STOP_S = 600e-9
 LEAK_LEVELS_V = (0.2, 0.35, 0.5)
@@ -54,9 +54,7 @@ SINK_STEPS = ("5p", "2p", "1p")
 
 # The seeds' sink runs skip the lead cycle and read one cycle of two per trim at steps of up to
 # 10 ps, which at tt gives charges within 0.25 % of the nominal plan's; they take trims 0 and 7.
-# Their first edge comes 0.5 ns after the operating point, and they stop 0.1 ns after the last
-# cycle read (plan entries four and five, which default to FIRST_EDGE_S and a period).
-SEED_SINK_PLAN = (0, 2, 1, 0.5e-9, 0.75 * PERIOD_S + 0.1e-9)
+SEED_SINK_PLAN = (0, 2, 1)
 SEED_SINK_STEPS = ("10p", "5p", "2p")
 SEED_SINK_TRIMS = (0, 7)
 
@@ -69,52 +67,14 @@ SEED_SINK_TRIMS = (0, 7)
 # At ss_cold no shunt up to 100 pS finds the DC runs' operating point with the pump's sources
 # held on, so the DC and leakage runs start from a supply ramp instead (uic), as the chip does:
 # the bias is within 1 % of its final current 150 ns after the ramp at ss_cold, and the ramp of
-# vctrl starts at 200 ns. The supply ramp is run once for each state, and the runs that measure
-# go on from its saved node voltages.
+# vctrl starts at 200 ns.
 POWER_UP_S = 20e-9
 DC_STEPS = ("0.5n", "200p", "100p")
 LEAK_STEPS = ("200p", "100p", "50p", "20p")
-# The idle runs go on from one settle at each level, saved at LEAK_OFF_S, at up to 2 ns. The
-# disabled current is the tail of the floating nodes' settling after en falls, and a run from
-# the saved state read it 3 to 5 pA higher (tt, ss_cold), so those runs keep the supply ramp.
-LEAK_IDLE_STEPS = ("2n", "200p", "50p")
 PULSE_STEPS = ("1p", "0.8p", "1.5p", "0.6p")
 OP_OPTIONS = ("", "rshunt=1e11", "rshunt=1e10")
 OP_LABELS = ("", " and a 10 pS node shunt", " and a 100 pS node shunt")
-# At tt the sink runs' operating point fails dynamic and true gmin stepping at every seed and
-# then converges by source stepping, which a first rung tries alone: 0.4 s against 2.5 s, and
-# the charges moved by 3e-6 of their value. At ss_cold source stepping alone fails at once.
-SINK_LEAD = "gminsteps=0"
 STEP_TROUBLE = ("timestep too small", "operating point could not", "transient op failed")
-
-# A DC sweep settles the bias from a supply ramp once for each trim and direction, at up to
-# 1 ns (the supply ramp stalls at 2 ns, and now and then at 1 ns), and writes every node
-# (wrnodev) PRESET_HOLD_S before the time the ramp would start. Each ramp then starts from its own
-# state at full supply, held through the operating point, and holds vctrl for PRESET_HOLD_S,
-# so the bias has settled exactly as long as in a run from the supply ramp. It is still
-# drifting by about 0.1 % in 20 ns then, which moves the currents at 0.2 V by 0.02 %, so one
-# state for all trims would not do (and a preset from another trim or direction stalls at the
-# first step). The bias lines (iu and the dn reference) must start at the saved state and
-# still sit within PRESET_TOLERANCE of it at the ramp's start, else the preset was lost. The
-# check at the ramp's start is coarse because the bias is still starting up in some seeds: at
-# ss_cold iu moved by 4 % and the dn reference by 9 % in those 20 ns in seed 3, and the run
-# from the supply ramp moved alike (its current at the ramp's start within 0.4 % of the preset
-# run's). The replica loop's vbp moved by 6 % in one seed at tt.
-# The ramp keeps its rate, stops just past the grid's top and steps at up to 3 ns. Against
-# 0.5 ns the currents on the grid moved by 1.6e-5 of their value at tt, a tenth of the
-# output's ramp current, and a 1 ns settle moved them by 2e-6.
-PRESET_HOLD_S = 20e-9
-RAMP_RATE_V_S = (RAMP_HIGH_V - RAMP_LOW_V) / (RAMP_STOP_S - RAMP_START_S)
-RAMP_END_V = 0.51
-RAMP_STEPS = ("3n", "0.5n", "200p")
-SETTLE_STEPS = ("1n", "0.5n", "200p", "100p")
-PRESET_NODES = ("iu", "xcp.vbn")
-PRESET_TOLERANCE = 0.2
-APPLIED_TOLERANCE = 1e-4
-DRIVEN_NODES = re.compile(r"vdd|en_bias|en|t\d|up|upb|dn|dnb|vctrl|close|sink|sinkb")
-DIRECTIONS = ("up", "dn")
-# the pump's input diode carries the bias's reference current
-IU_PROBE = "@n.xcp.ndiode_d[ids]"
 
 DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
@@ -157,10 +117,10 @@ def with_offsets(netlist, draw):
     return "\n".join(out[:-1]) + "\n", offsets
 
 
-def ramp_currents(time, vctrl, current, sign=1.0, start=RAMP_START_S):
+def ramp_currents(time, vctrl, current, sign=1.0):
     """Current on GRID_V from a vctrl ramp, taken from the ramp's start onward."""
     time = np.asarray(time, dtype=float)
-    keep = time >= start
+    keep = time >= RAMP_START_S
     level = np.asarray(vctrl, dtype=float)[keep]
     value = sign * np.asarray(current, dtype=float)[keep]
     if len(level) < 2 or np.any(np.diff(level) < 0):
@@ -289,130 +249,14 @@ echo {fb.DONE_MARK}
 """
 
 
-def switch_levels(trim, direction, vdd):
-    """DC levels of the trim bits and the up and dn inputs, by source name."""
-    if direction not in DIRECTIONS:
-        raise fb.BenchError(f"unknown direction {direction}")
-    levels = {f"Vt{bit}": vdd * ((trim >> bit) & 1) for bit in range(3)}
-    on = direction == "up"
-    levels.update(Vup=vdd * on, Vupb=vdd * (not on), Vdn=vdd * (not on), Vdnb=vdd * on)
-    return levels
-
-
-def settle_deck(header, netlist, cells, runs, vdd, step, options):
-    """The bias from a supply ramp with vctrl low, once for each (trim, direction, state) of
-    `runs`; every node is written to the run's state file PRESET_HOLD_S before the ramp would
-    start."""
-    sources = "".join(f"{name} {name[1:].lower()} 0 {value:.6g}\n"
-                      for name, value in switch_levels(runs[0][0], runs[0][1], vdd).items())
-    control = []
-    for trim, direction, state in runs:
-        control += [f"alter {name} dc={value:.6g}"
-                    for name, value in switch_levels(trim, direction, vdd).items()]
-        control += [f"tran 5n {RAMP_START_S - PRESET_HOLD_S:.4e} 0 {step} uic",
-                    f"wrnodev {state}", "destroy all"]
-    body = "save v(iu)\n" + "\n".join(control)
-    return f"""* pump bias settled for the DC ramps, {len(runs)} states
+def leak_deck(header, netlist, cells, level, disabled, step, options):
+    """Both inputs idle and vctrl held at `level`; en falls early in the run when `disabled`."""
+    enable = (f"PWL(0 0 {POWER_UP_S:.4e} {{vdd}} {LEAK_OFF_S:.4e} {{vdd}} {LEAK_OFF_S + 5e-9:.4e} 0)"
+              if disabled else None)
+    return f"""* pump leakage at {level} V, {'disabled' if disabled else 'idle'}
 .include {header}
 .include {netlist}
-{power_up()}{bias_lines(cells)}{sources}Vhold vctrl 0 {RAMP_LOW_V}
-Vclose close 0 0
-Vsink sink 0 0
-Vsinkb sinkb 0 {{vdd}}
-Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
-Cw_iu iu 0 {{cwire}}
-.options method=trap chgtol=1e-18 {options}
-.control
-{body}
-echo {fb.DONE_MARK}
-.endc
-.end
-"""
-
-
-def read_preset(path):
-    """Node voltages of a wrnodev file, less the nodes that the bench's sources drive."""
-    path = Path(path)
-    if not path.is_file():
-        raise fb.BenchError(f"missing saved state {path}")
-    state = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
-        if not match:
-            raise fb.BenchError(f"{path}: can't read the line {line.strip()}")
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise fb.BenchError(f"{path}: can't read the line {line.strip()}") from error
-        if not DRIVEN_NODES.fullmatch(match.group(1)):
-            state[match.group(1)] = value
-    missing = [node for node in PRESET_NODES if node not in state]
-    if missing:
-        raise fb.BenchError(f"{path}: the saved state lacks {', '.join(missing)}")
-    return state
-
-
-def sweep_stop():
-    return PRESET_HOLD_S + (RAMP_END_V - RAMP_LOW_V) / RAMP_RATE_V_S
-
-
-def sweep_deck(header, netlist, cells, vdd, trim, direction, data, preset, probe_iu, step,
-               options):
-    """A ramp of vctrl from the preset state at full supply; the run writes vctrl, the current
-    into it and the preset's nodes, and the bias's reference current where `probe_iu` is set."""
-    sources = "".join(f"{name} {name[1:].lower()} 0 {value:.6g}\n"
-                      for name, value in switch_levels(trim, direction, vdd).items())
-    ramp = (f"PWL(0 {RAMP_LOW_V} {PRESET_HOLD_S:.4e} {RAMP_LOW_V} "
-            f"{PRESET_HOLD_S + RAMP_STOP_S - RAMP_START_S:.4e} {RAMP_HIGH_V})")
-    initial = "\n".join(f".ic v({node})={value:.7g}" for node, value in preset.items())
-    probes = " ".join(f"v({node})" for node in PRESET_NODES) + (f" {IU_PROBE}" if probe_iu else "")
-    save = f"save v(vctrl) i(vhold) {probes}\n"
-    return f"""* pump {direction} current against vctrl from a preset bias, trim {trim}
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-Ven_bias en_bias 0 {{vdd}}
-Ven en 0 {{vdd}}
-{bias_lines(cells)}{sources}Vhold vctrl 0 {ramp}
-Vclose close 0 0
-Vsink sink 0 0
-Vsinkb sinkb 0 {{vdd}}
-Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
-Cw_iu iu 0 {{cwire}}
-* every node but the driven ones from this run's settled bias, held through the operating
-* point: a start from these values with uic stalls at its first step
-{initial}
-.options method=trap chgtol=1e-18 {options}
-.control
-{save}tran 5n {sweep_stop():.4e} 0 {step}
-wrdata {data} v(vctrl) i(vhold) {probes}
-echo {fb.DONE_MARK}
-.endc
-.end
-"""
-
-
-def check_preset(time, probes, preset, name, moment=PRESET_HOLD_S):
-    """The bias lines against the saved state: at the run's start, where a dropped preset
-    shows, and at `moment` (the ramp's start, where given), where the bias must have held.
-    Returns the largest relative drift at `moment`."""
-    drift = 0.0
-    for node, values in zip(PRESET_NODES, probes):
-        start, later = (float(value) for value in values_at(time, values, [time[0], moment or time[0]]))
-        if abs(start / preset[node] - 1) > APPLIED_TOLERANCE:
-            raise fb.BenchError(f"{name}: {node} starts at {start:.6f} V against {preset[node]:.6f} V "
-                                "saved; the preset was not applied")
-        if abs(later / preset[node] - 1) > PRESET_TOLERANCE:
-            raise fb.BenchError(f"{name}: {node} reads {later:.6f} V at {moment * 1e9:g} ns against "
-                                f"{preset[node]:.6f} V saved; the preset did not hold")
-        drift = max(drift, abs(later / preset[node] - 1))
-    return drift
-
-
-def leak_sources(level):
-    return f"""{trim_sources(7)}Vup up 0 0
+{power_up(enable)}{bias_lines(cells)}{trim_sources(7)}Vup up 0 0
 Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
@@ -422,58 +266,7 @@ Vsink sink 0 0
 Vsinkb sinkb 0 {{vdd}}
 Xcp vdd 0 en close sink sinkb up upb dn dnb iu t0 t1 t2 vctrl flam_cp
 Cw_iu iu 0 {{cwire}}
-"""
-
-
-def leak_settle_deck(header, netlist, cells, levels, states, step, options):
-    """Both inputs idle from a supply ramp, once for each vctrl level; every node is written to
-    the level's file in `states` at LEAK_OFF_S."""
-    control = []
-    for level, state in zip(levels, states):
-        control += [f"alter Vhold dc={level}", f"tran 1n {LEAK_OFF_S:.4e} 0 {step} uic",
-                    f"wrnodev {state}", "destroy all"]
-    body = "\n".join(control)
-    return f"""* pump idle from a supply ramp at {' and '.join(map(str, levels))} V, for the leakage runs
-.include {header}
-.include {netlist}
-{power_up()}{bias_lines(cells)}{leak_sources(levels[0])}.options method=trap chgtol=1e-18 {options}
-.control
-{body}
-echo {fb.DONE_MARK}
-.endc
-.end
-"""
-
-
-def leak_idle_deck(header, netlist, cells, level, preset, step, options):
-    """Both inputs idle and vctrl held at `level`, from the state at LEAK_OFF_S."""
-    initial = "\n".join(f".ic v({node})={value:.7g}" for node, value in preset.items())
-    return f"""* pump leakage at {level} V, idle
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-Ven_bias en_bias 0 {{vdd}}
-Ven en 0 {{vdd}}
-{bias_lines(cells)}{leak_sources(level)}* every node but the driven ones from the idle pump after its supply ramp
-{initial}
 .options method=trap chgtol=1e-18 {options}
-.control
-tran 1n {LEAK_STOP_S - LEAK_OFF_S:.4e} 0 {step}
-wrdata pump_leak.txt i(vhold) {" ".join(f"v({node})" for node in PRESET_NODES)}
-echo {fb.DONE_MARK}
-.endc
-.end
-"""
-
-
-def leak_deck(header, netlist, cells, level, disabled, step, options):
-    """Both inputs idle and vctrl held at `level`; en falls early in the run when `disabled`."""
-    enable = (f"PWL(0 0 {POWER_UP_S:.4e} {{vdd}} {LEAK_OFF_S:.4e} {{vdd}} {LEAK_OFF_S + 5e-9:.4e} 0)"
-              if disabled else None)
-    return f"""* pump leakage at {level} V, {'disabled' if disabled else 'idle'}
-.include {header}
-.include {netlist}
-{power_up(enable)}{bias_lines(cells)}{leak_sources(level)}.options method=trap chgtol=1e-18 {options}
 .control
 tran 1n {LEAK_STOP_S:.4e} 0 {step} uic
 wrdata pump_leak.txt i(vhold)
@@ -515,18 +308,12 @@ echo {fb.DONE_MARK}
 """
 
 
-def plan_times(plan):
-    """First reference edge of a sink run, and how long it runs after its last edge."""
-    first, tail = (tuple(plan[3:]) + (FIRST_EDGE_S, PERIOD_S)[len(plan) - 3:])[:2]
-    return first, tail
-
-
 def sink_edges(trims, plan=SINK_PLAN):
     """Reference edge times of the sink run, and the cycles read for each trim in turn."""
-    lead, per_trim, count = plan[:3]
+    lead, per_trim, count = plan
     if not 0 < count <= per_trim:
         raise fb.BenchError(f"the sink run cannot read {count} of {per_trim} cycles")
-    edges = plan_times(plan)[0] + PERIOD_S * np.arange(lead + per_trim * len(trims))
+    edges = FIRST_EDGE_S + PERIOD_S * np.arange(lead + per_trim * len(trims))
     read = []
     for index in range(len(trims)):
         last = lead + per_trim * (index + 1)
@@ -537,7 +324,7 @@ def sink_edges(trims, plan=SINK_PLAN):
 def trim_waves(trims, vdd, plan=SINK_PLAN):
     """PWL trim bits that hold each trim for its cycles, changing just before a reference edge."""
     edges, _ = sink_edges(trims, plan)
-    lead, per_trim, _ = plan[:3]
+    lead, per_trim, _ = plan
     sources = []
     for bit in range(3):
         level = [vdd * ((trim >> bit) & 1) for trim in trims]
@@ -555,10 +342,9 @@ def sink_deck(header, netlist, cells, level, trims, vdd, plan, step, options):
     """The sink's pulses alone: the PFD's reset cells are off and fb is held low, close is high,
     and vctrl is held at `level`; the trim steps through `trims`."""
     edges, _ = sink_edges(trims, plan)
-    first, tail = plan_times(plan)
-    stop = edges[-1] + tail
+    stop = edges[-1] + PERIOD_S
     high = PERIOD_S / 2 - REF_EDGE_S
-    clock = f"PULSE(0 {{vdd}} {first:.4e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} {high:.4e} {PERIOD_S:.4e})"
+    clock = f"PULSE(0 {{vdd}} {FIRST_EDGE_S:.4e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} {high:.4e} {PERIOD_S:.4e})"
     return f"""* offset sink's charge at {level} V, trims {' '.join(map(str, trims))}
 .include {header}
 .include {netlist}
@@ -585,10 +371,10 @@ echo {fb.DONE_MARK}
 
 
 def sink_charges(folder, header, netlist, cells, level, trims, vdd, name, plan=SINK_PLAN,
-                 steps=SINK_STEPS, require_charge=True, lead=None):
+                 steps=SINK_STEPS, require_charge=True):
     """Charge the sink takes from vctrl in one cycle (positive), and its pulse width, by trim."""
     deck = partial(sink_deck, header, netlist, cells, level, tuple(trims), vdd, plan)
-    run_steps(folder, name, deck, steps, ("pump_sink.txt",), lead)
+    run_steps(folder, name, deck, steps, ("pump_sink.txt",))
     time, (sink, current) = fb.read_wrdata(folder / "pump_sink.txt", 2)
     return sink_readings(time, sink, current, trims, vdd, plan, require_charge)
 
@@ -641,13 +427,10 @@ def measure_sink(folder, header, netlist, vdd, level=ICP_AT_V, trims=NOMINAL_TRI
             for trim, charge, width in zip(trims, charges, widths)}
 
 
-def run_steps(folder, name, deck, steps, outputs, lead=None):
-    """Run deck(step, options) on each rung until one gives a clean log; `lead` gives options
-    for one more rung at the first step, tried before the others."""
+def run_steps(folder, name, deck, steps, outputs):
+    """Run deck(step, options) on each rung until one gives a clean log."""
     rungs = [(step, options, label) for options, label in zip(OP_OPTIONS, OP_LABELS)
              for step in steps]
-    if lead is not None:
-        rungs.insert(0, (steps[0], lead, f" with {lead}"))
 
     def fresh(step, options):
         for output in outputs:
@@ -671,35 +454,6 @@ def dc_currents(folder, header, netlist, cells, trim, vdd, name):
     return up, dn
 
 
-def dc_sweep(folder, header, netlist, cells, vdd, trims, name, directions=DIRECTIONS,
-             probe_iu=False):
-    """Curves on GRID_V by trim, each ramp from its own settled bias: {trim: {direction:
-    current}}, and with probe_iu the bias's reference current of each ramp as iu_up, iu_dn."""
-    runs = [(trim, direction, f"{name}_t{trim}_{direction}") for trim in trims
-            for direction in directions]
-    curves = {}
-    drift = 0.0
-    for trim, direction, run in runs:
-        settle = partial(settle_deck, header, netlist, cells, [(trim, direction, f"{run}.ic")], vdd)
-        run_steps(folder, f"{run}_settle", settle, SETTLE_STEPS, (f"{run}.ic",))
-        preset = read_preset(folder / f"{run}.ic")
-        deck = partial(sweep_deck, header, netlist, cells, vdd, trim, direction, f"{run}.txt",
-                       preset, probe_iu)
-        run_steps(folder, run, deck, RAMP_STEPS, (f"{run}.txt",))
-        time, (vctrl, current, *probes) = fb.read_wrdata(folder / f"{run}.txt",
-                                                         2 + len(PRESET_NODES) + probe_iu)
-        drift = max(drift, check_preset(time, probes[:len(PRESET_NODES)], preset, run))
-        sign = 1.0 if direction == "up" else -1.0
-        curves.setdefault(trim, {})[direction] = ramp_currents(time, vctrl, current, sign,
-                                                               PRESET_HOLD_S)
-        if probe_iu:
-            curves[trim][f"iu_{direction}"] = ramp_currents(time, vctrl, probes[-1], -1.0,
-                                                            PRESET_HOLD_S)
-    print(f"preset check: {name}'s bias lines within {100 * drift:.3f} % of the saved state at "
-          f"every ramp's start", flush=True)
-    return curves
-
-
 def trim_line(folder, header, netlist, cells, vdd, prefix="pump_t"):
     """Up and down curves of all eight trims, from DC runs at trims 0 and 7 only.
 
@@ -720,23 +474,14 @@ def interpolate_trims(low, high):
 
 def leakage(folder, header, netlist, cells):
     """Current into vctrl at each level, idle and then disabled."""
-    states = [f"pump_leak_{level}.ic" for level in LEAK_LEVELS_V]
-    settle = partial(leak_settle_deck, header, netlist, cells, LEAK_LEVELS_V, states)
-    run_steps(folder, "pump_leak_settle", settle, LEAK_STEPS, states)
     readings = []
-    for level, state in zip(LEAK_LEVELS_V, states):
-        preset = read_preset(folder / state)
-        name = f"pump_leak_idle_{level}"
-        deck = partial(leak_idle_deck, header, netlist, cells, level, preset)
-        run_steps(folder, name, deck, LEAK_IDLE_STEPS, ("pump_leak.txt",))
-        time, (current, *probes) = fb.read_wrdata(folder / "pump_leak.txt", 1 + len(PRESET_NODES))
-        check_preset(time, probes, preset, name, None)
-        readings.append(float(values_at(time, current, [LEAK_STOP_S - LEAK_OFF_S - 1e-9])[0]))
-    for level in LEAK_LEVELS_V:
-        deck = partial(leak_deck, header, netlist, cells, level, True)
-        run_steps(folder, f"pump_leak_off_{level}", deck, LEAK_STEPS, ("pump_leak.txt",))
-        time, (current,) = fb.read_wrdata(folder / "pump_leak.txt", 1)
-        readings.append(float(values_at(time, current, [LEAK_STOP_S - 1e-9])[0]))
+    for disabled in (False, True):
+        for level in LEAK_LEVELS_V:
+            deck = partial(leak_deck, header, netlist, cells, level, disabled)
+            name = f"pump_leak_{'off' if disabled else 'idle'}_{level}"
+            run_steps(folder, name, deck, LEAK_STEPS, ("pump_leak.txt",))
+            time, (current,) = fb.read_wrdata(folder / "pump_leak.txt", 1)
+            readings.append(float(values_at(time, current, [LEAK_STOP_S - 1e-9])[0]))
     return np.array(readings)
 
 
@@ -764,9 +509,8 @@ def nominal(folder, header, netlist, cells, vdd):
     edge = at_level(EDGE_V)
     worst_band = []
     worst_edge = []
-    curves = dc_sweep(folder, header, netlist, cells, vdd, list(NOMINAL_TRIMS), "pump_dc")
     for trim in NOMINAL_TRIMS:
-        up, dn = curves[trim]["up"], curves[trim]["dn"]
+        up, dn = dc_currents(folder, header, netlist, cells, trim, vdd, f"pump_dc_t{trim}")
         split = mismatch_pct(up, dn)
         worst_band.append(worst(split[band]))
         worst_edge.append(split[edge])
@@ -792,15 +536,14 @@ def nominal(folder, header, netlist, cells, vdd):
 
 def offset_sink(folder, header, netlist, cells, vdd):
     """The sink's charge and the lead t_off it sets, over every trim at both vctrl levels."""
-    curves = dc_sweep(folder, header, netlist, cells, vdd, list(NOMINAL_TRIMS), "pump_dc", ("up",))
-    up_curves = [curves[trim]["up"] for trim in NOMINAL_TRIMS]
+    up_curves = [dc_currents(folder, header, netlist, cells, trim, vdd, f"pump_dc_t{trim}")[0]
+                 for trim in NOMINAL_TRIMS]
     leads = []
     charges = []
     widths = []
     for level in SINK_LEVELS_V:
         charge, width = sink_charges(folder, header, netlist, cells, level, list(NOMINAL_TRIMS),
-                                     vdd, f"pump_sink_{level}", require_charge=False,
-                                     lead=SINK_LEAD)
+                                     vdd, f"pump_sink_{level}", require_charge=False)
         leads += list(t_off(charge, [up_at(up, level) for up in up_curves]))
         charges += list(charge)
         widths += list(width)
@@ -811,39 +554,18 @@ def offset_sink(folder, header, netlist, cells, vdd):
     fb.figure("t_off_max_ns", 1e9 * max(leads))
 
 
-def current_shares(icp, iu, icp_clean, iu_clean):
-    """Worst deviations in % over the seeds, each against the run without offsets, of the
-    pump's current (total), of the bias's reference current (the bias's share), and of the
-    pump's gain Icp / iu (the pump's own share).
-
-    Icp = iu * gain, so each seed's error splits exactly as (1 + total) = (1 + bias) (1 + pump).
-    The shares multiply rather than add, and each worst may come from another seed."""
-    icp = np.asarray(icp, dtype=float)
-    iu = np.asarray(iu, dtype=float)
-    if icp.size == 0 or icp.shape != iu.shape:
-        raise fb.BenchError("no seeds, or pump and bias currents of different counts")
-    if np.any(icp <= 0) or np.any(iu <= 0) or icp_clean <= 0 or iu_clean <= 0:
-        raise fb.BenchError("a pump or bias current is zero or of the wrong sign")
-    total = icp / icp_clean - 1
-    bias = iu / iu_clean - 1
-    gain = (icp / iu) / (icp_clean / iu_clean) - 1
-    return tuple(100 * abs(worst(values)) for values in (total, bias, gain))
-
-
 def mismatch(folder, header, netlist_text, cells, vdd):
     """Worst up/dn mismatch of each seed over the band and the trims, the mid-trim current
-    against the run without offsets and the bias's and pump's shares of it, and t_off at the
-    end trims and both levels."""
+    against the run without offsets, and t_off at the end trims and both levels."""
     band = in_band()
     mid = at_level(ICP_AT_V)
     clean = folder / "pump_cells.sp"
     clean.write_text(netlist_text)
-    curves = dc_sweep(folder, header, clean, cells, vdd, [MID_TRIM], "pump_dc_clean", probe_iu=True)
-    icp_clean, iu_clean = mid_currents(curves[MID_TRIM], mid)
+    up, dn = dc_currents(folder, header, clean, cells, MID_TRIM, vdd, "pump_dc_clean")
+    reference = (up[mid] + dn[mid]) / 2
     drawn = []
     worst_split = []
-    icp = []
-    iu = []
+    current_error = []
     leads = []
     for seed in SEEDS:
         generator = np.random.default_rng(seed)
@@ -851,36 +573,23 @@ def mismatch(folder, header, netlist_text, cells, vdd):
         drawn += offsets
         sample = folder / f"pump_cells_{seed}.sp"
         sample.write_text(text)
-        curves = dc_sweep(folder, header, sample, cells, vdd, list(MISMATCH_TRIMS),
-                          f"pump_dc_s{seed}", probe_iu=True)
-        worst_split.append(worst([worst(mismatch_pct(curves[trim]["up"], curves[trim]["dn"])[band])
-                                  for trim in MISMATCH_TRIMS]))
-        seed_icp, seed_iu = mid_currents(curves[MID_TRIM], mid)
-        icp.append(seed_icp)
-        iu.append(seed_iu)
+        curves = [dc_currents(folder, header, sample, cells, trim, vdd, f"pump_dc_s{seed}_t{trim}")
+                  for trim in MISMATCH_TRIMS]
+        worst_split.append(worst([worst(mismatch_pct(up, dn)[band]) for up, dn in curves]))
+        up, dn = curves[MISMATCH_TRIMS.index(MID_TRIM)]
+        current_error.append((up[mid] + dn[mid]) / (2 * reference) - 1)
         for level in SINK_LEVELS_V:
             charges, _ = sink_charges(folder, header, sample, cells, level, SEED_SINK_TRIMS, vdd,
-                                      f"pump_sink_s{seed}_{level}", SEED_SINK_PLAN, SEED_SINK_STEPS,
-                                      lead=SINK_LEAD)
-            ups = [up_at(curves[trim]["up"], level) for trim in SEED_SINK_TRIMS]
+                                      f"pump_sink_s{seed}_{level}", SEED_SINK_PLAN, SEED_SINK_STEPS)
+            ups = [up_at(curves[MISMATCH_TRIMS.index(trim)][0], level) for trim in SEED_SINK_TRIMS]
             leads += list(t_off(charges, ups))
-    total, bias, gain = current_shares(icp, iu, icp_clean, iu_clean)
     fb.figure("mismatch_worst_pct", abs(worst(worst_split)))
     fb.figure("mismatch_rms_pct", float(np.sqrt(np.mean(np.square(worst_split)))))
-    fb.figure("icp_spread_pct", total)
-    fb.figure("icp_bias_share_pct", bias)
-    fb.figure("icp_pump_share_pct", gain)
+    fb.figure("icp_spread_pct", 100 * abs(worst(current_error)))
     fb.figure("t_off_min_ns", 1e9 * min(leads))
     fb.figure("t_off_max_ns", 1e9 * max(leads))
     fb.figure("mismatch_samples", len(worst_split))
     fb.figure("vt_sigma_mv", 1e3 * float(np.std(drawn)))
-
-
-def mid_currents(curves, mid):
-    """Icp, the mean of up and dn, and the bias's reference current, both at grid point `mid`."""
-    icp = (curves["up"][mid] + curves["dn"][mid]) / 2
-    iu = (curves["iu_up"][mid] + curves["iu_dn"][mid]) / 2
-    return float(icp), float(iu)
 
 
 def main(argv):

@@ -2,9 +2,7 @@
 """Ring range: f(band, vtune) over the whole bank, with the bias and a buffer on every node; the
 fixed current's settling from enable and the frequency step when the loop closes."""
 
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -50,34 +48,6 @@ SETTLE_TOLERANCE = 0.005
 # the ring follows nsum within a few ns; the filter's 2 us time constant keeps a kick for long
 AFTER_CLOSE_S = 20e-9
 COUNT_S = 40e-9
-# The start-up run goes at a coarser step up to a few ns before the final window, where only
-# the fixed current's ripple average is read, writes its state there and goes on from it at the
-# fine step. This pays only where the ring gets 30 or more coarse steps a cycle. At ff_cold
-# (5.6 GHz) 8 ps stalls ("timestep too small"), and 5.8 ps needs 5.6 Newton iterations a step
-# (3.7 at 4 ps at tt), so it saves nothing. There, and after a stall, the run goes at the fine
-# step all the way.
-COARSE_STEP_S = 8e-12
-COARSE_STEPS_PER_CYCLE = 30
-RESUME_S = CLOSE_S - FINAL_S - 5e-9
-
-# The first run at each vtune and the two gain runs start from the operating point. Every other
-# run starts from the end state of a band already run at the same vtune, so it is at full swing
-# from the start with its bias lines near their running levels. A plate behind an open switch
-# holds its charge, so only a band that had every one of those switches open too may lend its
-# state, and the plates behind closed switches are left to the operating point. At the first
-# measured edge the bias and the fixed current must still sit within 0.1 % of the saved state.
-# At tt, f over 20 cycles from 0.5 ns on is then within 3e-5 of f from 1.5 ns on, while a ring
-# started from the operating point still runs 1e-3 fast 2 ns into its run.
-PRESET_SETTLE_S = 0.5e-9
-# A preset run whose first and last ten cycles differ by more than this runs again with the
-# full settling time.
-PRESET_DRIFT = 1e-4
-# two edges skipped, a part cycle at the end, and a ring a little slower than its guess
-SPARE_CYCLES = 4
-HELD = ("iu_cp", "iu_ring", "xring.fix_gate")
-HELD_TOLERANCE = 1e-3
-DRIVEN = ("vdd", "en", "en_drive", "close", "close_drive", "vtune", "b0", "b1", "b2", "b3", "b4")
-PLATE = re.compile(r"^xring\.plate\d_(\d)$")
 
 # Ways to the operating point, tried in turn while the operating point itself fails. Source
 # stepping fails on the bias at the cold corners, so plain gmin stepping goes first. A run
@@ -87,13 +57,11 @@ OP_TROUBLE = ("initial timepoint", "operating point could not", "transient op fa
 
 
 def ring_deck(header, netlist, band, vtune, stop, step, raw, options="", buffers=BUFFERS,
-              start_up=False, preset="", state=None, resume_at=0.0):
+              start_up=False):
     """One transient of the ring from its operating point, with every node buffered.
 
     With start_up the ring and its bias start from en low with the filter empty, and close
-    rises later; otherwise both are steady from the start, close low. `preset` holds .ic lines
-    for the operating point, `state` names a file for the last node voltages, and a start-up
-    run resumed at `resume_at` has the supply and en up and close rising that much earlier."""
+    rises later; otherwise both are steady from the start, close low."""
     high = "vdd 0" if start_up else "0 {vdd}"
     bits = "".join(
         f"Vb{bit} b{bit} {high}\n" if (band >> bit) & 1 else f"Vb{bit} b{bit} 0 0\n"
@@ -106,14 +74,10 @@ def ring_deck(header, netlist, band, vtune, stop, step, raw, options="", buffers
         for load, out in (("div", "div_clk"), ("out", "clkout"), ("dummy", "dummy")))
     supply = "Vdd vdd 0 {vdd}"
     if start_up:
-        close = CLOSE_S - resume_at
-        enable = "{vdd}"
-        if not resume_at:
-            supply = f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_S:.6e} {{vdd}})"
-            enable = f"PWL(0 0 {ENABLE_S:.6e} 0 {ENABLE_S + EDGE_S:.6e} {{vdd}})"
-        controls = (f"Ven en_drive 0 {enable}\n"
+        supply = f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_S:.6e} {{vdd}})"
+        controls = (f"Ven en_drive 0 PWL(0 0 {ENABLE_S:.6e} 0 {ENABLE_S + EDGE_S:.6e} {{vdd}})\n"
                     f"Ren en_drive en {DRIVE_OHM:g}\n"
-                    f"Vclose close_drive 0 PWL(0 0 {close:.6e} 0 {close + EDGE_S:.6e} {{vdd}})\n"
+                    f"Vclose close_drive 0 PWL(0 0 {CLOSE_S:.6e} 0 {CLOSE_S + EDGE_S:.6e} {{vdd}})\n"
                     f"Rclose close_drive close {DRIVE_OHM:g}\n")
         saves = "v(p1) v(en) v(close) v(xring.fix_src)"
         ring_guess = guesses = ""
@@ -123,14 +87,6 @@ def ring_deck(header, netlist, band, vtune, stop, step, raw, options="", buffers
         ring_guess = (".nodeset v(p1)={vdd/2} v(p2)={vdd/2} v(p3)={vdd/2}\n"
                       ".nodeset v(xring.nsum)=0.42 v(xring.psum)=0.27 v(xring.tune_diode)=0.45\n"
                       ".nodeset v(xring.tune_mid)={vdd-0.03} v(xring.tcopy_mid)={vdd-0.03}\n")
-    keep = written = ""
-    if preset:
-        ring_guess = guesses = ""
-        saves += "".join(f" v({node})" for node in HELD)
-    if preset or state:
-        keep = f".save {saves}\n"
-    if state:
-        written = f"\nwrnodev {state}"
     return f"""Flam ring, band {band}, vtune {vtune:.4f} V
 .include {header}
 .include {netlist}
@@ -157,10 +113,10 @@ Cclkout clkout 0 10f
 {wires}
 .options method=trap {options}
 * guesses for the operating point
-{ring_guess}{guesses}{preset}{keep}.control
+{ring_guess}{guesses}.control
 set filetype=binary
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
-write {raw} {saves}{written}
+write {raw} {saves}
 echo {fb.DONE_MARK}
 .endc
 .end
@@ -178,44 +134,6 @@ def run_from_op(folder, name, deck):
                 raise
             failure = error
     raise failure
-
-
-def read_state(path):
-    """Node voltages that ngspice's wrnodev wrote, which must hold the bias nodes."""
-    state = fb.read_state(path)
-    missing = [node for node in HELD if node not in state]
-    if missing:
-        raise fb.BenchError(f"{path}: the state lacks {', '.join(missing)}")
-    return state
-
-
-def lender(band, saved):
-    """Of the bands in `saved`, the nearest one with every switch open that `band` opens, or
-    None."""
-    fits = [other for other in saved if other & band == band]
-    return min(fits, key=lambda other: abs(other - band)) if fits else None
-
-
-def preset_lines(state, band=None):
-    """.ic lines for every node of the state that no source drives, less the plates of the
-    switches that `band` closes (none left out for None)."""
-    lines = []
-    for node, value in state.items():
-        plate = PLATE.match(node)
-        if node in DRIVEN or (plate and band is not None and not (band >> int(plate.group(1))) & 1):
-            continue
-        lines.append(f".ic v({node})={value:.9g}\n")
-    return "".join(lines)
-
-
-def check_held(time, vectors, at, state, where):
-    """Raise unless the bias and the fixed current sit within HELD_TOLERANCE of the state at
-    time `at`."""
-    for node in HELD:
-        now = float(np.interp(at, time, vectors[f"v({node})"]))
-        if state[node] == 0 or abs(now / state[node] - 1) > HELD_TOLERANCE:
-            raise fb.BenchError(f"{where}: {node} at {now:.6g} V against {state[node]:.6g} V"
-                                " saved, so the preset state did not hold")
 
 
 def start_time(time, wave, vdd):
@@ -276,15 +194,15 @@ def kvco_band(low, high):
     return int(np.argmin(np.abs(middle - KVCO_TARGET_HZ)))
 
 
-def ripple_mean(time, signal, window=RIPPLE_S, step=None):
-    """The signal on a uniform grid of the given step or its median step, averaged over a
-    sliding window centred on each point; the grid's times and the means."""
+def ripple_mean(time, signal, window=RIPPLE_S):
+    """The signal on a uniform grid of its median step, averaged over a sliding window centred
+    on each point; the grid's times and the means."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or len(time) < 3 or np.any(np.diff(time) <= 0):
         raise fb.BenchError("a waveform needs rising times and as many values")
     # the median, since the steps around a source's breakpoints are far finer
-    step = float(step or np.median(np.diff(time)))
+    step = float(np.median(np.diff(time)))
     grid = np.arange(time[0], time[-1], step)
     points = max(1, int(round(window / step)))
     if points >= len(grid):
@@ -296,10 +214,10 @@ def ripple_mean(time, signal, window=RIPPLE_S, step=None):
 
 
 def settling_time(time, signal, start, final_from, final_to, tolerance=SETTLE_TOLERANCE,
-                  window=RIPPLE_S, step=None):
+                  window=RIPPLE_S):
     """Time from `start` after which the ripple-averaged signal stays within `tolerance` of its
     mean over final_from to final_to. A signal not settled before that window raises."""
-    centres, means = ripple_mean(time, signal, window, step)
+    centres, means = ripple_mean(time, signal, window)
     inside = (centres >= final_from) & (centres <= final_to)
     if not np.any(inside) or centres[0] > start:
         raise fb.BenchError("the run does not span the start and the final window")
@@ -332,43 +250,19 @@ def close_step(time, wave, vdd, close_time, before=COUNT_S, after=AFTER_CLOSE_S,
     return 1e6 * (later / earlier - 1), earlier, later
 
 
-def start_up(folder, header, netlist, vdd, ring_hz):
+def start_up(folder, header, netlist, vdd):
     """From en rising with the filter empty and close low to a while after close rises: the
-    fixed current's settling in ns and the ring's step at close in ppm. ring_hz is the ring's
-    f in that band at that vtune, as near as the sweep tells."""
+    fixed current's settling in ns and the ring's step at close in ppm."""
     frequency = 5e9
     step = min(1 / (STEPS_PER_CYCLE * frequency), LONGEST_STEP_S)
     stop = CLOSE_S + AFTER_CLOSE_S + COUNT_S + 1e-9
-
-    def run(name, length, at, preset="", resume_at=0.0, state=None):
-        run_from_op(folder, name,
-                    lambda options: ring_deck(header, netlist, START_BAND, VTUNE_MID, length, at,
-                                              f"{name}.raw", options, start_up=True,
-                                              preset=preset, state=state, resume_at=resume_at))
-        vectors = fb.read_raw(folder / f"{name}.raw")
-        (folder / f"{name}.raw").unlink()
-        return vectors
-
-    coarse = ring_hz * COARSE_STEP_S * COARSE_STEPS_PER_CYCLE <= 1
-    if coarse:
-        try:
-            first = run("start_up", RESUME_S, COARSE_STEP_S, state="start_up.ic")
-        except fb.BenchError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            print(f"start-up: the {COARSE_STEP_S * 1e12:g} ps step stalled, so the whole run"
-                  f" goes at {step * 1e12:g} ps", flush=True)
-            coarse = False
-    if coarse:
-        state = read_state(folder / "start_up.ic")
-        second = run("start_up_close", stop - RESUME_S, step, preset_lines(state),
-                     RESUME_S)
-        check_held(second["time"], second, CLOSE_S - FINAL_S - RESUME_S, state,
-                   "start_up_close")
-        vectors = joined(first, second, RESUME_S)
-    else:
-        vectors = run("start_up", stop, step)
-
+    name = "start_up"
+    raw = f"{name}.raw"
+    run_from_op(folder, name,
+                lambda options: ring_deck(header, netlist, START_BAND, VTUNE_MID, stop, step, raw,
+                                          options, start_up=True))
+    vectors = fb.read_raw(folder / raw)
+    (folder / raw).unlink()
     time = vectors["time"]
     enable = fb.crossings(time, vectors["v(en)"], vdd / 2, "rise")
     close = fb.crossings(time, vectors["v(close)"], vdd / 2, "rise")
@@ -376,27 +270,13 @@ def start_up(folder, header, netlist, vdd, ring_hz):
         raise fb.BenchError("en and close must each rise once")
     # the fixed current is the drop on its source resistor, so R drops out of the ratio
     drop = vdd - vectors["v(xring.fix_src)"]
-    settle, final = settling_time(time, drop, enable[0], close[0] - FINAL_S, close[0],
-                                  step=step)
+    settle, final = settling_time(time, drop, enable[0], close[0] - FINAL_S, close[0])
     step_ppm, earlier, later = close_step(time, vectors["v(p1)"], vdd, close[0])
     print(f"start-up in band {START_BAND} at {VTUNE_MID} V: fixed current within"
           f" {100 * SETTLE_TOLERANCE:g} % after {settle * 1e9:.1f} ns, {final * 1e3:.2f} mV on its"
           f" resistor; ring {earlier / 1e9:.5f} GHz before close, {later / 1e9:.5f} GHz from"
           f" {AFTER_CLOSE_S * 1e9:g} ns after ({step_ppm:+.0f} ppm)", flush=True)
     return settle, step_ppm
-
-
-def joined(first, second, offset):
-    """Two runs' vectors as one, the second shifted by `offset`, which must start where the
-    first ends."""
-    names = set(first) & set(second)
-    if "time" not in names:
-        raise fb.BenchError("both runs need a time vector")
-    if abs(first["time"][-1] - offset) > 1e-15 or second["time"][0] != 0:
-        raise fb.BenchError(f"the first run ends at {first['time'][-1] * 1e9:.4f} ns, not at"
-                            f" {offset * 1e9:.4f} ns where the second starts")
-    return {name: np.concatenate([first[name], second[name][1:] + (offset if name == "time" else 0)])
-            for name in names}
 
 
 def measure(folder, header, netlist, vdd, band, vtune, guess, start_guess):
@@ -427,93 +307,29 @@ def measure(folder, header, netlist, vdd, band, vtune, guess, start_guess):
     raise fb.BenchError(f"band {band} at {vtune} V: {cycles} cycles after start-up, too few")
 
 
-def half_drift(edges, cycles=10):
-    """Relative change of the mean period from the first `cycles` cycles between the edges to
-    the last `cycles`."""
-    periods = np.diff(np.asarray(edges, dtype=float))
-    if len(periods) < cycles:
-        raise fb.BenchError(f"{len(periods)} cycles, too few to compare {cycles} at each end")
-    return float(np.mean(periods[-cycles:]) / np.mean(periods[:cycles]) - 1)
-
-
-def sweep_point(folder, header, netlist, vdd, band, vtune, guess, saved):
-    """f of one band at one vtune and the time of full swing, from the state of the nearest
-    band that may lend it among `saved` ({(band, vtune): state file}), else from the operating
-    point as measure runs it; also where it started. The run's own end state joins `saved`."""
-    name = f"ring_b{band:02d}_v{round(vtune * 1000):03d}"
-    raw = f"{name}.raw"
-    source = lender(band, [other for other, level in saved if level == vtune])
-    state = preset = None
-    settle, started, spare = SETTLE_S, FIRST_START_S, 0
-    if source is not None:
-        state = read_state(folder / saved[(source, vtune)])
-        preset = preset_lines(state, band)
-        settle, started, spare = PRESET_SETTLE_S, 0.0, SPARE_CYCLES
-    stop = started + settle + (CYCLES + spare) / guess
-    step = min(1 / (STEPS_PER_CYCLE * guess), LONGEST_STEP_S)
-    cycles = 0
-    for attempt in range(ATTEMPTS):
-        run_from_op(folder, name,
-                    lambda options: ring_deck(header, netlist, band, vtune, stop, step, raw,
-                                              options, preset=preset or "", state=f"{name}.ic"))
-        vectors = fb.read_raw(folder / raw)
-        (folder / raw).unlink()
-        time, wave = vectors["time"], vectors["v(p1)"]
-        try:
-            frequency, cycles, start = settled_frequency(time, wave, vdd, settle=settle)
-        except fb.BenchError as error:
-            if attempt == ATTEMPTS - 1 or "not settled" in str(error):
-                raise
-            stop *= 2
-            continue
-        if cycles >= LEAST_CYCLES and frequency * step <= 1.1 / STEPS_PER_CYCLE:
-            if state is None:
-                break
-            check_held(time, vectors, start + settle, state, name)
-            edges = fb.crossings(time[time >= start + settle], wave[time >= start + settle],
-                                 vdd / 2, "rise")[2:]
-            drift = half_drift(edges)
-            if abs(drift) <= PRESET_DRIFT or settle >= SETTLE_S:
-                break
-            print(f"band {band} at {vtune:.2f} V: periods drift by {drift:+.1e} from the"
-                  f" state of band {source}, so again with {SETTLE_S * 1e9:g} ns to settle",
-                  flush=True)
-            stop += SETTLE_S - settle
-            settle = SETTLE_S
-            continue
-        step = min(step, 1 / (STEPS_PER_CYCLE * frequency))
-        stop = start + settle + (CYCLES + 3) / frequency
-    else:
-        raise fb.BenchError(f"band {band} at {vtune} V: {cycles} cycles after start-up,"
-                            " too few")
-    saved[(band, vtune)] = f"{name}.ic"
-    origin = "operating point" if state is None else f"state of band {source}"
-    return frequency, start, origin
-
-
 def main():
     header, netlist = fb.corner_files()
     vdd = fb.corner_params(header.read_text())["vdd"]
     folder = fb.work_folder("vco")
 
     spans = {VTUNE_HIGH: [0.0] * BANDS, VTUNE_LOW: [0.0] * BANDS}
-    saved = {}
+    start = FIRST_START_S
     guess = FIRST_GUESS_HZ
     for vtune in (VTUNE_HIGH, VTUNE_LOW):
         for band in reversed(range(BANDS)):
-            frequency, started, origin = sweep_point(folder, header, netlist, vdd, band, vtune,
-                                                     guess, saved)
+            frequency, started = measure(folder, header, netlist, vdd, band, vtune, guess, start)
             spans[vtune][band] = frequency
+            start = max(1.5 * started, 0.5e-9)
             guess = frequency
             print(f"band {band:2d} at {vtune:.2f} V: {frequency / 1e9:.4f} GHz,"
-                  f" full swing after {started * 1e9:.2f} ns from the {origin}", flush=True)
+                  f" full swing after {started * 1e9:.2f} ns", flush=True)
         guess = 0.85 * spans[VTUNE_HIGH][BANDS - 1]
 
     low, high = spans[VTUNE_LOW], spans[VTUNE_HIGH]
     pairs = overlaps(low, high)
     band = kvco_band(low, high)
     middle = np.sqrt(low[band] * high[band])
-    near = [sweep_point(folder, header, netlist, vdd, band, vtune, middle, saved)[0]
+    near = [measure(folder, header, netlist, vdd, band, vtune, middle, start)[0]
             for vtune in (VTUNE_MID - KVCO_STEP, VTUNE_MID + KVCO_STEP)]
     kvco = (near[1] - near[0]) / (2 * KVCO_STEP)
     least = int(np.argmin(pairs))
@@ -522,8 +338,7 @@ def main():
           f" {VTUNE_MID + KVCO_STEP:.2f} V: {near[0] / 1e9:.4f} and {near[1] / 1e9:.4f} GHz",
           flush=True)
 
-    ring_hz = np.sqrt(low[START_BAND] * high[START_BAND])
-    settle, step_ppm = start_up(folder, header, netlist, vdd, ring_hz)
+    settle, step_ppm = start_up(folder, header, netlist, vdd)
 
     fb.figure("f_low_ghz", low[0] / 1e9)
     fb.figure("f_high_ghz", high[BANDS - 1] / 1e9)
@@ -531,10 +346,10 @@ def main():
     fb.figure("kvco_mid_ghz_per_v", kvco / 1e9)
     fb.figure("fixed_settle_ns", settle * 1e9)
     fb.figure("close_step_ppm", abs(step_ppm))
-    start_cpu = sum(seconds for deck, seconds in fb.CPU_SECONDS.items()
-                    if Path(deck).name.startswith("start_up"))
+    start_cpu = fb.CPU_SECONDS.get(str(folder / "start_up.sp"), 0.0)
     print(f"ngspice CPU {sum(fb.CPU_SECONDS.values()):.0f} s over {len(fb.CPU_SECONDS)} decks,"
-          f" {start_cpu:.0f} s of it in the start-up runs", flush=True)
+          f" {start_cpu:.0f} s of it in the start-up run", flush=True)
+
 
 if __name__ == "__main__":
     try:

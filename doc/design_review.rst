@@ -288,26 +288,19 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
        run powered the core up from zero, the fitted settling run stepped at 50 points a ring
        cycle, and a fresh-clone run took 84 to 101 minutes.
      - high
-     - The loop bench powers each corner up once, until the bias lines move less than 0.02 % in
-       20 ns, and starts its other whole-transistor runs (and the power bench its run) from that
-       run's node voltages through an operating point that holds every node, each checking the
-       bias lines and the ring's filtered fixed current within 0.1 % at its first compared edge.
-       The fitted run bridges only the divided clock and steps at 5 ps, not 3.9 ps; at 10 ps
-       the pump's charge moved its edges 4.6 ps. The ring, buffer and pump benches start
-       their runs from saved states too, and every command bench prints its CPU minutes.
-     - ``loop`` bench logs (the state check, CPU of each run); ``tests/test_loop_bench.py``
-       (state read, drift and check both ways, moved to a channel's vtune, the loop logic
-       started with the divided clock high or low); row loop_fitted_step at ff_hot (0.21 ps
-       against 0.1 ps in a dev run, listed in ``signoff/pending``); the fresh-clone run in the
-       README.
+     - Not built. A rework powered each corner up once and preset the count runs, the tt
+       settling run and the power run from that run's node voltages, with the fitted run at a
+       5 ps step; its fresh-clone run took 107 minutes and 745 CPU minutes, more than before,
+       and it was withdrawn (see the design failures). The loop bench is that of 1d285a1.
+     - ``signoff/pending`` (closed_loop_runs); the fresh-clone run in the README.
    * - DR-32
      - The pump's current spreads by 31.5 % over 20 offset seeds, since its references are single
        units; the bandwidth budget leaves about 8 %.
      - high
      - Not built: more units or degeneration in the pump's references and the bias's part.
-       pump_mc prints the spread and its shares (bias 9.66 %, pump 27.55 % at tt).
-     - ``pump_mc`` bench log; ``tests/test_pump.py`` (the shares); ``signoff/pending``
-       (pump_icp_spread).
+       The shares (bias 9.66 %, pump 27.55 % at tt) come from a dev run of the withdrawn rework,
+       whose pump_mc printed them.
+     - ``pump_mc`` bench log (the spread); ``signoff/pending`` (pump_icp_spread).
    * - DR-33
      - At ss_hot the 6 GHz channel fails calibration in band 30: the largest trim is 8 % short of
        the design gain.
@@ -319,11 +312,10 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
      - The sign test judged cycles against the t_off computed from the sink, while the loop
        locks about 9 ps past it (the detector's and pump's switching charge).
      - medium
-     - Each count run fits a line through its cycles' charge against phase error, takes its zero
-       as the lock point, requires a slope within 30 % of the preset's Icp, and counts only
-       cycles further from the zero than three times the fit's rms residual, at least five.
-     - ``tests/test_loop_measure.py`` (a lock point 10 ps past t_off passes, a reversed cycle
-       fails, a negative or wrong slope fails, too few cycles fail); row loop_sign.
+     - Not built. The withdrawn rework fitted a line through each count run's charge against
+       phase error and judged cycles against its zero (the lock point); it went out with the
+       rest of that change.
+     - ``signoff/pending`` (loop_sign).
    * - DR-35
      - model_match compares a different model from the model bench's, at tt only.
      - high
@@ -345,6 +337,5 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
    * - DR-38
      - Offsets keep band 31 below 6 GHz at 0.5 V in six of 20 seeds at ss_cold.
      - medium
-     - Not built: the top band's reach for every seed. The buffer bench counts all 20 seeds and
-       prints the lowest band-31 frequency at 0.5 V (f_top_min_ghz).
-     - ``buf`` bench log; ``signoff/pending`` (duty_samples).
+     - Not built: the top band's reach for every seed.
+     - ``signoff/pending`` (duty_samples).

@@ -1,7 +1,5 @@
 """Flam's MASH 1-1-1 on a scaled variable modulus, in exact integers."""
 
-import numpy as np
-
 FULL_SCALE = 1 << 20
 SEED = (1, 0, 0)
 N_RESET = 16
@@ -61,28 +59,22 @@ def offsets(k, m, count):
     """y[j] = c1[j-2] + c2[j-1] - c2[j-2] + c3[j] - 2 c3[j-1] + c3[j-2], from the seed on.
 
     c[j] are the carries of step j, and c[j] = 0 for j <= 0, as the cleared registers hold.
-    Each stage's sum is taken unwrapped, so its residue and its carries follow from running
-    sums: a stage adds less than M' a step, so it carries once each time the unwrapped sum
-    passes a multiple of M'.
     """
     k_scaled, m_scaled = scaled(k, m)
-    if count <= 0:
-        return []
-    steps = np.arange(count + 1, dtype=np.int64)
-    first = SEED[0] + k_scaled * steps
-    residue1 = first % m_scaled
-    second = SEED[1] + np.concatenate(([0], np.cumsum(residue1[:-1])))
-    residue2 = second % m_scaled
-    third = SEED[2] + np.concatenate(([0], np.cumsum(residue2[:-1])))
-    # carries of steps -2 to count - 1, those up to step 0 cleared
-    carries = [np.concatenate(([0, 0, 0], np.diff(total // m_scaled)[:-1]))
-               for total in (first, second, third)]
-    c1, c2, c3 = carries
-    now = slice(2, count + 2)
-    back1 = slice(1, count + 1)
-    back2 = slice(0, count)
-    values = c1[back2] + c2[back1] - c2[back2] + c3[now] - 2 * c3[back1] + c3[back2]
-    return values.tolist()
+    acc1, acc2, acc3 = SEED
+    c1 = c1_z1 = c1_z2 = 0
+    c2 = c2_z1 = c2_z2 = 0
+    c3 = c3_z1 = c3_z2 = 0
+    values = []
+    for _ in range(count):
+        values.append(c1_z2 + c2_z1 - c2_z2 + c3 - 2 * c3_z1 + c3_z2)
+        (acc1, new1), (acc2, new2), (acc3, new3) = (quantize(acc1, k_scaled, m_scaled),
+                                                     quantize(acc2, acc1, m_scaled),
+                                                     quantize(acc3, acc2, m_scaled))
+        c1_z2, c1_z1, c1 = c1_z1, c1, new1
+        c2_z2, c2_z1, c2 = c2_z1, c2, new2
+        c3_z2, c3_z1, c3 = c3_z1, c3, new3
+    return values
 
 
 def sequence(n, k, m, count, frac=True):

@@ -15,7 +15,7 @@ from . import events, mash
 from .params import ModelError
 
 SETTLE_CYCLES = 2000
-# 2^18 cycles, judged against its two halves: about half a CPU second a run
+# 2^18 cycles, judged against its two halves: about 6 CPU seconds a run
 RECORD_CYCLES = 1 << 18
 F_LOW = 1e4
 # a line holds within HOLD_DB when the record doubles and clears the local floor by CLEARANCE_DB

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -196,23 +195,3 @@ def test_run_paused_runs_to_the_end_and_fails_a_broken_deck(tmp_path):
     with pytest.raises(fb.BenchError, match="unknown subckt"):
         fb.run_paused(tmp_path, "broken", PAUSED_DECK.replace("R1 a b 1k", "X1 a b nosuch"),
                       "v(a) v(b)", lambda raw: None)
-
-
-def test_cpu_minutes_count_the_simulator_runs():
-    before = fb.cpu_minutes()
-    # a child that spins for about half a CPU second
-    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.5\n"
-                    "while time.process_time() < end: pass"], check=True)
-    spent = (fb.cpu_minutes() - before) * 60
-    assert 0.45 <= spent < 1.0
-
-
-def test_junctions_follow_the_fin_count():
-    text = fb.junctions(2)
-    values = dict(item.split("=") for item in text.split())
-    assert float(values["adej"]) == pytest.approx(2 * 27e-9 * 37e-9, rel=1e-3)
-    assert float(values["asej"]) == float(values["adej"])
-    assert float(values["pdej"]) == pytest.approx(2 * 27e-9 + 2 * 37e-9, rel=1e-3)
-    assert float(values["psej"]) == float(values["pdej"])
-    assert float(dict(item.split("=") for item in fb.junctions(4).split())["adej"]) == pytest.approx(
-        2 * float(values["adej"]), rel=1e-3)

@@ -59,65 +59,14 @@ def test_modulator_phase_exact():
     assert phase[-1] == 0 and phase[1] == Fraction(-1, 3) and phase[2] == Fraction(1, 3)
 
 
-def test_net_charges():
+def test_net_charges_and_sign_check():
     time = np.linspace(0, 4, 401)
     charge = np.where(time < 1.5, 0.0, 2.0) + np.where(time < 2.5, 0.0, -5.0)
     assert lm.net_charges(time, charge, [1, 2, 3]) == pytest.approx([2, -5])
-
-
-# ten cycles about a lock point: t_off 0.8 ns, Icp 40 uA, the modulator's errors of some 100 ps
-T_OFF = 0.8e-9
-ICP = 40e-6
-SPREAD = np.array([-180, 95, -60, 210, -25, 140, -120, 30, 75, -200]) * 1e-12
-
-
-def cycles(lock, slope=ICP, wobble=0.01e-15):
-    error = T_OFF + SPREAD
-    wiggle = wobble * np.array([1, -1, 1, 1, -1, -1, 1, -1, 1, -1])
-    return error, slope * (error - lock) + wiggle
-
-
-def test_lock_point_10_ps_past_t_off_passes():
-    error, charge = cycles(T_OFF + 10e-12)
-    sign = lm.sign_against_lock(error, charge, ICP)
-    assert sign["lock"] == pytest.approx(T_OFF + 10e-12, abs=0.05e-12)
-    assert sign["slope"] == pytest.approx(ICP, rel=1e-3)
-    assert sign["ok"] and sign["decisive"] >= 9
-
-
-def test_reversed_cycle_fails():
-    # every cycle further than 50 ps from the lock point, reversed alone, fails the run: through
-    # the slope, or through the residual that leaves too few decisive cycles
-    lock = T_OFF + 10e-12
-    for index in np.flatnonzero(np.abs(T_OFF + SPREAD - lock) > 50e-12):
-        error, charge = cycles(lock)
-        charge[index] = -charge[index]
-        assert not lm.sign_against_lock(error, charge, ICP)["ok"], index
-
-
-def test_negative_slope_fails():
-    error, charge = cycles(T_OFF, slope=-ICP)
-    sign = lm.sign_against_lock(error, charge, ICP)
-    assert sign["slope"] < 0 and not sign["ok"]
-
-
-def test_slope_off_the_pump_current_fails():
-    for factor in (0.5, 2.0):
-        error, charge = cycles(T_OFF, slope=factor * ICP)
-        assert not lm.sign_against_lock(error, charge, ICP)["ok"]
-    error, charge = cycles(T_OFF, slope=1.25 * ICP)
-    assert lm.sign_against_lock(error, charge, ICP)["ok"]
-
-
-def test_too_few_decisive_cycles_fail():
-    error, charge = cycles(T_OFF)
-    assert not lm.sign_against_lock(error[:4], charge[:4], ICP)["ok"]
+    assert lm.sign_check([1e-11, -2e-11, 1e-13], [2, -5, -1], 1e-12) == (2, 2)
+    assert lm.sign_check([1e-11, -2e-11], [-2, -5], 1e-12) == (2, 1)
     with pytest.raises(BenchError):
-        lm.sign_against_lock(error[:2], charge[:2], ICP)
-    with pytest.raises(BenchError):
-        lm.sign_against_lock(error, charge[:-1], ICP)
-    with pytest.raises(BenchError):
-        lm.sign_against_lock(np.full(10, T_OFF), charge, ICP)
+        lm.sign_check([1e-11], [1, 2], 1e-12)
 
 
 def test_frequency_error_known_answer():

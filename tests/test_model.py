@@ -214,34 +214,6 @@ def test_loop_from_presets_reads_the_filter():
         match.loop_from_presets(20 + 1 / 3, 2e9, 48e-6, 0.35, resistors, caps)
 
 
-def test_compiled_event_loop_gives_the_python_loops_numbers():
-    sink = dict(sink_current=40e-6, sink_width=0.8e-9, reset_pulse=55e-12)
-    cases = [(design_loop(**sink), 0.3e-9, None),
-             (design_loop(mismatch=0.19, **sink), -1.2e-9, None),
-             (design_loop(mismatch=-0.19, leakage=10e-9, **sink), 2e-9, None),
-             (design_loop(kvco=1.5e9), 0.0, [0.3, 0.32, 0.34])]
-    ratios = mash.sequence(20, 4, 13, 3000)
-    for loop, start, x0 in cases:
-        reference = events.simulate(loop, ratios, start, x0, compiled=False)
-        compiled = events.simulate(loop, ratios, start, x0)
-        for name in ("ref_times", "fb_times", "errors", "theta_at_ref", "vtune_at_ref"):
-            assert np.array_equal(getattr(compiled, name), getattr(reference, name)), name
-
-
-def test_offsets_follow_the_stepped_stages():
-    for k, m in ((1, 3), (4, 13), (1000, 1001), (262144, 524309), (12345, 2 ** 20 - 1), (1, 2 ** 20)):
-        k_scaled, m_scaled = mash.scaled(k, m)
-        state, carries, stepped = mash.SEED, [(0, 0, 0)] * 3, []
-        for _ in range(500):
-            c1, c2, c3 = zip(*carries[-3:])
-            stepped.append(c1[0] + c2[1] - c2[0] + c3[2] - 2 * c3[1] + c3[0])
-            state, carry = mash.step(state, k_scaled, m_scaled)
-            carries.append(carry)
-        assert mash.offsets(k, m, 500) == stepped
-        assert mash.offsets(k, m, 2) == stepped[:2]
-    assert mash.offsets(1, 3, 0) == []
-
-
 def test_garbled_step_record_fails():
     ratios = mash.sequence(20, 1, 3, 300)
     errors = events.simulate(design_loop(), ratios, -1e-9).errors
@@ -377,32 +349,6 @@ def test_band_search_ends_at_the_nearer_band():
     assert rings.search(3e9 * 1.04 ** 20 * 1.03) == 21
 
 
-def test_ring_guess_takes_the_band_then_a_line_through_the_others():
-    model_bench = bench_module("model_bench")
-    rings = model_bench.Rings(None, None, None, 0.7)
-
-    def hertz(band):
-        return 1 / (3.3e-10 - 6e-12 * band)
-
-    assert rings.guess(28, 0.35) == model_bench.GUESS_HZ
-    for band in (16, 8):
-        rings.points[(band, 0.35)] = hertz(band)
-    # 6.17 and 6.67 GHz lie beyond a rerun of a 5 GHz guess, 5.38 GHz does not
-    assert rings.guess(28, 0.35) == pytest.approx(hertz(28), rel=1e-9)
-    assert rings.guess(30, 0.35) == pytest.approx(hertz(30), rel=1e-9)
-    assert rings.guess(24, 0.35) == model_bench.GUESS_HZ
-    # another level's points don't count
-    assert rings.guess(28, 0.5) == model_bench.GUESS_HZ
-    # either order of measurement gives the same line
-    other = model_bench.Rings(None, None, None, 0.7)
-    for band in (8, 16):
-        other.points[(band, 0.35)] = hertz(band)
-    assert other.guess(28, 0.35) == pytest.approx(rings.guess(28, 0.35), rel=1e-12)
-    # a band measured already guesses from its own first point
-    rings.points[(28, 0.35)] = 6.2e9
-    assert rings.guess(28, 0.5) == 6.2e9
-
-
 def test_pump_trims_between_the_measured_ends(monkeypatch, tmp_path):
     model_bench = bench_module("model_bench")
     grid = model_bench.pump_bench.GRID_V
@@ -424,15 +370,3 @@ def test_pump_trims_between_the_measured_ends(monkeypatch, tmp_path):
         assert curves[trim][2][0] == pytest.approx(3.9e-6 * (8 + trim))
     assert reset_pulse == pytest.approx(56e-12)
     assert charge == pytest.approx(-21e-15)
-
-
-def test_ledger_adds_each_parts_cpu(monkeypatch):
-    model_bench = bench_module("model_bench")
-    readings = iter([10.0, 12.5, 20.0, 21.0])
-    monkeypatch.setattr(model_bench.lock_transient, "cpu_seconds", lambda: next(readings))
-    ledger = model_bench.Ledger()
-    ledger.mark("ring runs")
-    ledger.mark("pump runs")
-    ledger.mark("ring runs")
-    assert ledger.parts == {"ring runs": 3.5, "pump runs": 7.5}
-    assert ledger.line() == "CPU by part: ring runs 4 s, pump runs 8 s"

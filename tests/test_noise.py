@@ -251,14 +251,3 @@ def test_kicks_cover_the_cycle_and_leave_room_for_the_fit():
     assert stop > times[-1] + 2 * period
     for node in kicks:
         assert sum(kicks[node][1]) == 0
-
-
-def test_ring_runs_keep_only_the_vectors_they_write():
-    kicks, stop = device_noise.plan_kicks(1e-9, 200e-12)
-    deck = device_noise.kick_deck("* ring\n", kicks, stop, 1e-12, "kicks.raw")
-    assert ".save v(p1)\n.control" in deck
-    assert "write kicks.raw v(p1)\n" in deck
-    saves = "v(p1) v(p2) v(xring.nsum)"
-    deck = device_noise.bias_point_deck("* ring\n", 6e-9, 1e-12, saves, "points.raw")
-    assert f".save {saves}\n.control" in deck
-    assert f"write points.raw {saves}\n" in deck

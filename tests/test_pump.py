@@ -191,21 +191,6 @@ def test_step_ladder_moves_on_after_a_stalled_run(monkeypatch, tmp_path):
     assert calls == ["step 1p ", "step 2p "]
 
 
-def test_step_ladder_tries_a_lead_rung_first_then_the_whole_ladder(monkeypatch, tmp_path):
-    calls = []
-
-    def fake(folder, name, text):
-        calls.append(text)
-        if len(calls) == 1:
-            raise fb.BenchError("log: Error: Transient op failed, timestep too small")
-        return "ok"
-
-    monkeypatch.setattr(fb, "run_deck", fake)
-    pump.run_steps(tmp_path, "deck", lambda step, options: f"step {step} {options}", ("1p", "2p"),
-                   (), "gminsteps=0")
-    assert calls == ["step 1p gminsteps=0", "step 1p "]
-
-
 def test_step_ladder_stops_on_other_errors_and_when_every_rung_stalls(monkeypatch, tmp_path):
     def broken(folder, name, text):
         raise fb.BenchError("log: Error: unknown subckt flam_cp")
@@ -251,13 +236,13 @@ def test_script_fails_without_a_corner_or_without_its_cells(tmp_path):
 
 # offset sink
 
-def sink_run(trims, currents, widths, step=1e-12, edge=10e-12, plan=pump.SINK_PLAN):
+def sink_run(trims, currents, widths, step=1e-12, edge=10e-12):
     """The sink run's waveforms: one pulse a cycle, its current and width set by the trim."""
-    edges, _ = pump.sink_edges(trims, plan)
-    time = np.arange(0, edges[-1] + pump.plan_times(plan)[1], step)
+    edges, _ = pump.sink_edges(trims)
+    time = np.arange(0, edges[-1] + pump.PERIOD_S, step)
     sink = np.zeros_like(time)
     current = np.zeros_like(time)
-    lead, per_trim, _ = plan[:3]
+    lead, per_trim, _ = pump.SINK_PLAN
     for index, trim in enumerate(trims):
         first = lead + per_trim * index
         cycles = range(0 if index == 0 else first, first + per_trim)
@@ -366,172 +351,3 @@ def test_interpolate_trims_puts_the_middle_trims_on_the_unit_line():
     # up rises 2 a trim, dn 1 a trim
     assert np.allclose(curves[3][0], [16.0, 18.0])
     assert np.allclose(curves[3][1], [14.0, 16.0])
-
-
-# DC sweeps from a saved bias
-
-STATE = """* Intermediate Transient Solution
-* Circuit: * pump bias settled for the DC ramps, trims 0
-* Recorded at simulation time: 1.8e-07
-.ic v(vdd) = 0.7
-.ic v(en) = 0.7
-.ic v(t2) = 0.7
-.ic v(vctrl) = 0.15
-.ic v(iu) = 0.342205
-.ic v(xbias.nbias) = 0.312505
-.ic v(xcp.vbn) = 0.361504
-.ic v(xcp.vbp) = 0.303003
-.ic v(xcp.up_src) = 0.69
-"""
-
-
-def test_read_preset_keeps_the_free_nodes_only(tmp_path):
-    path = tmp_path / "state.ic"
-    path.write_text(STATE)
-    state = pump.read_preset(path)
-    assert state == {"iu": 0.342205, "xbias.nbias": 0.312505, "xcp.vbn": 0.361504,
-                     "xcp.vbp": 0.303003, "xcp.up_src": 0.69}
-
-
-def test_read_preset_refuses_a_missing_garbled_or_partial_state(tmp_path):
-    with pytest.raises(fb.BenchError):
-        pump.read_preset(tmp_path / "none.ic")
-    path = tmp_path / "state.ic"
-    path.write_text(STATE + ".ic v(xcp.vbp) = 0.3o\n")
-    with pytest.raises(fb.BenchError):
-        pump.read_preset(path)
-    path.write_text(STATE.replace(".ic v(xcp.vbn) = 0.361504\n", ""))
-    with pytest.raises(fb.BenchError, match="xcp.vbn"):
-        pump.read_preset(path)
-
-
-def test_check_preset_passes_a_held_state_and_fails_a_lost_one():
-    preset = {"iu": 0.34, "xcp.vbn": 0.36, "xcp.vbp": 0.30}
-    time = np.linspace(0, 100e-9, 101)
-    held = [np.where(time < 10e-9, 0.34, 0.34 * 1.001), np.full_like(time, 0.36)]
-    assert pump.check_preset(time, held, preset, "run") == pytest.approx(1e-3)
-    # a bias started from zero, and one that starts elsewhere, as from its own operating point
-    lost = [0.34 * np.clip(time / 80e-9, 0, 1), held[1]]
-    with pytest.raises(fb.BenchError, match="iu starts"):
-        pump.check_preset(time, lost, preset, "run")
-    with pytest.raises(fb.BenchError, match="not applied"):
-        pump.check_preset(time, [held[0], np.full_like(time, 0.36 * 1.001)], preset, "run", None)
-    drifted = [held[0], np.where(time < 10e-9, 0.36, 0.36 * 0.7)]
-    with pytest.raises(fb.BenchError, match="vbn reads"):
-        pump.check_preset(time, drifted, preset, "run")
-    assert pump.check_preset(time, drifted, preset, "run", 5e-9) == 0.0
-    assert pump.check_preset(time, drifted, preset, "run", None) == 0.0
-
-
-def test_switch_levels_by_trim_and_direction():
-    up = pump.switch_levels(5, "up", VDD)
-    assert [up[f"Vt{bit}"] for bit in range(3)] == [VDD, 0, VDD]
-    assert (up["Vup"], up["Vupb"], up["Vdn"], up["Vdnb"]) == (VDD, 0, 0, VDD)
-    dn = pump.switch_levels(2, "dn", VDD)
-    assert [dn[f"Vt{bit}"] for bit in range(3)] == [0, VDD, 0]
-    assert (dn["Vup"], dn["Vupb"], dn["Vdn"], dn["Vdnb"]) == (0, VDD, VDD, 0)
-    with pytest.raises(fb.BenchError):
-        pump.switch_levels(0, "both", VDD)
-
-
-def test_settle_deck_writes_each_runs_state_before_the_ramp_would_start():
-    runs = [(0, "up", "a.ic"), (0, "dn", "b.ic"), (7, "up", "c.ic")]
-    text = pump.settle_deck("h.sp", "c.sp", {"flam_bias"}, runs, VDD, "0.5n", "")
-    control = text[text.index(".control"):]
-    stop = pump.RAMP_START_S - pump.PRESET_HOLD_S
-    assert control.count(f"tran 5n {stop:.4e} 0 0.5n uic") == 3
-    first, second, third = (control.index(f"wrnodev {state}") for state in ("a.ic", "b.ic", "c.ic"))
-    assert first < control.index("alter Vdn dc=0.7") < second
-    assert second < control.index("alter Vt0 dc=0.7") < third
-    assert "PWL(0 0" in text
-
-
-def test_sweep_deck_presets_every_free_node_and_ramps_once():
-    preset = {"iu": 0.34, "xcp.vbn": 0.36, "xcp.vbp": 0.30}
-    text = pump.sweep_deck("h.sp", "c.sp", {"flam_bias"}, VDD, 3, "dn", "b.txt", preset, True,
-                           "2n", "")
-    assert ".ic v(xcp.vbn)=0.36" in text and ".ic v(iu)=0.34" in text
-    assert "uic\n" not in text
-    assert "Vdn dn 0 0.7" in text and "Vup up 0 0\n" in text and "Vt2 t2 0 0\n" in text
-    control = text[text.index(".control"):]
-    assert control.count("tran 5n") == 1
-    vectors = "v(vctrl) i(vhold) v(iu) v(xcp.vbn) " + pump.IU_PROBE
-    assert control.index(f"save {vectors}") < control.index("tran 5n")
-    assert f"wrdata b.txt {vectors}" in control
-    # the ramp keeps the rate of a run from the supply ramp and ends past the grid
-    assert pump.RAMP_RATE_V_S == pytest.approx(0.4e6)
-    end = pump.RAMP_LOW_V + pump.RAMP_RATE_V_S * (pump.sweep_stop() - pump.PRESET_HOLD_S)
-    assert pump.GRID_V[-1] < end < pump.RAMP_HIGH_V
-    plain = pump.sweep_deck("h.sp", "c.sp", {"flam_bias"}, VDD, 3, "dn", "b.txt", preset, False,
-                            "2n", "")
-    assert pump.IU_PROBE not in plain
-
-
-def test_ramp_currents_from_a_later_start():
-    time, vctrl, current = ramp(lambda v: 40e-6 + 20e-6 * v)
-    shifted = time - pump.RAMP_START_S + pump.PRESET_HOLD_S
-    up = pump.ramp_currents(shifted, vctrl, current, 1.0, pump.PRESET_HOLD_S)
-    assert up == pytest.approx(40e-6 + 20e-6 * pump.GRID_V, rel=1e-6)
-
-
-# the current's spread and its shares
-
-def test_current_shares_known_answer_and_factoring():
-    # seed 1: bias +10 %, pump -5 %; seed 2: bias -2 %, pump +20 %
-    iu = np.array([1.10, 0.98]) * 4e-6
-    icp = np.array([1.10 * 0.95, 0.98 * 1.20]) * 48e-6
-    total, bias, gain = pump.current_shares(icp, iu, 48e-6, 4e-6)
-    assert total == pytest.approx(100 * (0.98 * 1.20 - 1))
-    assert bias == pytest.approx(10.0)
-    assert gain == pytest.approx(20.0)
-    # seeds in the other order give the same worst values
-    assert pump.current_shares(icp[::-1], iu[::-1], 48e-6, 4e-6) == pytest.approx((total, bias, gain))
-    # a bias that is low alone: the pump's share is nil, never the bias's error again
-    total, bias, gain = pump.current_shares([0.9 * 48e-6], [0.9 * 4e-6], 48e-6, 4e-6)
-    assert (total, bias, gain) == pytest.approx((10.0, 10.0, 0.0), abs=1e-9)
-
-
-def test_current_shares_refuse_missing_or_reversed_currents():
-    with pytest.raises(fb.BenchError):
-        pump.current_shares([], [], 48e-6, 4e-6)
-    with pytest.raises(fb.BenchError):
-        pump.current_shares([48e-6, 47e-6], [4e-6], 48e-6, 4e-6)
-    with pytest.raises(fb.BenchError):
-        pump.current_shares([48e-6], [-4e-6], 48e-6, 4e-6)
-    with pytest.raises(fb.BenchError):
-        pump.current_shares([48e-6], [4e-6], 48e-6, 0.0)
-
-
-def test_mid_currents_average_both_ramps():
-    mid = pump.at_level(pump.ICP_AT_V)
-    curves = {"up": np.full(len(pump.GRID_V), 50e-6), "dn": np.full(len(pump.GRID_V), 46e-6),
-              "iu_up": np.full(len(pump.GRID_V), 4.1e-6), "iu_dn": np.full(len(pump.GRID_V), 3.9e-6)}
-    assert pump.mid_currents(curves, mid) == pytest.approx((48e-6, 4e-6))
-
-
-def test_seed_sink_plan_starts_early_and_stops_after_its_last_window():
-    first, tail = pump.plan_times(pump.SEED_SINK_PLAN)
-    assert (first, tail) == pytest.approx((0.5e-9, 3.1e-9))
-    assert pump.plan_times(pump.SINK_PLAN) == (pump.FIRST_EDGE_S, pump.PERIOD_S)
-    edges, read = pump.sink_edges([0, 7], pump.SEED_SINK_PLAN)
-    assert edges == pytest.approx(0.5e-9 + 4e-9 * np.arange(4))
-    assert read == [[1], [3]]
-    text = pump.sink_deck("h.sp", "c.sp", {"flam_bias"}, 0.2, (0, 7), VDD, pump.SEED_SINK_PLAN,
-                          "10p", "")
-    assert f"tran 10p {edges[-1] + 3.1e-9:.4e} 0 10p" in text
-    assert "PULSE(0 {vdd} 5.0000e-10 " in text
-    # the trim changes before the third edge, not the fifth as in a run with a lead cycle
-    assert "PWL(0.0000e+00 0 7.7000e-09 0 7.7200e-09 0.7)" in text
-
-
-def test_sink_readings_with_the_seed_plan_read_the_last_window_whole():
-    plan = pump.SEED_SINK_PLAN
-    trims = [0, 7]
-    time, sink, current = sink_run(trims, [30e-6, 56e-6], [0.8e-9, 0.7e-9], plan=plan)
-    charges, widths = pump.sink_readings(time, sink, current, trims, VDD, plan)
-    assert charges == pytest.approx([24e-15, 39.2e-15], rel=2e-3)
-    assert widths == pytest.approx([0.8e-9, 0.7e-9], abs=1e-12)
-    # a run cut before the last window ends can't give its charge
-    short = time < time[-1] - 0.2e-9
-    with pytest.raises(fb.BenchError):
-        pump.sink_readings(time[short], sink[short], current[short], trims, VDD, plan)

@@ -23,20 +23,16 @@ module flam_loop_logic #(
 
     logic [4:0] ratio_now, d_next;
     logic [4:0] count;
-    logic       rst_n, apply, boot_clk, booting;
-    logic       clk_div, divided;
+    logic       rst_n, apply, boot_clk;
+    logic       clk_div;
 
-    // A run started from a saved state can find the divided clock high at time zero, so the
-    // burst has the modulator's clock to itself, and the divided clock takes over while low.
-    assign divided = DIVIDER_MODEL ? fb_out : fb_in;
-    assign clk_div = booting ? boot_clk : divided;
+    assign clk_div = (DIVIDER_MODEL ? fb_out : fb_in) | boot_clk;
 
     // reset, then apply the setting and clock it through
     initial begin
         rst_n    = 1'b1;
         apply    = 1'b0;
         boot_clk = 1'b0;
-        booting  = 1'b1;
         #5 rst_n = 1'b0;
         #15 rst_n = 1'b1;
         apply = 1'b1;
@@ -45,7 +41,6 @@ module flam_loop_logic #(
             #20 boot_clk = 1'b0;
             apply = 1'b0;
         end
-        wait (!divided) booting = 1'b0;
     end
 
     flam_mash modulator (

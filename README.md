@@ -40,23 +40,13 @@ make test    # what CI runs: RTL synthesis, the unit tests, and a whole `signoff
 make crossings   # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 ```
 
-`make lock` runs the loop bench at tt. It first powers the core up from zero once (bias, pump
-and ring at the channel's preset band, vtune and trim), looked at every 20 ns from 160 ns and
-saved as every node's voltage once iu_cp, iu_ring and the ring's filter node move less than
-0.02 % in 20 ns. The whole-transistor settling run at 50 steps a ring cycle and the ten-cycle
-count runs then start from that state through an operating point, about 36 ns before their
-first compared edge, where each checks that the three nodes are within 0.1 % of the saved state
-and fails otherwise. The settling run starts 0.25 ns off the locked phase and stops once two
-checks in a row, 40 ns apart, show the frequency within 10 ppm and the hold within 2 ps, both
-judged on block means of the ring's time error (the last and first 30-cycle means of a 90-cycle
-span). At the other corners the settling run is the fitted two-run form: the ring and divider
-at the corner's fitted curves, with only the divided clock bridged back to the transistor
-detector and pump, at a 5 ps step (at ff_hot a short deck compares its divided edges with the
-50-point version and prints `loop.fitted_step_ps`). Each count run's sign test fits a line
-through its cycles' charge against phase error, prints its lock point's distance from t_off,
-and counts only cycles further from that point than three times the fit's rms residual. Every
-bench prints its CPU minutes at the end of its log. `make plots` also redraws the ring's tuning
-curves. `make test` runs sign-off with one worker a core.
+`make lock` runs the loop bench at tt: the presets from the ring and pump benches (band, vtune,
+trim, and the lead t_off that the pump's offset sink sets), then the whole-transistor settling run
+at 50 steps a ring cycle from a 0.25 ns step against the locked phase, with the ten-cycle count
+runs beside it. The run stops once two checks in a row, 40 ns apart, show the frequency within
+10 ppm and the hold within 2 ps, both judged on block means of the ring's time error (the last
+and first 30-cycle means of a 90-cycle span). `make plots` also redraws the ring's tuning curves.
+`make test` runs sign-off with one worker a core.
 
 `.ci/run` makes the virtual environment inside the clone, installs the packages, runs
 `make test` and prints `signoff/pending`.

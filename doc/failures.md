@@ -434,6 +434,10 @@ taught.
   whole core at full supply fails, that a copy without the ring stalls, that KLU, reltol and
   bypass do not shorten the 200 ns power-up, and that the fitted run stalled at 10 and 20 steps a
   ring cycle (at 4.9 and 109.5 ns) and drifted 3.35 ps at 25.
+The next six entries were met on a rework of the closed-loop and block benches (commits
+3833057 and 2c34177) that was withdrawn after its fresh-clone run, as the last entry says. The
+fixes they describe are not in the design now; they are kept for what they taught.
+
 - **Count runs preset from the power-up's node voltages started far from them.** Under uic the
   kit's devices start with no charge, so at the first time point the ring's fixed-current gate
   read 1.01 V against 0.347 V saved, and the run found too few divided edges. The preset runs now
@@ -468,3 +472,16 @@ taught.
   release); at 5 ps they stand 0.21 ps apart, still over the 0.1 ps asked. At 20 and 10 ps the
   fitted run also stalled in the pump's switching at ff_hot and ss_cold. The run is at 5 ps, the
   short deck prints the difference as a figure, and the row stays pending with two attempts.
+- **Powering each corner up once cost more than it saved.** The rework ran one power-up a corner
+  (260 ns at tt, until the bias lines moved less than 0.02 % in 20 ns) and preset the count runs,
+  the tt settling run and the power run from its node voltages, with the fitted run at a 5 ps
+  step. Its fresh-clone run (2c34177, 2026-12-25) took 107 minutes and 745 CPU minutes against 84
+  and 554 before it, and ended SIGNOFF FAIL. Under eight simulations at once every run took about
+  twice its CPU time on a quiet machine: the power-ups took 652 to 1223 CPU s, the fitted runs
+  1166 to 1260 s (no cheaper at 5 ps than at 50 points a ring cycle), and the tt loop bench 93
+  minutes, since its power-up stalled at 25 steps a ring cycle (53.7 ns) and reran at 28. The
+  power bench's own power-up ran it past its 30 minutes, and the buffer bench failed at ff_hot,
+  where seed 11's band 31 at 0.5 V (near 13 GHz there) gave no full-swing run of 12 cycles in 3
+  tries. The change was withdrawn, so the benches are those of 1d285a1 again. A second attempt
+  must count CPU under a full machine, not on a quiet one, and save more per corner than its
+  power-up costs.
