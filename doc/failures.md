@@ -101,6 +101,32 @@ taught.
   reference and the divided edge together came out about 23 ps short. The loop bench now takes
   t_off from the pump's measured sink charge over the preset's pump current.
 
+- (not taken) **Four-unit copy and dn reference cut the pump's current spread too little.** The
+  pump's current moves by 31.5 % over 20 offset seeds at tt. Copying the input diode into four
+  2-stacks and building the dn reference from four 3-stack units (15 more devices in flam_cp)
+  took the spread to 25.1 % and the worst up/dn mismatch from 19.3 to 16.6 % (pump_mc, a dev run
+  on the withdrawn rework's benches), with every pump row still met at tt, ss_cold and ff_hot.
+  The pump's own share stayed near 31 %, since the input diode is still one stack and the up side
+  follows through the replica and its amplifier. One device at a time at +15 mV moved Icp by 4 to
+  8 % for the diode and its copy and 2 to 6 % for the reference stack, about 1 % for a replica
+  unit and 0.1 to 0.2 % for the amplifier's inputs. Four diode stacks at a quarter of the density
+  lifted the pin to 0.39 V and starved the amplifier's tails, and a follower-driven degenerated
+  diode left the diode near triode with Icp 13 % off. First attempt at DR-32.
+
+- (not taken) **The trim could not reach the top bands at ss_hot.** With Icp = Iu (8 + t) and one
+  count of error taken as margin, the model bench's ring runs put the largest trim 5.52 % short
+  at ss_hot (band 29 at 5.85 GHz needs 15.88 units), while at ff_cold the smallest trim may have
+  at most 8.43 units (band 8 at 4.35 GHz). With whole units and three bits, only groups of 1, 2
+  and 5 over 8 fixed units (8 to 16 units) reach both ends with every gain within 1/12 of a
+  trim; 9 to 16 and 9 to 17 fall 6.8 % short at ff_cold. Built on the withdrawn rework's benches
+  (flam_cp's top group at 5 units, flam_seq's unit table, the model picking the trim by the
+  sequencer's rule and printing the least margin of both ends), the reach read 0.78 % at ss_hot
+  and 5.07 % at ff_cold, 28 to 32 % elsewhere, and lock_time and lock_freq were met at all five
+  corners (4.00 to 4.92 us, 8.14 to 9.84 ppm; model bench dev runs, the lock rows only), with
+  the pump's rows and the logic bench's 31 cases met at tt. The price is a gap from 11 to 13
+  units at the design point, so the widest miss grows from 5.9 to 8.3 %, which widens the
+  bandwidth spread. It did not land with the rework. First attempt at DR-33.
+
 ## Loop filter (flam_lf)
 
 - **Two bias resistors fed from cal lines** let the idle line take most of the current. One resistor
@@ -269,6 +295,17 @@ taught.
 - **A channel that never closed crashed the model bench** at ss_hot and voided every figure of
   that run. The bench prints lock_us as the run's length with the reason in the log, and leaves
   out freq_err_ppm.
+
+- (not taken) **The sink-polarity fault fails spurs through the model bench, at a price.** With
+  close inverted, the model bench's sink run (close high) reads no charge at trims 0 and 7, the
+  model locks without the lead, and the worst seed's 19.33 % up/dn mismatch puts a line at
+  250 kHz on 16 + 1000/1001: -33.49 dBc at tt, -33.62 at ss_hot and -33.41 at ff_cold against
+  -35 (model bench in patched copies, dev runs on the withdrawn rework's benches), and -63.1 dBc
+  at tt unpatched. The catch is only 1.5 dB deep and rests on the seed's mismatch, and naming the
+  spur row makes the faults rerun the model bench at five corners, 12 to 18 CPU minutes each on a
+  loaded machine, against the sink bench's 2 to 3. A model pulse run of 4 cycles in place of 10
+  gave the same widths and charges and cut its pump runs from 278 to 148 CPU s at tt. Not taken
+  while CI runs past its time; first attempt at DR-36.
 
 ## Loop decks
 
