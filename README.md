@@ -51,17 +51,16 @@ and first 30-cycle means of a 90-cycle span). `make plots` also redraws the ring
 `.ci/run` makes the virtual environment inside the clone, installs the packages, runs
 `make test` and prints `signoff/pending`.
 
-The last `.ci/run` on a fresh clone (commit 2738b5c, 2026-12-23, empty HOME, eight cores) took
-115 minutes, exited 0 and ended SIGNOFF OPEN (47 of 66 spec items passed, the three planted
-faults caught). Sign-off's spec checks took 87 minutes and the planted faults
-about 25 more. Each loop bench took 54 to 61 minutes: at tt the whole-transistor settling run
-stopped 820 ns after its first compared edge with 3108 CPU seconds, and the other corners' runs,
-with the fitted ring and divider, stopped between 6.1 and 9.2 ppm. The offset-seed pump bench
-(pump_mc, about 27 minutes) starts only when the loop benches free their workers, so it sets the
-end of the spec checks. That run is over the 100 minutes that land with margin. After it, the
-sink's rows moved from the pump bench to a bench of their own (pump_sink: the DC runs and the sink
-runs, no pulse or leakage runs), which the sink-polarity fault reruns at every corner in place
-of the whole pump bench; that change has not had a whole run.
+The last `.ci/run` on a fresh clone (commit 73250c0, the benches of 1d285a1, 2026-12-25,
+empty HOME, eight cores) ran 321 unit tests in 181 s and sign-off's spec checks in 98 minutes
+(SIGNOFF OPEN there: 47 of 66 items passed, every failing row on the pending list); its planted
+faults were still running 117 minutes after the start, when this was written, so its verdict,
+time and CPU minutes are not recorded here and the results table below is still that of an
+earlier run. The tt loop bench's whole-transistor settling run first met 10 ppm at its check
+at 1.025 us (7.02 ppm, 1.22 ps, 4140 CPU s), and the offset-seed pump bench started only after
+the loop benches freed their workers. That is far over the 75 minutes that land with margin.
+An earlier fresh-clone run of a rework of the closed-loop runs (2c34177) took 107 minutes and
+ended SIGNOFF FAIL, so that rework was withdrawn (see doc/failures.md).
 
 ## Layout of the repository
 
