@@ -302,8 +302,8 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
        whose pump_mc printed them.
      - ``pump_mc`` bench log (the spread); ``signoff/pending`` (pump_icp_spread).
    * - DR-33
-     - At ss_hot the 6 GHz channel fails calibration in band 30: the largest trim is 8 % short of
-       the design gain.
+     - At ss_hot the 6 GHz channel fails calibration in band 30 (the largest trim 8 % short of
+       the design gain), and the 4 and 5 GHz channels fail when the trim's counts fall low.
      - high
      - Not built: a wider trim range or a flatter Kvco/f in the top bands, with the model bench's
        figure of the trim's least margin.
@@ -335,7 +335,8 @@ yet, and the test or run that covers it. A finding whose cover is not built yet 
        referred to the detector's input.
      - ``signoff/pending`` (model).
    * - DR-38
-     - Offsets keep band 31 below 6 GHz at 0.5 V in six of 20 seeds at ss_cold.
+     - Offsets keep band 31 below 6 GHz at 0.5 V in six of 20 seeds at ss_cold, and, on other
+       seeds, at tt.
      - medium
      - Not built: the top band's reach for every seed.
      - ``signoff/pending`` (duty_samples).

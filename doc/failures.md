@@ -127,6 +127,15 @@ taught.
   units at the design point, so the widest miss grows from 5.9 to 8.3 %, which widens the
   bandwidth spread. It did not land with the rework. First attempt at DR-33.
 
+- **Open: calibration at ss_hot can fail from 4.0 GHz up, not only at 6 GHz.** With the ring's
+  own gain at ss_hot, the count spread between vlo and vhi (160 reference cycles at ratio 13) at
+  4 and 5 GHz is only a fraction of a count above the least that trim 7 accepts, and the logic
+  counts whole divided edges, so those channels pass or fail on how the two counts fall.
+  Calibration was seen to end FAILED, loop open at vmid, at 16 + 0, 16 + 1/1001, 20 + 0 and
+  20 + 1/1000 as well as at 6 GHz; the model bench's runs at 16 + 1/1000 and 20 + 1/1000 count
+  on the passing side. The documents had named the 6 GHz channel alone. No fix yet: it is the
+  trim's reach (DR-33, pending trim_reach).
+
 ## Loop filter (flam_lf)
 
 - **Two bias resistors fed from cal lines** let the idle line take most of the current. One resistor
@@ -202,6 +211,14 @@ taught.
   swung only to 0.657 V, under the bench's full-swing start. lvt inverters reached 8.53 GHz at
   ss_cold but 14.9 GHz at ff_hot without full swing. Not taken while CI runs past its time;
   first attempt at DR-38.
+
+- **Open: the ring's reach under offsets is short at tt too.** With another fixed-seed draw of
+  15 mV offsets a device at tt, one seed in twenty kept band 31 at 0.5 V far below 6 GHz, so
+  that die made nothing between its top and 6 GHz in any band. The single 32-fin fixed-current
+  stack and the 256-fin filter driver each take a whole 15 mV offset and set most of the ring's
+  current, so a band's frequency moves by tens of percent from seed to seed. The buffer bench's
+  own seeds all reach 6 GHz at tt, which the documents had taken for the ring's reach there. No
+  fix yet (DR-38, pending duty_samples).
 
 ## Divider (flam_div)
 
