@@ -106,8 +106,9 @@ Without offsets every corner keeps the bandwidth within 3.22 to 4.67 MHz, so the
 margin misses come from the pump's current spread under offsets (listed in `signoff/pending`),
 not from the filter. At ss_hot the largest trim barely reaches the design gain. Calibration
 fails for the 6 GHz channel at band 30, trim 7, so the lock run reaches its 8 us end, and it can
-fail for channels from 4.0 GHz up as well when the trim's two counts fall one count low. At tt the ring gives 4.70 ps of the jitter estimate, the bias lines
-2.60, the modulator 2.28, the pump 1.31 and the filter 0.73. The plot shows the sources at tt.
+fail for channels from 4.0 GHz up as well when the trim's two counts fall one count low. At tt
+the ring gives 4.70 ps of the jitter estimate, the bias lines 2.60, the modulator 2.28, the pump
+1.31 and the filter 0.73. The plot shows the sources at tt.
 
 ![phase noise by source at tt (model estimate)](plots/phase_noise_typical.png)
 
